@@ -1,0 +1,6 @@
+package ifneeded tidal 0.1 [list apply {{dir} {
+    foreach file {tidal library template build check} {
+        source [file join $dir $file.tcl]
+    }
+    package provide tidal 0.1
+}} $dir]

@@ -1,0 +1,192 @@
+namespace eval tidal {
+    variable root ""
+    variable kit ihp-sg13g2
+    variable commands {
+        build    {cells tidal::build::main    "CELL ...   netlist, draw and write GDS, LEF and CDL"}
+        check    {cells tidal::check::main    "CELL ...   signoff extract and the drawn checks"}
+        template {none  tidal::template::main "[-write]  print the row template read from the kit"}
+        char     {later {} "-corner tt,ss CELL   Liberty and Verilog"}
+        leak     {later {} "-temp 27,125 CELL | -check LIB   leakage by state"}
+        erclock  {later {} "-freq 200e6 tidal_erff_2   power-clock bench"}
+        block    {later {} "the OpenROAD block"}
+    }
+}
+
+proc tidal::fail {message} {
+    return -code error -errorcode TIDAL $message
+}
+
+proc tidal::usage {} {
+    variable commands
+    set text "usage: tclsh tidal.tcl \[-kit NAME\] COMMAND ...\n"
+    dict for {name entry} $commands {
+        append text [format "  %-9s %s\n" $name [lindex $entry 2]]
+    }
+    return $text
+}
+
+proc tidal::main {root argv} {
+    variable commands
+    set tidal::root $root
+    try {
+        # the machine's PDK variable may name another kit, so only -kit is read
+        if {[lindex $argv 0] eq "-kit"} {
+            set tidal::kit [lindex $argv 1]
+            set argv [lrange $argv 2 end]
+        }
+        set command [lindex $argv 0]
+        set args [lrange $argv 1 end]
+        if {$command eq "" || $command in {help -h --help}} {
+            puts -nonewline [usage]
+            return [expr {$command eq "" ? 2 : 0}]
+        }
+        if {![dict exists $commands $command]} {
+            fail "unknown command '$command'\n[usage]"
+        }
+        lassign [dict get $commands $command] kind proc
+        if {$kind eq "later"} {
+            fail "'$command' is not built yet; its items are on signoff/pending"
+        }
+        check_kit
+        if {$kind eq "cells"} {
+            set args [cell_arguments $args]
+        }
+        $proc {*}$args
+        return 0
+    } trap TIDAL {message} {
+        puts stderr "tidal: $message"
+        return 1
+    } on error {message options} {
+        puts stderr "tidal: internal error: [dict get $options -errorinfo]"
+        return 1
+    }
+}
+
+# PDK_ROOT and the kit are checked before any tool starts
+proc tidal::check_kit {} {
+    variable kit
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        fail "PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2"
+    }
+    if {$kit ne "ihp-sg13g2"} {
+        fail "kit '$kit' is not supported; tidalclock is drawn for ihp-sg13g2 only"
+    }
+    if {![file isdirectory [pdk]]} {
+        fail "PDK_ROOT=$::env(PDK_ROOT) has no $kit folder"
+    }
+}
+
+proc tidal::pdk {args} {
+    return [file join $::env(PDK_ROOT) $tidal::kit {*}$args]
+}
+
+proc tidal::path {args} {
+    return [file join $tidal::root {*}$args]
+}
+
+# 'all' means every cell that has a layout script
+proc tidal::cell_arguments {arguments} {
+    set cells {}
+    foreach name $arguments {
+        if {[string match -* $name]} {
+            lappend cells $name
+            continue
+        }
+        if {$name eq "all"} {
+            lappend cells {*}[drawn_cells]
+            continue
+        }
+        if {![library::is_cell $name]} {
+            fail "'$name' is not a cell of the tidalclock library"
+        }
+        if {$name ni [drawn_cells]} {
+            fail "$name is in the library but not drawn yet (cells/$name is missing)"
+        }
+        lappend cells $name
+    }
+    if {[llength [lsearch -all -inline -not -glob $cells -*]] == 0} {
+        fail "no cell given"
+    }
+    return $cells
+}
+
+proc tidal::drawn_cells {} {
+    set cells {}
+    foreach name [library::cells] {
+        if {[file exists [path cells $name $name.tcl]]} {
+            lappend cells $name
+        }
+    }
+    return $cells
+}
+
+# a fresh folder for one worker and one step
+proc tidal::workdir {args} {
+    set dir [path build {*}$args]
+    file delete -force $dir
+    file mkdir $dir
+    return $dir
+}
+
+# runs a tool with its output in a log; a non-zero exit stops the command
+proc tidal::run {log args} {
+    set status 0
+    try {
+        exec {*}$args >& $log
+    } trap CHILDSTATUS {- options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    } trap CHILDKILLED {- options} {
+        set status killed
+    } trap POSIX {message} {
+        fail "[lindex $args 0] could not start: $message"
+    }
+    if {$status ne 0} {
+        fail "[file tail [lindex $args 0]] failed ($status), see $log\n[tail $log 15]"
+    }
+    return [read_file $log]
+}
+
+proc tidal::tail {file count} {
+    set lines [split [string trimright [read_file $file]] \n]
+    return [join [lrange $lines end-[expr {$count - 1}] end] \n]
+}
+
+proc tidal::read_file {file} {
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc tidal::write_file {file text} {
+    file mkdir [file dirname $file]
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Magic in batch mode with the kit's rc file. The wrapper prints a marker
+# once the script has run, because Magic exits 0 after a Tcl error.
+proc tidal::magic {dir script args} {
+    set wrapper [file join $dir run_magic.tcl]
+    write_file $wrapper [string map [list @SCRIPT@ [list $script] @ARGS@ [list $args]] {
+set argv @ARGS@
+if {[catch {source @SCRIPT@} message]} {
+    puts "tidal-magic-error: $message"
+    puts $::errorInfo
+} else {
+    puts "tidal-magic-done"
+}
+quit -noprompt
+}]
+    set log [file join $dir magic.log]
+    set rc [pdk libs.tech magic ihp-sg13g2.magicrc]
+    set output [run $log magic -dnull -noconsole -rcfile $rc $wrapper]
+    if {[regexp -line {^tidal-magic-error: (.*)$} $output - message]} {
+        fail "magic stopped in [file tail $script]: $message (see $log)"
+    }
+    if {![regexp -line {^tidal-magic-done$} $output]} {
+        fail "magic did not finish [file tail $script] (see $log)"
+    }
+    return $output
+}

@@ -1,0 +1,32 @@
+package require tcltest 2.5
+namespace import -force tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require tidal
+set tidal::root $root
+
+# tidal.tcl in a child process: returns the exit status and what it printed
+proc tidal_run {environment args} {
+    set saved [array get ::env]
+    foreach {name value} $environment {
+        if {$value eq "-unset"} {
+            unset -nocomplain ::env($name)
+        } else {
+            set ::env($name) $value
+        }
+    }
+    set status 0
+    try {
+        set output [exec tclsh [file join $::root tidal.tcl] {*}$args 2>@1]
+    } trap CHILDSTATUS {output options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    } finally {
+        array unset ::env
+        array set ::env $saved
+    }
+    return [list $status $output]
+}
+
+proc case_file {name} {
+    return [file join $::root tests cases $name]
+}
