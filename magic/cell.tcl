@@ -5,7 +5,7 @@ namespace eval cell {
     variable contact 0.16
     variable enclosure 0.07
     variable gate_space 0.11
-    namespace export rect contacts pin
+    namespace export rect contacts pin island
     variable name ""
     variable width 0
 }
@@ -27,22 +27,26 @@ proc cell::rect {type x1 y1 x2 y2} {
     paint $type
 }
 
-proc cell::begin {cell_name cell_width} {
+proc cell::begin {cell_name} {
     variable name $cell_name
-    variable width $cell_width
-    set sites [expr {$cell_width / $::row::site}]
-    if {abs($sites - round($sites)) > 1e-6} {
-        error "$cell_name is $cell_width um wide, not a whole number of sites"
-    }
     drc off
     cellname rename (UNNAMED) $cell_name
     load $cell_name
-    frame
+}
+
+# the narrowest whole number of sites that keeps 0.15 um past the last diffusion
+proc cell::sites_for {extent} {
+    set sites [expr {int(ceil(($extent + 0.15) / $::row::site - 1e-9))}]
+    return [snap [expr {$sites * $::row::site}]]
 }
 
 # rails, ties, well and implant as the kit cells draw them
-proc cell::frame {} {
-    variable width
+proc cell::frame {cell_width} {
+    variable width $cell_width
+    set sites [expr {$cell_width / $::row::site}]
+    if {abs($sites - round($sites)) > 1e-6} {
+        error "the cell is $cell_width um wide, not a whole number of sites"
+    }
     set half [expr {$::row::rail_width / 2.0}]
     set top $::row::height
     rect metal1 0 -$half $width $half
@@ -102,4 +106,217 @@ proc cell::finish {directory} {
     lef write [file join $directory lef $name.lef] -toplayer
     # save renames the cell after its path, so it comes last
     save [file join $directory mag $name]
+}
+
+# One diffusion island of contact and gate columns, left to right.
+#   contact NAME ?n PLACE? ?p PLACE? ?gap SPACE?
+#   gate NAME ?n {W STACK}? ?p {W L}? ?join 1? ?gap SPACE?
+# PLACE is low, high, fill or the bottom of a single contact; a contact
+# column without n or p has no diffusion on that side. STACK is 1 or 2 nMOS
+# of L = 0.13 in series. p diffusions start at pbot. Returns, for each
+# column, its left and right edges and its n and p ranges.
+proc cell::island {x nbot pbot columns} {
+    variable contact
+    set layout {}
+    set previous ""
+
+    # heights of the gate columns
+    foreach column $columns {
+        set options [lassign $column kind name]
+        set info [dict create kind $kind options $options]
+        if {$kind eq "gate"} {
+            set n [expr {[dict exists $options n] ? [dict get $options n] : {0 1}}]
+            set p [expr {[dict exists $options p] ? [dict get $options p] : {0 0.13}}]
+            lassign $n nw stack
+            lassign $p pw pl
+            set nwidth [expr {$stack == 2 ? 0.44 : 0.13}]
+            dict set info width [expr {max($nwidth, $pw > 0 ? $pl : 0)}]
+            dict set info nrange [expr {$nw > 0 ? [list $nbot [expr {$nbot + $nw}]] : {}}]
+            dict set info prange [expr {$pw > 0 ? [list $pbot [expr {$pbot + $pw}]] : {}}]
+        } else {
+            dict set info width $contact
+        }
+        dict set layout $name $info
+    }
+
+    # contact columns cover their neighbours and the contact itself
+    set names [dict keys $layout]
+    for {set i 0} {$i < [llength $names]} {incr i} {
+        set name [lindex $names $i]
+        if {[dict get $layout $name kind] ne "contact"} {
+            continue
+        }
+        set options [dict get $layout $name options]
+        foreach side {n p} base [list $nbot $pbot] {
+            if {![dict exists $options $side]} {
+                dict set layout $name ${side}range {}
+                continue
+            }
+            set place [dict get $options $side]
+            set top [expr {$base + 0.30}]
+            foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+                if {$j < 0 || $j >= [llength $names]} {
+                    continue
+                }
+                set range [dict get $layout [lindex $names $j] ${side}range]
+                if {[llength $range]} {
+                    set top [expr {max($top, [lindex $range 1])}]
+                }
+            }
+            if {[string is double -strict $place]} {
+                set top [expr {max($top, $place + 0.23)}]
+            }
+            dict set layout $name ${side}range [list $base $top]
+        }
+    }
+
+    # x positions: 0.11 from a contact to a gate, 0.14 where the contact's
+    # diffusion is the taller, so that the step keeps clear of the gate poly
+    foreach name $names {
+        set info [dict get $layout $name]
+        set options [dict get $info options]
+        if {$previous ne ""} {
+            set before [dict get $layout $previous]
+            set kinds "[dict get $before kind]-[dict get $info kind]"
+            switch $kinds {
+                gate-gate {
+                    # a wider gate needs 0.23 of its own diffusion past its edge
+                    set space 0.18
+                    foreach side {nrange prange} {
+                        set a [dict get $before $side]
+                        set b [dict get $info $side]
+                        if {[llength $a] && [llength $b] && [lindex $a 1] != [lindex $b 1]} {
+                            set space 0.30
+                        }
+                    }
+                }
+                contact-contact {error "$previous and $name: two contacts in one island"}
+                default {
+                    set space 0.11
+                    foreach side {nrange prange} {
+                        set a [dict get $before $side]
+                        set b [dict get $info $side]
+                        if {[llength $a] && [llength $b] && [lindex $a 1] != [lindex $b 1]} {
+                            set space 0.14
+                        }
+                    }
+                }
+            }
+            if {[dict exists $options gap]} {
+                if {[dict get $options gap] < $space - 1e-9} {
+                    error "$name: gap [dict get $options gap] is below $space"
+                }
+                set space [dict get $options gap]
+            }
+            set x [expr {$x + $space}]
+        } elseif {[dict get $info kind] ne "contact"} {
+            error "island must start with a contact column, not $name"
+        }
+        set width [dict get $info width]
+        dict set layout $name left [snap $x]
+        dict set layout $name right [snap [expr {$x + $width}]]
+        set x [expr {$x + $width}]
+        set previous $name
+    }
+    if {[dict get $layout $previous kind] ne "contact"} {
+        error "island must end with a contact column, not $previous"
+    }
+
+    # diffusion: contacts reach 0.07 past their cut and gates meet their
+    # neighbours; between two gates of unequal width the step is 0.23 from
+    # the wider one
+    for {set i 0} {$i < [llength $names]} {incr i} {
+        set name [lindex $names $i]
+        set info [dict get $layout $name]
+        set left [dict get $info left]
+        set right [dict get $info right]
+        foreach side {n p} type {ndiff pdiff} {
+            set range [dict get $info ${side}range]
+            if {![llength $range]} {
+                continue
+            }
+            if {[dict get $info kind] eq "contact"} {
+                set x1 [expr {$left - 0.07}]
+                set x2 [expr {$right + 0.07}]
+            } else {
+                set x1 [edge $layout [lindex $names [expr {$i - 1}]] $name $side]
+                set x2 [edge $layout $name [lindex $names [expr {$i + 1}]] $side]
+            }
+            rect $type [snap $x1] [lindex $range 0] [snap $x2] [lindex $range 1]
+        }
+    }
+
+    # contacts and gate poly
+    foreach name $names {
+        set info [dict get $layout $name]
+        set options [dict get $info options]
+        set left [dict get $info left]
+        set right [dict get $info right]
+        if {[dict get $info kind] eq "contact"} {
+            foreach side {n p} type {ndc pdc} {
+                set range [dict get $info ${side}range]
+                if {![llength $range]} {
+                    continue
+                }
+                lassign $range bottom top
+                set place [dict get $options $side]
+                switch $place {
+                    low {contacts $type $left [expr {$bottom + 0.07}] [expr {$bottom + 0.23}]}
+                    high {contacts $type $left [expr {$top - 0.23}] [expr {$top - 0.07}]}
+                    fill {contacts $type $left [expr {$bottom + 0.07}] [expr {$top - 0.07}]}
+                    default {contacts $type $left $place [expr {$place + 0.16}]}
+                }
+            }
+            continue
+        }
+        set n [expr {[dict exists $options n] ? [dict get $options n] : {0 1}}]
+        set p [expr {[dict exists $options p] ? [dict get $options p] : {0 0.13}}]
+        set middle [expr {($left + $right) / 2.0}]
+        set nrange [dict get $info nrange]
+        set prange [dict get $info prange]
+        if {[llength $nrange]} {
+            lassign $nrange bottom top
+            if {[lindex $n 1] == 2} {
+                set fingers [list [snap [expr {$middle - 0.22}]] [snap [expr {$middle + 0.09}]]]
+            } else {
+                set fingers [list [snap [expr {$middle - 0.065}]]]
+            }
+            foreach finger $fingers {
+                rect poly $finger [expr {$bottom - 0.18}] [expr {$finger + 0.13}] [expr {$top + 0.18}]
+            }
+        }
+        if {[llength $prange]} {
+            lassign $prange bottom top
+            set half [expr {[lindex $p 1] / 2.0}]
+            rect poly [snap [expr {$middle - $half}]] [expr {$bottom - 0.18}] [snap [expr {$middle + $half}]] [expr {$top + 0.18}]
+        }
+        if {[dict exists $options join] && [dict get $options join]} {
+            rect poly $left [expr {[lindex $nrange 1] + 0.07}] $right [expr {[lindex $prange 0] - 0.07}]
+        }
+    }
+    return $layout
+}
+
+# where the diffusion of the left column meets that of the right one
+proc cell::edge {layout left_name right_name side} {
+    set a [dict get $layout $left_name]
+    set b [dict get $layout $right_name]
+    if {[dict get $a kind] eq "contact"} {
+        return [dict get $a right]
+    }
+    if {[dict get $b kind] eq "contact"} {
+        return [dict get $b left]
+    }
+    set top_a [lindex [dict get $a ${side}range] 1]
+    set top_b [lindex [dict get $b ${side}range] 1]
+    if {$top_a > $top_b} {
+        return [expr {[dict get $a right] + 0.23}]
+    } elseif {$top_b > $top_a} {
+        return [expr {[dict get $b left] - 0.23}]
+    }
+    return [expr {([dict get $a right] + [dict get $b left]) / 2.0}]
+}
+
+proc cell::snap {value} {
+    return [expr {round($value * 200) / 200.0}]
 }

@@ -20,9 +20,17 @@ proc tidal_run {environment args} {
         set output [exec tclsh [file join $::root tidal.tcl] {*}$args 2>@1]
     } trap CHILDSTATUS {output options} {
         set status [lindex [dict get $options -errorcode] 2]
+        regsub {\n?child process exited abnormally$} $output {} output
     } finally {
-        array unset ::env
-        array set ::env $saved
+        # unsetting the whole env array would cut its link to the process
+        foreach name [array names ::env] {
+            if {![dict exists $saved $name]} {
+                unset ::env($name)
+            }
+        }
+        dict for {name value} $saved {
+            set ::env($name) $value
+        }
     }
     return [list $status $output]
 }

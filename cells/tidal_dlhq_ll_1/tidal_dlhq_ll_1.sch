@@ -77,17 +77,13 @@ N 1020 80 1060 80 {lab=gb}
 N 1020 180 1060 180 {lab=sb}
 N 1100 0 1160 0 {lab=s}
 N 1380 -240 1380 -110 {lab=VDD}
-N 1380 210 1380 240 {lab=VSS}
 N 1380 -50 1380 0 {lab=Q}
 N 1380 0 1380 50 {lab=Q}
-N 1380 110 1380 130 {lab=n6}
-N 1380 130 1380 150 {lab=n6}
+N 1380 110 1380 240 {lab=VSS}
 N 1320 -80 1340 -80 {lab=s}
 N 1320 80 1340 80 {lab=s}
-N 1320 180 1340 180 {lab=s}
 N 1320 -80 1320 0 {lab=s}
 N 1320 0 1320 80 {lab=s}
-N 1320 80 1320 180 {lab=s}
 N 1280 0 1320 0 {lab=s}
 N 1380 0 1440 0 {lab=Q}
 N -120 -240 20 -240 {lab=VDD}
@@ -108,8 +104,8 @@ C {opin.sym} 1440 0 0 0 {name=p3 lab=Q}
 C {iopin.sym} -120 -240 2 0 {name=p4 lab=VDD}
 C {iopin.sym} -120 240 2 0 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -80 0 0 {name=MP1
-l=0.40u
-w=0.55u
+l=0.30u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -118,7 +114,7 @@ spiceprefix=X
 C {lab_pin.sym} 20 -80 2 0 {name=l1 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=MN1A
 l=0.13u
-w=0.42u
+w=0.30u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -127,7 +123,7 @@ spiceprefix=X
 C {lab_pin.sym} 20 80 2 0 {name=l2 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=MN1B
 l=0.13u
-w=0.42u
+w=0.30u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -137,8 +133,8 @@ C {lab_pin.sym} 20 180 2 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 130 0 0 {name=l4 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 80 0 2 0 {name=l5 sig_type=std_logic lab=gb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -80 0 0 {name=MP2
-l=0.40u
-w=0.55u
+l=0.30u
+w=0.30u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -147,7 +143,7 @@ spiceprefix=X
 C {lab_pin.sym} 260 -80 2 0 {name=l6 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 80 0 0 {name=MN2A
 l=0.13u
-w=0.42u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -156,7 +152,7 @@ spiceprefix=X
 C {lab_pin.sym} 260 80 2 0 {name=l7 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 180 0 0 {name=MN2B
 l=0.13u
-w=0.42u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -168,7 +164,7 @@ C {lab_pin.sym} 160 0 0 0 {name=l10 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 320 0 2 0 {name=l11 sig_type=std_logic lab=g}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -180 0 0 {name=MP3B
 l=0.30u
-w=0.60u
+w=0.39u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -177,7 +173,7 @@ spiceprefix=X
 C {lab_pin.sym} 540 -180 2 0 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -80 0 0 {name=MP3A
 l=0.30u
-w=0.60u
+w=0.30u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -186,7 +182,7 @@ spiceprefix=X
 C {lab_pin.sym} 540 -80 2 0 {name=l13 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 80 0 0 {name=MN3A
 l=0.13u
-w=0.50u
+w=0.20u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -195,7 +191,7 @@ spiceprefix=X
 C {lab_pin.sym} 540 80 2 0 {name=l14 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 180 0 0 {name=MN3B
 l=0.13u
-w=0.50u
+w=0.20u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -209,8 +205,8 @@ C {lab_pin.sym} 460 80 0 0 {name=l19 sig_type=std_logic lab=g}
 C {lab_pin.sym} 460 180 0 0 {name=l20 sig_type=std_logic lab=D}
 C {lab_pin.sym} 600 0 2 0 {name=l21 sig_type=std_logic lab=s}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -80 0 0 {name=MP4
-l=0.40u
-w=0.55u
+l=0.30u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -219,7 +215,7 @@ spiceprefix=X
 C {lab_pin.sym} 820 -80 2 0 {name=l22 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 80 0 0 {name=MN4A
 l=0.13u
-w=0.42u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -228,7 +224,7 @@ spiceprefix=X
 C {lab_pin.sym} 820 80 2 0 {name=l23 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 180 0 0 {name=MN4B
 l=0.13u
-w=0.42u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -240,7 +236,7 @@ C {lab_pin.sym} 720 0 0 0 {name=l26 sig_type=std_logic lab=s}
 C {lab_pin.sym} 880 0 2 0 {name=l27 sig_type=std_logic lab=sb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -180 0 0 {name=MP5B
 l=0.30u
-w=0.30u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -249,7 +245,7 @@ spiceprefix=X
 C {lab_pin.sym} 1100 -180 2 0 {name=l28 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -80 0 0 {name=MP5A
 l=0.30u
-w=0.30u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -258,7 +254,7 @@ spiceprefix=X
 C {lab_pin.sym} 1100 -80 2 0 {name=l29 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 80 0 0 {name=MN5A
 l=0.13u
-w=0.30u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -267,7 +263,7 @@ spiceprefix=X
 C {lab_pin.sym} 1100 80 2 0 {name=l30 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 180 0 0 {name=MN5B
 l=0.13u
-w=0.30u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -283,30 +279,20 @@ C {lab_pin.sym} 1020 180 0 0 {name=l37 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1160 0 2 0 {name=l38 sig_type=std_logic lab=s}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -80 0 0 {name=MP6
 l=0.13u
-w=1.00u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1380 -80 2 0 {name=l39 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 80 0 0 {name=MN6A
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 80 0 0 {name=MN6
 l=0.13u
-w=0.80u
+w=0.50u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1380 80 2 0 {name=l40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 180 0 0 {name=MN6B
-l=0.13u
-w=0.80u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1380 180 2 0 {name=l41 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1380 130 0 0 {name=l42 sig_type=std_logic lab=n6}
 C {lab_pin.sym} 1280 0 0 0 {name=l43 sig_type=std_logic lab=s}

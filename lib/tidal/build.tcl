@@ -40,7 +40,7 @@ proc tidal::build::netlist {cell} {
     file mkdir $output
     file delete -force [file join $output $cell.cdl]
 
-    set saved [array get ::env]
+    set saved [array get ::env HOME]
     set ::env(HOME) $home
     try {
         tidal::run [file join $work xschem.log] xschem -n -s -q -x \
@@ -48,7 +48,7 @@ proc tidal::build::netlist {cell} {
             --tcl {set top_is_subckt 1; set undo_type memory} \
             -o $output -N $cell.cdl $source
     } finally {
-        array unset ::env
+        unset ::env(HOME)
         array set ::env $saved
     }
     check_netlist $cell [file join $output $cell.cdl] [symbol_pins $symbol]

@@ -178,7 +178,8 @@ proc tidal::library::configuration {file} {
                 tidal::fail "$limits: a spec row has no $key"
             }
         }
-        dict lappend result specs [dict get $spec name] [dict get $spec figure]
+        set stretch [expr {[dict exists $spec stretch] && [dict get $spec stretch] eq "true"}]
+        dict lappend result specs [list [dict get $spec name] [dict get $spec figure] $stretch]
     }
     foreach library [tables $parsed library] {
         if {[dict exists $library cells]} {
@@ -202,7 +203,10 @@ proc tidal::library::configuration {file} {
 }
 
 # Every cell, fault and specification row of the library must be configured
-# or carry a pending row. Returns the items that are neither.
+# or carry a pending row. Returns the items that are neither. A binding row
+# whose bench is missing fails in signoff, so its row has signoff's key
+# NAME:spec:ROW; signoff only notes a stretch row it cannot measure, so such
+# a row is listed as library:row:ROW.
 proc tidal::library::unaccounted {configurations pending} {
     set missing {}
     set configured [dict create]
@@ -232,11 +236,13 @@ proc tidal::library::unaccounted {configurations pending} {
         }
     }
     dict for {name config} $configured {
-        foreach {row figure} [dict get $config specs] {
+        foreach spec [dict get $config specs] {
+            lassign $spec row figure stretch
             set source [lindex [split $figure .] 0]
             set ready [expr {$source in [dict get $config benches] || $source in [dict get $config cells]}]
-            if {!$ready && ![dict exists $pending $name:spec:$row]} {
-                lappend missing "row $name:spec:$row"
+            set key [expr {$stretch ? "library:row:$row" : "$name:spec:$row"}]
+            if {!$ready && ![dict exists $pending $key]} {
+                lappend missing "row $key"
             }
         }
     }

@@ -1,0 +1,37 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+
+test commands-1 {a cell that is not in the library stops build} -body {
+    tidal_run [list PDK_ROOT $pdk] build tidal_nand2_1
+} -result {1 {tidal: 'tidal_nand2_1' is not a cell of the tidalclock library}}
+
+test commands-2 {a library cell that is not drawn yet stops build} -body {
+    tidal_run [list PDK_ROOT $pdk] build tidal_icg_ll_2
+} -match glob -result {1 {tidal: tidal_icg_ll_2 is in the library but not drawn yet*}}
+
+test commands-3 {build without PDK_ROOT stops before any tool starts} -body {
+    tidal_run {PDK_ROOT -unset} build tidal_dlhq_ll_1
+} -result {1 {tidal: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2}}
+
+test commands-4 {another kit is refused} -body {
+    tidal_run [list PDK_ROOT $pdk] -kit nokit build tidal_dlhq_ll_1
+} -result {1 {tidal: kit 'nokit' is not supported; tidalclock is drawn for ihp-sg13g2 only}}
+
+test commands-5 {a PDK_ROOT without the kit is refused} -body {
+    tidal_run [list PDK_ROOT [makeDirectory emptykit]] check tidal_dlhq_ll_1
+} -match glob -result {1 {tidal: PDK_ROOT=* has no ihp-sg13g2 folder}}
+
+test commands-6 {an unknown command stops with the usage} -body {
+    tidal_run [list PDK_ROOT $pdk] route tidal_dlhq_ll_1
+} -match glob -result {1 {tidal: unknown command 'route'*usage:*}}
+
+test commands-7 {build with no cell stops} -body {
+    tidal_run [list PDK_ROOT $pdk] build
+} -result {1 {tidal: no cell given}}
+
+test commands-8 {a command that is not built yet says so and fails} -body {
+    tidal_run [list PDK_ROOT $pdk] char -corner tt,ss tidal_dlhq_ll_1
+} -result {1 {tidal: 'char' is not built yet; its items are on signoff/pending}}
+
+cleanupTests
