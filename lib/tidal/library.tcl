@@ -52,7 +52,11 @@ proc tidal::library::cell {name} {
 
 proc tidal::library::faults {} {
     variable faults
-    return [dict keys $faults]
+    set names {}
+    foreach {name - -} $faults {
+        lappend names $name
+    }
+    return $names
 }
 
 # A small TOML reader for the forms the configurations use: tables, arrays of

@@ -1,0 +1,3 @@
+[library]
+layout = "x"
+cells = "a"  "b"

@@ -1,0 +1,2 @@
+[library]
+cells = ["tidal_dlhq_ll_1"]

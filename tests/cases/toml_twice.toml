@@ -1,0 +1,3 @@
+[[fault]]
+name = "a"
+name = "b"

@@ -1,0 +1,86 @@
+source [file join [file dirname [info script]] common.tcl]
+
+proc configurations {} {
+    return [list central [file join $::root signoff central.toml] \
+        tidalclock [file join $::root signoff tidalclock.toml]]
+}
+
+proc pending_without {pattern} {
+    set rows [tidal::library::pending [file join $::root signoff pending]]
+    return [dict filter $rows script {key value} {expr {![string match $pattern $key]}}]
+}
+
+proc toml_case {name} {
+    try {
+        tidal::library::toml [case_file $name]
+        return ok
+    } trap TIDAL {message} {
+        return "fails: $message"
+    }
+}
+
+test inventory-1 {the library holds the twelve cells and five faults of the architecture} -body {
+    list [llength [tidal::library::cells]] [llength [tidal::library::faults]]
+} -result {12 5}
+
+test inventory-2 {every cell, fault and row is configured or on signoff/pending} -body {
+    tidal::library::unaccounted [configurations] [tidal::library::pending [file join $root signoff pending]]
+} -result {}
+
+test inventory-3 {a cell taken off the list is reported} -body {
+    tidal::library::unaccounted [configurations] [pending_without library:cell:tidal_ckinv_12]
+} -result {{cell tidal_ckinv_12}}
+
+test inventory-4 {a fault taken off the list is reported} -body {
+    tidal::library::unaccounted [configurations] [pending_without library:fault:erff_nor_cut]
+} -result {{fault erff_nor_cut}}
+
+test inventory-5 {a binding row taken off the list is reported under its configuration} -body {
+    tidal::library::unaccounted [configurations] [pending_without tidalclock:spec:ckinv_12_delay]
+} -result {{row tidalclock:spec:ckinv_12_delay}}
+
+test inventory-6 {a stretch row taken off the list is reported} -body {
+    tidal::library::unaccounted [configurations] [pending_without library:row:erff_energy_stretch]
+} -result {{row library:row:erff_energy_stretch} {row library:row:erff_energy_stretch}}
+
+test inventory-7 {a pending row without a reason stops the reader} -body {
+    tidal::library::pending [makeFile "central:routed\n" pending_bad]
+} -returnCodes error -match glob -result {*a row needs a key and a reason*}
+
+test inventory-8 {a row listed twice stops the reader} -body {
+    tidal::library::pending [makeFile "central:routed  not yet built\ncentral:routed  again twice\n" pending_twice]
+} -returnCodes error -match glob -result {*'central:routed' is listed twice}
+
+test inventory-9 {a missing pending file stops the reader} -body {
+    tidal::library::pending [file join [temporaryDirectory] no_such_pending]
+} -returnCodes error -match glob -result {*is missing}
+
+test toml-1 {the configurations read} -body {
+    dict get [tidal::library::configuration [file join $root signoff central.toml]] cells
+} -result tidal_dlhq_ll_1
+
+test toml-2 {a value with text after it stops the reader with the line's number} -body {
+    toml_case toml_garbled.toml
+} -match glob -result {fails: */toml_garbled.toml:3: cannot read the value '"a"  "b"'}
+
+test toml-3 {an array that does not close on its line stops the reader} -body {
+    toml_case toml_open_array.toml
+} -match glob -result {fails: */toml_open_array.toml:2: cannot read the value*}
+
+test toml-4 {a key given twice in one table stops the reader} -body {
+    toml_case toml_twice.toml
+} -match glob -result {fails: */toml_twice.toml:3: key 'name' given twice}
+
+test toml-5 {a configuration without an include stops} -body {
+    tidal::library::configuration [case_file toml_no_include.toml]
+} -returnCodes error -match glob -result {*includes no limits file}
+
+test toml-7 {a line that is neither a table, a key nor a comment stops the reader} -body {
+    toml_case toml_stray.toml
+} -match glob -result {fails: */toml_stray.toml:2: cannot read 'cells'}
+
+test toml-6 {a missing file stops the reader} -body {
+    toml_case toml_absent.toml
+} -match glob -result {fails: *toml_absent.toml is missing}
+
+cleanupTests
