@@ -1,0 +1,59 @@
+Design review
+=============
+
+The architecture was reviewed before any cell was drawn, and nine failing cases were found. Each is fixed in the design. The table keeps them with the test or run that now covers each, or says that the part it concerns is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A flip-flop whose transmission gates follow D directly is a latch while PC is high. D falling 0.5 ns after the PC peak at 200 MHz connects X_B to PC and flips the NOR latch, or strands X high and blocks the next capture, so the function check fails on the clean cell.
+     - high
+     - A select latch on VDD, transparent only while X and X_B are both low, drives the transmission gates, and each buffer node has an nMOS to VSS while its gate is off.
+     - Not built yet: tidal_erff_2 and its tests (D toggled with PC held high, D moved 0.5 ns after the peak, the erclock sweep of the D edge) are on signoff/pending.
+   * - 2
+     - With the kit's xschemrc, xschem writes the netlist to $PWD/simulations and comments out the top cell's ``.subckt`` line, so LVS and extraction find no cell.
+     - high
+     - ``build`` netlists with ``top_is_subckt`` set, into build/cdl, and fails unless the netlist holds ``.subckt CELL`` with the symbol's port order. Both settings go in one ``--tcl`` option, because xschem keeps only the last one given.
+     - tests/netlist.test (the real xschem run, and the commented, reordered and truncated netlists in tests/cases); every ``tclsh tidal.tcl build``.
+   * - 3
+     - Follow-pin rails drawn for tidal_dh rows as if they were single rows put VDD where the double-height cells and the rows have VSS.
+     - high
+     - The follow-pin rails come from the CoreSite rows alone.
+     - Not built yet: the block and its rail test are on signoff/pending.
+   * - 4
+     - A constraint searched for by a 10 % growth of clock-to-output delay has no output edge when a latch closes, misses a shortened clock gate pulse, and a coarse bracket near zero still works 30 % short of the value.
+     - high
+     - A criterion for each kind of cell (stored value and glitch for latches, full or no pulse for clock gates, pushout for the flip-flop), a search seeded from the neighbouring point, and a bracket of at most 0.2 ps or 5 % of the value.
+     - Not built yet: ``char`` and the arcs check are on signoff/pending.
+   * - 5
+     - Leakage read 100 ns after a write sequence is the single-device value, about four times too high, because the middle node of an off stack settles over microseconds.
+     - high
+     - Leakage is solved as a DC operating point with the state set by ``.nodeset``, gmin 1e-15 S and abstol 1e-16 A, and one state of each cell is also run as a long transient.
+     - Not built yet: ``leak``, the leakcheck bench and leakage_halved are on signoff/pending.
+   * - 6
+     - The characterisation of the whole library on two cores exceeded the hour given to CI, and the central cells were judged only at the end.
+     - high
+     - CI signs off the central configuration first and stops on a failure, then the whole library. Characterisation is budgeted in transients per cell and corner.
+     - ``make test`` runs signoff/central.toml before signoff/tidalclock.toml and prints each stage's time. The transient budget comes with ``char``.
+   * - 7
+     - sg13g2_lgcp_1 leaks most with CLK, GATE and GCLK high, where the output nMOS and the NAND2's CLK pMOS are off. A clock gate treated for standby alone misses the leakage limit.
+     - medium
+     - Every cell is sized against its worst state. The clock gate's output nMOS is a stack of two at twice the width.
+     - Not built yet for tidal_icg_ll_2. The sizes of tidal_dlhq_ll_1 come from a study of all six of its states at tt and ss, 27 C and 125 C, run outside the library; the library's own ``leak`` command and compare_dlhq_ll_1 bench are on signoff/pending.
+   * - 8
+     - The planted faults patch scripts and schematics, but sign-off judges build/gds and build/cdl, which nothing rebuilt in the copy. stack_min_length had no target, since the latch's long pMOS were single.
+     - medium
+     - Each fault entry carries ``build = "tclsh tidal.tcl build CELL"``. The clocked inverters' pMOS stacks are drawn at L = 0.3 um, and the fault shortens one of them.
+     - The faults check of signoff/central.toml and signoff/tidalclock.toml: stack_min_length is caught by lvs of tidal_dlhq_ll_1.
+   * - 9
+     - The stretch area of tidal_ckmux2_8 against sg13g2_mux2_2 alone leaves too little room for a drive-8 output stage.
+     - low
+     - The drive-8 cells are compared with the kit's pair (sg13g2_mux2_2 or sg13g2_lgcp_1 with sg13g2_buf_8).
+     - Not built yet: the drive-8 cells and their rows are on signoff/pending.
