@@ -114,7 +114,7 @@ spiceprefix=X
 C {lab_pin.sym} 20 -80 2 0 {name=l1 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=MN1A
 l=0.13u
-w=0.30u
+w=0.46u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -123,7 +123,7 @@ spiceprefix=X
 C {lab_pin.sym} 20 80 2 0 {name=l2 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=MN1B
 l=0.13u
-w=0.30u
+w=0.46u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -164,7 +164,7 @@ C {lab_pin.sym} 160 0 0 0 {name=l10 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 320 0 2 0 {name=l11 sig_type=std_logic lab=g}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -180 0 0 {name=MP3B
 l=0.30u
-w=0.39u
+w=0.59u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -173,7 +173,7 @@ spiceprefix=X
 C {lab_pin.sym} 540 -180 2 0 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -80 0 0 {name=MP3A
 l=0.30u
-w=0.30u
+w=0.36u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -182,7 +182,7 @@ spiceprefix=X
 C {lab_pin.sym} 540 -80 2 0 {name=l13 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 80 0 0 {name=MN3A
 l=0.13u
-w=0.20u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -191,7 +191,7 @@ spiceprefix=X
 C {lab_pin.sym} 540 80 2 0 {name=l14 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 180 0 0 {name=MN3B
 l=0.13u
-w=0.20u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -279,7 +279,7 @@ C {lab_pin.sym} 1020 180 0 0 {name=l37 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1160 0 2 0 {name=l38 sig_type=std_logic lab=s}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -80 0 0 {name=MP6
 l=0.13u
-w=0.60u
+w=0.43u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -288,7 +288,7 @@ spiceprefix=X
 C {lab_pin.sym} 1380 -80 2 0 {name=l39 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 80 0 0 {name=MN6
 l=0.13u
-w=0.50u
+w=0.40u
 ng=1
 m=1
 model=sg13_lv_nmos
