@@ -178,29 +178,19 @@ proc cell::island {x nbot pbot columns} {
         if {$previous ne ""} {
             set before [dict get $layout $previous]
             set kinds "[dict get $before kind]-[dict get $info kind]"
+            set unequal 0
+            foreach side {nrange prange} {
+                set a [dict get $before $side]
+                set b [dict get $info $side]
+                if {[llength $a] && [llength $b] && [lindex $a 1] != [lindex $b 1]} {
+                    set unequal 1
+                }
+            }
+            # a wider gate needs 0.23 of its own diffusion past its edge
             switch $kinds {
-                gate-gate {
-                    # a wider gate needs 0.23 of its own diffusion past its edge
-                    set space 0.18
-                    foreach side {nrange prange} {
-                        set a [dict get $before $side]
-                        set b [dict get $info $side]
-                        if {[llength $a] && [llength $b] && [lindex $a 1] != [lindex $b 1]} {
-                            set space 0.30
-                        }
-                    }
-                }
+                gate-gate {set space [expr {$unequal ? 0.30 : 0.18}]}
                 contact-contact {error "$previous and $name: two contacts in one island"}
-                default {
-                    set space 0.11
-                    foreach side {nrange prange} {
-                        set a [dict get $before $side]
-                        set b [dict get $info $side]
-                        if {[llength $a] && [llength $b] && [lindex $a 1] != [lindex $b 1]} {
-                            set space 0.14
-                        }
-                    }
-                }
+                default {set space [expr {$unequal ? 0.14 : 0.11}]}
             }
             if {[dict exists $options gap]} {
                 if {[dict get $options gap] < $space - 1e-9} {
