@@ -104,7 +104,7 @@ C {opin.sym} 1440 0 0 0 {name=p3 lab=Q}
 C {iopin.sym} -120 -240 2 0 {name=p4 lab=VDD}
 C {iopin.sym} -120 240 2 0 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -80 0 0 {name=MP1
-l=0.30u
+l=0.13u
 w=0.15u
 ng=1
 m=1
@@ -114,7 +114,7 @@ spiceprefix=X
 C {lab_pin.sym} 20 -80 2 0 {name=l1 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=MN1A
 l=0.13u
-w=0.46u
+w=0.48u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -123,7 +123,7 @@ spiceprefix=X
 C {lab_pin.sym} 20 80 2 0 {name=l2 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=MN1B
 l=0.13u
-w=0.46u
+w=0.48u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -133,8 +133,8 @@ C {lab_pin.sym} 20 180 2 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 130 0 0 {name=l4 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 80 0 2 0 {name=l5 sig_type=std_logic lab=gb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -80 0 0 {name=MP2
-l=0.30u
-w=0.30u
+l=0.13u
+w=0.23u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -164,7 +164,7 @@ C {lab_pin.sym} 160 0 0 0 {name=l10 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 320 0 2 0 {name=l11 sig_type=std_logic lab=g}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -180 0 0 {name=MP3B
 l=0.30u
-w=0.59u
+w=0.72u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -173,7 +173,7 @@ spiceprefix=X
 C {lab_pin.sym} 540 -180 2 0 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -80 0 0 {name=MP3A
 l=0.30u
-w=0.36u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -279,7 +279,7 @@ C {lab_pin.sym} 1020 180 0 0 {name=l37 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1160 0 2 0 {name=l38 sig_type=std_logic lab=s}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -80 0 0 {name=MP6
 l=0.13u
-w=0.43u
+w=0.39u
 ng=1
 m=1
 model=sg13_lv_pmos

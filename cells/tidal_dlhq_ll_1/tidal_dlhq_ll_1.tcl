@@ -13,12 +13,12 @@ namespace import cell::*
 
 # device sizes from the schematic: nMOS W (L = 0.13), pMOS {W L}
 set size {
-    gate_n      0.46   gate_p      {0.15 0.30}
-    buffer_n    0.15   buffer_p    {0.30 0.30}
-    input_n     0.15   input_p_d   {0.59 0.30}   input_p_clock {0.36 0.30}
+    gate_n      0.48   gate_p      {0.15 0.13}
+    buffer_n    0.15   buffer_p    {0.23 0.13}
+    input_n     0.15   input_p_d   {0.72 0.30}   input_p_clock {0.45 0.30}
     feedback_n  0.15   feedback_p  {0.15 0.30}
     forward_n   0.15   forward_p   {0.15 0.30}
-    output_n    0.40   output_p    {0.43 0.13}
+    output_n    0.40   output_p    {0.39 0.13}
 }
 dict with size {}
 
@@ -59,7 +59,7 @@ proc strap {name} {
 cell::begin tidal_dlhq_ll_1
 
 # ---- GATE buffer
-set columns [island 0.27 $nbot $pbot [subst {
+set columns [island 0.24 $nbot $pbot [subst {
     {contact gb n low p low}
     {gate g1 n {$gate_n 2} p {$gate_p} join 1}
     {contact rail_a n low p low}
