@@ -2,7 +2,7 @@
 
 tidalclock is a library of clocking cells for IHP SG13G2 that abut and route with sg13g2_stdcell: low-standby-leakage latches, clock gates and clock muxes, and a double-height energy-recovering flip-flop clocked by a sinusoidal power-clock. Each cell is an xschem schematic on the kit's sg13_lv_nmos and sg13_lv_pmos symbols and a Magic Tcl script that draws its layout on a row template read from the kit's own cells.
 
-The first cell, tidal_dlhq_ll_1, is drawn and passes the drawn checks of the sign-off. The cells, figures and faults that are not built yet are listed in signoff/pending.
+The first cell, tidal_dlhq_ll_1, is drawn and passes the drawn checks of the sign-off (doc/tidal_dlhq_ll_1.rst). The cells, figures and faults that are not built yet are listed in signoff/pending.
 
 ## Set-up
 
@@ -60,4 +60,4 @@ runs the tcltest suite in tests/, builds every drawn cell, and runs `signoff run
 | views/lef/ | LEF written by `build`, committed |
 | signoff/ | configurations, locked limits and the pending list |
 | tests/ | tcltest files, inputs written for them in tests/cases, planted faults in tests/faults |
-| doc/ | design review |
+| doc/ | design review, cell notes |
