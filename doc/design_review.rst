@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any cell was drawn, and nine failing cases were found. Each is fixed in the design. The table keeps them with the test or run that now covers each, or says that the part it concerns is not built yet.
+Three reviewers worked through the architecture before any cell was drawn and found nine failing cases. Each is fixed in the design. The table keeps them with the test or run that now covers each, or says that the part it concerns is not built yet.
 
 .. list-table::
    :header-rows: 1

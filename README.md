@@ -11,7 +11,7 @@ The kit is ihp-sg13g2 under PDK_ROOT, and the library needs Tcl with tcllib:
     apt-get install -y tcl tcllib
     export PDK_ROOT=/opt/pdk
 
-The locked specification in signoff/*.limits.toml was copied from the project's shared lock with `rsync -rl --exclude pending ../shared/lock/ .` and is not edited here.
+The locked specification in signoff/*.limits.toml is a copy of the project's shared lock, committed unchanged. `signoff lock` compares the two.
 
 ## Tools
 
