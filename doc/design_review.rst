@@ -1,7 +1,7 @@
 Design review
 =============
 
-Three reviewers worked through the architecture before any cell was drawn and found nine failing cases. Each is fixed in the design. The table keeps them with the test or run that now covers each, or says that the part it concerns is not built yet.
+Three reviewers worked through the architecture before any cell was drawn and found nine failing cases, rows 1 to 9, each fixed in the design. The sizing of tidal_dlhq_ll_1 departs from the cell-circuit rule of a stacked nMOS and a long pMOS in every static inverter, so it was given to one more reviewer, who saw only the requirements and the sizing plan. Rows 10 to 18 are that reviewer's cases. The table keeps every row with the test or run that covers it, or says that the part it concerns is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -57,3 +57,48 @@ Three reviewers worked through the architecture before any cell was drawn and fo
      - low
      - The drive-8 cells are compared with the kit's pair (sg13g2_mux2_2 or sg13g2_lgcp_1 with sg13g2_buf_8).
      - Not built yet: the drive-8 cells and their rows are on signoff/pending.
+   * - 10
+     - The output pMOS of tidal_dlhq_ll_1 is off in the cell's binding state (ss, 27 C, GATE high, D low) and is single at L = 0.13 um, where the device rules ask for a stack at twice the width.
+     - high
+     - Kept single and short: a stack at twice the width adds gate area on s, which the estimate puts past the delay limit once the input clocked inverter is widened to recover it. The choice is recorded in the cell notes.
+     - Open: compare_dlhq_ll_1 on the extracted netlist, on signoff/pending, gives the figures that decide it.
+   * - 11
+     - The GATE to gb pMOS drives no arc to Q, since the falling GATE edge only closes the latch, so the clock-path reason for L = 0.13 um does not hold for it.
+     - high
+     - Drawn at L = 0.30 um.
+     - lvs of tidal_dlhq_ll_1 in ``signoff run signoff/central.toml`` holds the layout to the schematic's 0.15 x 0.30 um.
+   * - 12
+     - The gb to g pMOS is off in the opaque states, which are the worst at 125 C, and only L = 0.30 um was tried against L = 0.13 um, not a stack at twice the width.
+     - medium
+     - The stack is to be tried with the compare bench, together with row 10.
+     - Open: compare_dlhq_ll_1 and ``leak`` are on signoff/pending.
+   * - 13
+     - The output pull-up is a third of the kit latch's, so the GATE to Q rise ratio passes 2.0 above about 30 fF at ss, and Q's slew reaches the largest Liberty slew at about 0.14 pF.
+     - medium
+     - The compare bench states its load and slew, and the Liberty's max_capacitance is set from the slew limit, not copied from the kit.
+     - Open: compare_dlhq_ll_1 and ``char`` are on signoff/pending.
+   * - 14
+     - The plan's breakdown of the binding state named the output nMOS's gate current as off current and left out the GATE to gb pMOS, which is off there.
+     - medium
+     - The cell notes quote no breakdown. ``leak`` prints the totals of every state.
+     - Open: ``leak`` is on signoff/pending.
+   * - 15
+     - The plan said that the states with Q high are not near the worst, with no numbers. At ss and 125 C the worst state of the cell has Q high, with the output nMOS off.
+     - low
+     - The cell notes name the binding point (ss, 27 C), where the Q-high states are well below the worst, and state that the output nMOS is off in the worst state at ss and 125 C.
+     - Open: ``leak`` gives the per-state table.
+   * - 16
+     - In a clocked inverter whose clock device is on, the data device is off alone, so the stack does not cut that path.
+     - low
+     - Accepted, since the clocked inverters are two-device stacks by design, and recorded in the cell notes.
+     - The per-state leakage of ``leak``, on signoff/pending.
+   * - 17
+     - The wiring capacitance in the sizing study was an estimate, and the worst delay ratio left a margin of about 0.2 under the limit.
+     - low
+     - The widths of the input clocked inverter stay parameters of the layout script, so they can follow the bench.
+     - Open: compare_dlhq_ll_1 on the extracted netlist.
+   * - 18
+     - A DC operating point of a bistable cell lands in either stored state unless it is forced, in this cell and in the kit latch alike.
+     - low
+     - ``.nodeset`` on the storage nets of both cells, as the leakage method requires, and a check of Q in each state.
+     - Open: ``leak`` is on signoff/pending.

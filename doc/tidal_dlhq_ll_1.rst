@@ -35,7 +35,7 @@ GATE is buffered by two inverters into gb and g. The input clocked inverter driv
      - pMOS (W x L, um)
    * - GATE to gb
      - two in series, 0.48 x 0.13
-     - 0.15 x 0.13
+     - 0.15 x 0.30
    * - gb to g
      - two in series, 0.15 x 0.13
      - 0.23 x 0.13
@@ -54,13 +54,15 @@ GATE is buffered by two inverters into gb and g. The input clocked inverter driv
 
 The cell was sized against all six of its states (GATE high with either D, and GATE low with either D and either stored value) at tt 1.2 V and ss 1.08 V, each at 27 C and 125 C, and against the kit latch's worst state at each point. The study was run outside the library. The library's own ``leak`` command and the compare_dlhq_ll_1 bench, which will give the figures on the extracted netlist, are on signoff/pending, so no leakage or delay figure is quoted here.
 
-At ss 1.08 V and 27 C the kit latch leaks about 34 pW in its worst state, and most of what this cell leaks there is gate tunnelling through devices that are on. Gate area therefore costs leakage at that corner, while off current dominates at 125 C. This sets three choices:
+At ss 1.08 V and 27 C the kit latch leaks about 34 pW in its worst state, and most of what this cell leaks there is gate tunnelling through devices that are on. Gate area therefore costs leakage at that corner, while off current dominates at 125 C. The binding point is ss 1.08 V and 27 C with GATE high and D low. This sets the choices that depart from a long pMOS and a stacked nMOS in every static inverter:
 
-* The input clocked inverter keeps its pMOS stack at L = 0.30 um. These two devices are the largest part of the leakage in the binding state (GATE high, D low, ss, 27 C) and the limit on the Q-falling arcs.
-* The two GATE buffer inverters are on the clock path, and their pMOS keep L = 0.13 um, as the device rules allow where the delay limit needs it. In the study, a longer gb to g pull-up leaked more in the binding state, through its larger gate area, and slowed the GATE arcs.
-* The output pull-down is a single device. It is off only while Q is high, and those states are not near the worst. In the study, no stack of two met the delay limit together with the leakage limit.
+* The input clocked inverter keeps its pMOS stack at L = 0.30 um. These two devices carry the largest part of the gate current in the binding state and set the Q-falling arcs.
+* The gb to g inverter is on the clock path, and its pMOS keeps L = 0.13 um, as the device rules allow where the delay limit needs it. In the study, a longer one leaked more in the binding state, through its larger gate area, and slowed the GATE arcs.
+* The output inverter is a single nMOS and a pMOS of L = 0.13 um. Its pMOS is off in the binding state and its nMOS is off while Q is high, which includes the worst state at ss 1.08 V and 125 C. In the study, no stacked output stage met the delay limit together with the leakage limit.
 
-Every other static inverter has a stacked nMOS pull-down and a pMOS of L = 0.30 um.
+The GATE to gb pMOS is on no arc to Q, since the falling GATE edge only closes the latch, so it is drawn at L = 0.30 um like the other off-path pMOS. Every other static inverter has a stacked nMOS pull-down. In the clocked inverters, a stack whose clock device is on leaves its data device alone against the full supply. These cases and their open questions are rows 10 to 18 of the design review.
+
+The output stage is weaker than that of sg13g2_dlhq_1 (pMOS 0.39 um against 1.12 um), so the delay ratio grows with the load. The load and slew of compare_dlhq_ll_1, and the max_capacitance of the Liberty, must account for it.
 
 Layout
 ------

@@ -104,7 +104,7 @@ C {opin.sym} 1440 0 0 0 {name=p3 lab=Q}
 C {iopin.sym} -120 -240 2 0 {name=p4 lab=VDD}
 C {iopin.sym} -120 240 2 0 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -80 0 0 {name=MP1
-l=0.13u
+l=0.30u
 w=0.15u
 ng=1
 m=1

@@ -13,7 +13,7 @@ namespace import cell::*
 
 # device sizes from the schematic: nMOS W (L = 0.13), pMOS {W L}
 set size {
-    gate_n      0.48   gate_p      {0.15 0.13}
+    gate_n      0.48   gate_p      {0.15 0.30}
     buffer_n    0.15   buffer_p    {0.23 0.13}
     input_n     0.15   input_p_d   {0.72 0.30}   input_p_clock {0.45 0.30}
     feedback_n  0.15   feedback_p  {0.15 0.30}
