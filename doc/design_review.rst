@@ -60,7 +60,7 @@ Three reviewers worked through the architecture before any cell was drawn and fo
    * - 10
      - The output pMOS of tidal_dlhq_ll_1 is off in the cell's binding state (ss, 27 C, GATE high, D low) and is single at L = 0.13 um, where the device rules ask for a stack at twice the width.
      - high
-     - Kept single and short: a stack at twice the width adds gate area on s, which the estimate puts past the delay limit once the input clocked inverter is widened to recover it. The choice is recorded in the cell notes.
+     - Kept single and short: a stack at twice the width adds gate area on s, which the reviewer's estimate puts past the delay limit once the input clocked inverter is widened to recover it. The choice is recorded in the cell notes.
      - Open: compare_dlhq_ll_1 on the extracted netlist, on signoff/pending, gives the figures that decide it.
    * - 11
      - The GATE to gb pMOS drives no arc to Q, since the falling GATE edge only closes the latch, so the clock-path reason for L = 0.13 um does not hold for it.
@@ -73,7 +73,7 @@ Three reviewers worked through the architecture before any cell was drawn and fo
      - The stack is to be tried with the compare bench, together with row 10.
      - Open: compare_dlhq_ll_1 and ``leak`` are on signoff/pending.
    * - 13
-     - The output pull-up is a third of the kit latch's, so the GATE to Q rise ratio passes 2.0 above about 30 fF at ss, and Q's slew reaches the largest Liberty slew at about 0.14 pF.
+     - The output pull-up is a third of the kit latch's. Estimated from the kit's Liberty slope, the GATE to Q rise ratio passes 2.0 above about 30 fF at ss, and Q's slew reaches the largest Liberty slew at about 0.14 pF.
      - medium
      - The compare bench states its load and slew, and the Liberty's max_capacitance is set from the slew limit, not copied from the kit.
      - Open: compare_dlhq_ll_1 and ``char`` are on signoff/pending.
