@@ -2,10 +2,8 @@
 # Coordinates are microns on the 5 nm grid.
 
 namespace eval cell {
-    variable contact 0.16
-    variable enclosure 0.07
-    variable gate_space 0.11
     namespace export rect contacts pin island
+    variable contact 0.16
     variable name ""
     variable width 0
 }
@@ -62,8 +60,8 @@ proc cell::frame {cell_width} {
     rect nwell -$overhang $::row::nwell_bottom [expr {$width + $overhang}] $::row::nwell_top
 }
 
+# one column of contacts at x, as many as fit between y1 and y2
 proc cell::contacts {type x y1 y2} {
-    # one column of contacts at x, as many as fit between y1 and y2
     variable contact
     set pitch [expr {$contact + 0.18}]
     set count [expr {int(($y2 - $y1 - $contact) / $pitch + 1e-6) + 1}]

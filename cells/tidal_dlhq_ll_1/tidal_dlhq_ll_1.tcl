@@ -51,7 +51,7 @@ proc poly_pad {x y} {
 
 # straps from a contact column to a rail
 proc to_vss {name top} {rect metal1 [left $name] 0 [right $name] $top}
-proc to_vdd {name bottom} {rect metal1 [left $name] $bottom [right $name] 3.78}
+proc to_vdd {name bottom} {rect metal1 [left $name] $bottom [right $name] $::row::height}
 proc strap {name} {
     rect metal1 [left $name] [expr {$::nbot + 0.02}] [right $name] [expr {[top $name p] - 0.02}]
 }
