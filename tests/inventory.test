@@ -55,6 +55,18 @@ test inventory-9 {a missing pending file stops the reader} -body {
     tidal::library::pending [file join [temporaryDirectory] no_such_pending]
 } -returnCodes error -match glob -result {*is missing}
 
+test inventory-10 {a library row for a cell that is configured is stale} -body {
+    set rows [tidal::library::pending [file join $::root signoff pending]]
+    dict set rows library:cell:tidal_dlhq_ll_1 "not drawn yet, said wrongly"
+    tidal::library::unaccounted [configurations] $rows
+} -result {{stale library:cell:tidal_dlhq_ll_1}}
+
+test inventory-11 {a library row of an unknown kind is reported} -body {
+    set rows [tidal::library::pending [file join $::root signoff pending]]
+    dict set rows library:bench:compare_dlhq_ll_1 "the bench is not written"
+    tidal::library::unaccounted [configurations] $rows
+} -result {{unknown pending row library:bench:compare_dlhq_ll_1}}
+
 test toml-1 {the configurations read} -body {
     dict get [tidal::library::configuration [file join $root signoff central.toml]] cells
 } -result tidal_dlhq_ll_1

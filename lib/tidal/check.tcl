@@ -12,7 +12,8 @@ proc tidal::check::main {args} {
     file mkdir [file dirname $log]
     cd $tidal::root
     tidal::run $log signoff extract $configuration {*}$args
-    set output [run_signoff [tidal::path build check_run.log] \
+    # signoff exits 1 when an item fails; its report is read either way
+    set output [tidal::run [tidal::path build check_run.log] -ok {0 1} \
         signoff run $configuration --only [join $checks ,]]
     set verdict [lindex [split [string trim $output] \n] end]
 
@@ -28,34 +29,26 @@ proc tidal::check::main {args} {
     }
 }
 
-# signoff exits 1 when an item fails; its report is read either way
-proc tidal::check::run_signoff {log args} {
-    try {
-        exec {*}$args >& $log
-    } trap CHILDSTATUS {- options} {
-        if {[lindex [dict get $options -errorcode] 2] != 1} {
-            tidal::fail "signoff stopped, see $log\n[tidal::tail $log 10]"
-        }
-    }
-    return [tidal::read_file $log]
-}
-
 # Prints the items of the given cells, and the abutment items, which are
-# about every cell, and returns how many failed and are not pending.
+# about every cell, and returns how many failed and are not pending. A check
+# that is missing from the report, or that has no item for a cell, counts as
+# failed.
 proc tidal::check::report_items {report cells checks} {
     set failed 0
     foreach check $checks {
-        if {![dict exists $report checks $check]} {
+        if {![dict exists $report checks $check items]} {
             puts [format "%-9s %-6s %s" $check missing "not in the report"]
             incr failed
             continue
         }
+        set seen {}
         foreach item [dict get $report checks $check items] {
             set item_name [dict get $item name]
             set mine [expr {$check eq "abutment"}]
             foreach cell $cells {
                 if {$item_name eq $cell || [string match $cell/* $item_name]} {
                     set mine 1
+                    lappend seen $cell
                 }
             }
             if {!$mine} {
@@ -65,6 +58,17 @@ proc tidal::check::report_items {report cells checks} {
             set text [expr {[dict exists $item text] ? [dict get $item text] : ""}]
             puts [format "%-9s %-6s %-28s %s" $check $status $item_name $text]
             if {$status ne "pass" && ![dict exists $item pending]} {
+                incr failed
+            }
+        }
+        if {$check eq "abutment"} {
+            set cells_judged [expr {[llength [dict get $report checks $check items]] ? $cells : {}}]
+        } else {
+            set cells_judged $seen
+        }
+        foreach cell $cells {
+            if {$cell ni $cells_judged} {
+                puts [format "%-9s %-6s %-28s %s" $check missing $cell "no item for the cell"]
                 incr failed
             }
         }

@@ -250,5 +250,35 @@ proc tidal::library::unaccounted {configurations pending} {
             }
         }
     }
+    # a library: row for something that is configured now is stale
+    dict for {key reason} $pending {
+        lassign [split $key :] scope kind item
+        if {$scope ne "library"} {
+            continue
+        }
+        if {$kind ni {cell fault row}} {
+            lappend missing "unknown pending row $key"
+            continue
+        }
+        set built 0
+        dict for {name config} $configured {
+            switch $kind {
+                cell {set built [expr {$built || $item in [dict get $config cells]}]}
+                fault {set built [expr {$built || $item in [dict get $config faults]}]}
+                row {
+                    foreach spec [dict get $config specs] {
+                        lassign $spec row figure
+                        set source [lindex [split $figure .] 0]
+                        if {$row eq $item && ($source in [dict get $config benches] || $source in [dict get $config cells])} {
+                            set built 1
+                        }
+                    }
+                }
+            }
+        }
+        if {$built} {
+            lappend missing "stale $key"
+        }
+    }
     return $missing
 }

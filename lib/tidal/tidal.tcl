@@ -128,8 +128,14 @@ proc tidal::workdir {args} {
     return $dir
 }
 
-# runs a tool with its output in a log; a non-zero exit stops the command
+# Runs a tool with its output in a log. An exit status not in the list
+# given by -ok (default 0) stops the command.
 proc tidal::run {log args} {
+    set ok 0
+    if {[lindex $args 0] eq "-ok"} {
+        set ok [lindex $args 1]
+        set args [lrange $args 2 end]
+    }
     set status 0
     try {
         exec {*}$args >& $log
@@ -140,7 +146,7 @@ proc tidal::run {log args} {
     } trap POSIX {message} {
         fail "[lindex $args 0] could not start: $message"
     }
-    if {$status ne 0} {
+    if {$status ni $ok} {
         fail "[file tail [lindex $args 0]] failed ($status), see $log\n[tail $log 15]"
     }
     return [read_file $log]
