@@ -5,7 +5,7 @@ namespace eval tidal {
         build    {cells tidal::build::main    "CELL ...   netlist, draw and write GDS, LEF and CDL"}
         check    {cells tidal::check::main    "CELL ...   signoff extract and the drawn checks"}
         template {none  tidal::template::main "[-write]  print the row template read from the kit"}
-        char     {later {} "-corner tt,ss CELL   Liberty and Verilog"}
+        char     {cells tidal::char::main     "-corner tt,ss CELL ...   Liberty and Verilog"}
         leak     {later {} "-temp 27,125 CELL | -check LIB   leakage by state"}
         erclock  {later {} "-freq 200e6 tidal_erff_2   power-clock bench"}
         block    {later {} "the OpenROAD block"}
@@ -87,11 +87,21 @@ proc tidal::path {args} {
 # 'all' means every cell that has a layout script
 proc tidal::cell_arguments {arguments} {
     set cells {}
+    set value 0
+    set named 0
     foreach name $arguments {
-        if {[string match -* $name]} {
+        # options pass through, with the value of those that take one
+        if {$value} {
             lappend cells $name
+            set value 0
             continue
         }
+        if {[string match -* $name]} {
+            lappend cells $name
+            set value [expr {$name in {-corner -record}}]
+            continue
+        }
+        incr named
         if {$name eq "all"} {
             lappend cells {*}[drawn_cells]
             continue
@@ -104,7 +114,7 @@ proc tidal::cell_arguments {arguments} {
         }
         lappend cells $name
     }
-    if {[llength [lsearch -all -inline -not -glob $cells -*]] == 0} {
+    if {$named == 0} {
         fail "no cell given"
     }
     return $cells

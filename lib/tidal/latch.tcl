@@ -1,0 +1,511 @@
+# Characterisation of a latch with pins D, GATE and Q, transparent while
+# GATE is high. Times here are in ns, loads in pF and energies in pJ; ngspice
+# gets seconds and farads.
+
+namespace eval tidal::char::latch {
+    # edge, pin, what it measures, the level Q must settle at
+    variable table_events {
+        D    rise arc_d     1
+        D    fall arc_d     0
+        GATE fall gate_s0   0
+        D    rise quiet_d   0
+        GATE rise arc_gate  1
+        GATE fall gate_s1   1
+        D    fall quiet_d   1
+        GATE rise arc_gate  0
+        GATE fall gate_s0   0
+        GATE rise gate_s0   0
+        D    rise arc_d     1
+        GATE fall gate_s1   1
+        GATE rise gate_s1   1
+    }
+}
+
+proc tidal::char::latch_names {recipe} {
+    return [list [dict get $recipe data] [dict get $recipe clock] [dict get $recipe output]]
+}
+
+# The table transient: every event of table_events at one slew and load,
+# each given time to settle. Returns the events with their times and the
+# stop time.
+proc tidal::char::latch::table_sequence {recipe slew load} {
+    variable table_events
+    lassign [tidal::char::latch_names $recipe] data clock output
+    set ramp [expr {$slew / $tidal::char::ramp_share}]
+    set gap [tidal::char::spacing $recipe $slew $load]
+    set time [expr {$ramp / 2 + 0.5}]
+    set events {}
+    foreach {pin edge purpose level} $table_events {
+        set name [expr {$pin eq "D" ? $data : $clock}]
+        lappend events [dict create time $time pin $name edge [expr {$edge eq "rise"}] purpose $purpose level $level]
+        set time [expr {$time + $gap}]
+    }
+    return [list $events $time]
+}
+
+proc tidal::char::latch_tables {sessionName recipe corner results} {
+    upvar 1 $sessionName session
+    lassign [latch_names $recipe] data clock output
+    set vdd [dict get $corner vdd]
+    set slews [dict get $recipe slews]
+    set loads [dict get $recipe loads]
+    set q [string tolower $output]
+
+    set tables [dict create]
+    set energy [dict create]
+    set capacitance [dict create]
+    foreach slew $slews {
+        foreach load $loads {
+            lassign [latch::table_sequence $recipe $slew $load] events stop
+            set ramp [expr {$slew / $tidal::char::ramp_share}]
+            set measures {}
+            set edges {}
+            set windows {}
+            for {set k 0} {$k < [llength $events]} {incr k} {
+                set event [lindex $events $k]
+                set time [dict get $event time]
+                set next [expr {$k + 1 < [llength $events] ? [dict get [lindex $events $k+1] time] : $stop}]
+                set from [expr {($time - $ramp / 2 - 0.01) * 1e-9}]
+                set to [expr {($next - $ramp / 2 - 0.02) * 1e-9}]
+                lappend windows [expr {$to - $from}]
+                set pin [string tolower [dict get $event pin]]
+                lappend edges [list $time [dict get $event pin] $slew]
+                lappend measures [measure_at end$k v($q) $to]
+                lappend measures [measure_integral supply$k i(vvdd) $from $to]
+                lappend measures [measure_at standing$k i(vvdd) $to]
+                lappend measures [measure_integral charge$k i(v$pin) $from $to]
+                if {[string match arc_* [dict get $event purpose]]} {
+                    lappend measures [measure_delay delay$k $pin [dict get $event edge] $q [dict get $event level] $from $vdd]
+                    lappend measures [measure_slew slew$k $q [dict get $event level] $from $vdd]
+                }
+            }
+            set sources [sources $recipe $edges $stop $vdd [dict create $data 0 $clock 1]]
+            set point "table/[dict get $corner name]/slew=$slew/load=$load"
+            set values [transient session $point $sources $load [expr {$stop * 1e-9}] $measures]
+
+            for {set k 0} {$k < [llength $events]} {incr k} {
+                set event [lindex $events $k]
+                set purpose [dict get $event purpose]
+                set direction [expr {[dict get $event edge] ? "rise" : "fall"}]
+                set level [dict get $event level]
+
+                # every event must have settled before the next one
+                if {[share [dict get $values end$k] $level $vdd] < 0.98} {
+                    tidal::fail "point $point: $output is at [format %.3g [dict get $values end$k]] V after event [expr {$k + 1}], short of its level; the recipe's settle time is too short or the cell is wrong"
+                }
+
+                set drawn [expr {[dict get $values supply$k] - [dict get $values standing$k] * [lindex $windows $k]}]
+                set joules [expr {-$vdd * $drawn}]
+                set farads [expr {abs([dict get $values charge$k]) / $vdd}]
+                dict lappend capacitance [list $slew $load [dict get $event pin] $direction] [expr {$farads * 1e12}]
+                switch -glob $purpose {
+                    arc_* {
+                        set related [expr {$purpose eq "arc_d" ? $data : $clock}]
+                        set out [expr {$level ? "rise" : "fall"}]
+                        if {![dict exists $tables $related cell_$out $slew $load]} {
+                            dict set tables $related cell_$out $slew $load [expr {[dict get $values delay$k] * 1e9}]
+                            dict set tables $related ${out}_transition $slew $load [expr {[dict get $values slew$k] * 1e9}]
+                        }
+                        # the load's own CV2 is drawn from VDD on a rising output
+                        set internal [expr {$level ? $joules - $load * 1e-12 * $vdd * $vdd : $joules}]
+                        dict lappend energy [list $related $out $slew $load] [expr {$internal * 1e12}]
+                    }
+                    quiet_d {
+                        dict lappend energy [list $data "!$clock" $direction $slew $load] [expr {$joules * 1e12}]
+                    }
+                    gate_s0 {
+                        dict lappend energy [list $clock "!$data&!$output" $direction $slew $load] [expr {$joules * 1e12}]
+                    }
+                    gate_s1 {
+                        dict lappend energy [list $clock "$data&$output" $direction $slew $load] [expr {$joules * 1e12}]
+                    }
+                }
+            }
+        }
+    }
+
+    # tables in the results' form: rows by slew, columns by load
+    set first_load [lindex $loads 0]
+    set timing {}
+    foreach arc [dict get $recipe arcs] {
+        set related [dict get $arc related]
+        set entry [dict create pin [dict get $arc pin] related $related type [dict get $arc type] \
+            sense [dict get $arc sense] tables {}]
+        foreach table {cell_rise rise_transition cell_fall fall_transition} {
+            set rows {}
+            foreach slew $slews {
+                set row {}
+                foreach load $loads {
+                    lappend row [dict get $tables $related $table $slew $load]
+                }
+                lappend rows $row
+            }
+            dict set entry tables $table $rows
+        }
+        lappend timing $entry
+    }
+    dict set results timing $timing
+
+    set power {}
+    foreach arc [dict get $recipe arcs] {
+        set related [dict get $arc related]
+        set entry [dict create pin [dict get $arc pin] related $related when "" tables {}]
+        foreach out {rise fall} {
+            set rows {}
+            foreach slew $slews {
+                set row {}
+                foreach load $loads {
+                    lappend row [mean [dict get $energy [list $related $out $slew $load]]]
+                }
+                lappend rows $row
+            }
+            dict set entry tables ${out}_power $rows
+        }
+        lappend power $entry
+    }
+    foreach {pin when} [list $data "!$clock" $clock "!$data&!$output" $clock "$data&$output"] {
+        set entry [dict create pin $pin related "" when $when tables {}]
+        foreach direction {rise fall} {
+            set row {}
+            foreach slew $slews {
+                lappend row [mean [dict get $energy [list $pin $when $direction $slew $first_load]]]
+            }
+            dict set entry tables ${direction}_power $row
+        }
+        lappend power $entry
+    }
+    dict set results power $power
+
+    # pin capacitance, charge over swing, at the second slew and the first load
+    set pins [dict create]
+    foreach {pin direction} [dict get $recipe pins] {
+        if {$direction eq "input"} {
+            set rise [mean [dict get $capacitance [list [lindex $slews 1] $first_load $pin rise]]]
+            set fall [mean [dict get $capacitance [list [lindex $slews 1] $first_load $pin fall]]]
+            dict set pins $pin [dict create direction input capacitance [expr {($rise + $fall) / 2}] \
+                rise_capacitance $rise fall_capacitance $fall max_transition [lindex $slews end]]
+            if {$pin eq $clock} {
+                dict set pins $pin clock true
+            }
+        } else {
+            set most [max_capacitance $timing $loads [lindex $slews end] [dict get $recipe max_capacitance]]
+            dict set pins $pin [dict create direction output function IQ max_capacitance $most]
+        }
+    }
+    dict set results pins $pins
+    dict set results pin_order [dict keys [dict get $recipe pins]]
+    dict set results storage [dict get $recipe storage]
+    return $results
+}
+
+proc tidal::char::mean {values} {
+    if {[llength $values] == 0} {
+        tidal::fail "no value to average"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Setup and hold
+
+# Four cycles in one transient, one for each search: setup with D rising and
+# falling before GATE falls, and hold with D rising and falling after it.
+# offsets is a dict of setup_rise setup_fall hold_rise hold_fall in ns.
+proc tidal::char::latch::constraint_sequence {recipe data_slew clock_slew load far offsets} {
+    lassign [tidal::char::latch_names $recipe] data clock output
+    set data_ramp [expr {$data_slew / $tidal::char::ramp_share}]
+    set clock_ramp [expr {$clock_slew / $tidal::char::ramp_share}]
+    set settle [tidal::char::spacing $recipe 0 $load]
+    set half [expr {$far + $data_ramp + $clock_ramp + $settle}]
+    set length [expr {2 * $half}]
+    set anchor [expr {$far + $data_ramp + 0.5}]
+    set events {}
+    set cycles {}
+    foreach {name data_edge} {setup_rise 1 setup_fall 0 hold_rise 1 hold_fall 0} {
+        set offset [dict get $offsets $name]
+        if {abs($offset) > $far} {
+            tidal::fail "the $name offset $offset ns is beyond the $far ns that the sequence allows"
+        }
+        set data_time [expr {[string match setup_* $name] ? $anchor - $offset : $anchor + $offset}]
+        lappend events [list $data_time $data $data_slew] [list $anchor $clock $clock_slew] \
+            [list [expr {$anchor + $half}] $clock $clock_slew]
+        set from [expr {$anchor - $far - $data_ramp - 0.01}]
+        set to [expr {$anchor + $half - $clock_ramp / 2 - 0.02}]
+        # setup cases store the new level, hold cases keep the old one
+        set level [expr {[string match setup_* $name] ? $data_edge : !$data_edge}]
+        dict set cycles $name [dict create from $from to $to data_edge $data_edge level $level]
+        set anchor [expr {$anchor + $length}]
+    }
+    set stop [expr {$anchor - $half}]
+    return [list $events $cycles $stop]
+}
+
+proc tidal::char::latch::constraint_measures {recipe cycles vdd} {
+    lassign [tidal::char::latch_names $recipe] data clock output
+    set d [string tolower $data]
+    set q [string tolower $output]
+    set measures {}
+    set optional {}
+    dict for {name cycle} $cycles {
+        set from [expr {[dict get $cycle from] * 1e-9}]
+        set to [expr {[dict get $cycle to] * 1e-9}]
+        lappend measures [tidal::char::measure_at ${name}_end v($q) $to]
+        if {[string match setup_* $name]} {
+            set edge [dict get $cycle data_edge]
+            lappend measures [tidal::char::measure_delay ${name}_delay $d $edge $q $edge $from $vdd]
+            lappend optional ${name}_delay
+        } else {
+            set kind [expr {[dict get $cycle level] ? "min" : "max"}]
+            lappend measures [tidal::char::measure_extreme ${name}_peak $kind v($q) $from $to]
+        }
+    }
+    return [list $measures $optional]
+}
+
+# Which of the four cases work, from one point's values.
+proc tidal::char::latch::verdicts {recipe cycles values settled vdd point} {
+    set search [dict get $recipe search]
+    set found [dict create]
+    dict for {name cycle} $cycles {
+        set level [dict get $cycle level]
+        set final [tidal::char::share [dict get $values ${name}_end] $level $vdd]
+        if {[string match setup_* $name]} {
+            dict set found $name [tidal::char::setup_works $final [dict get $values ${name}_delay] \
+                [dict get $settled $name] [dict get $search pushout] $point]
+        } else {
+            set glitch [expr {1.0 - [tidal::char::share [dict get $values ${name}_peak] $level $vdd]}]
+            dict set found $name [tidal::char::hold_works $final $glitch [dict get $search glitch]]
+        }
+    }
+    return $found
+}
+
+proc tidal::char::latch_constraints {sessionName recipe corner results} {
+    upvar 1 $sessionName session
+    lassign [latch_names $recipe] data clock output
+    set vdd [dict get $corner vdd]
+    set slews [dict get $recipe constraint_slews]
+    set load [lindex [dict get $recipe loads] 0]
+    set search [dict get $recipe search]
+    set names {setup_rise setup_fall hold_rise hold_fall}
+    set guess [dict create]
+    foreach name $names {
+        dict set guess $name [expr {[dict get $search guess_ps] / 1000.0}]
+    }
+
+    # snake order, so that each point starts from its neighbour's result
+    set order {}
+    foreach data_slew $slews row {0 1 2} {
+        set columns [expr {$row % 2 ? [lreverse $slews] : $slews}]
+        foreach clock_slew $columns {
+            lappend order [list $data_slew $clock_slew]
+        }
+    }
+
+    set found [dict create]
+    foreach pair $order {
+        lassign $pair data_slew clock_slew
+        set point "constraint/[dict get $corner name]/$data=$data_slew/$clock=$clock_slew"
+        set far [expr {2.0 + ($data_slew + $clock_slew) / $tidal::char::ramp_share}]
+
+        # the reference run: every case far from its limit, which must work
+        set offsets [dict create]
+        foreach name $names {
+            dict set offsets $name $far
+        }
+        lassign [latch::constraint_sequence $recipe $data_slew $clock_slew $load $far $offsets] events cycles stop
+        lassign [latch::constraint_measures $recipe $cycles $vdd] measures optional
+        set sources [sources $recipe $events $stop $vdd [dict create $data 0 $clock 1]]
+        set values [transient session $point/reference $sources $load [expr {$stop * 1e-9}] $measures $optional]
+        set settled [dict create]
+        foreach name {setup_rise setup_fall} {
+            dict set settled $name [dict get $values ${name}_delay]
+        }
+        set verdict [latch::verdicts $recipe $cycles $values $settled $vdd $point/reference]
+        dict for {name works} $verdict {
+            if {!$works} {
+                tidal::fail "point $point: the $name case fails even $far ns from the edge"
+            }
+        }
+
+        set searches [dict create]
+        foreach name $names {
+            set start [dict get $guess $name]
+            set step [expr {max([dict get $search first_step_ps] / 1000.0, 0.1 * abs($start))}]
+            dict set searches $name [search_new $start $step [expr {[dict get $search resolution_ps] / 1000.0}] \
+                [dict get $search fraction] [dict get $search most_steps]]
+        }
+        set round 0
+        while {1} {
+            set open [lmap name $names {expr {[search_done [dict get $searches $name]] ? [continue] : $name}}]
+            if {[llength $open] == 0} {
+                break
+            }
+            incr round
+            if {$round > [dict get $search most_steps]} {
+                tidal::fail "point $point: [join $open {, }] did not converge in [dict get $search most_steps] steps"
+            }
+            foreach name $names {
+                set next [dict get $searches $name next]
+                if {$name ni $open} {
+                    set next [dict get $searches $name pass]
+                }
+                if {abs($next) > $far} {
+                    tidal::fail "point $point: the $name search left the $far ns that the sequence allows"
+                }
+                dict set offsets $name $next
+            }
+            lassign [latch::constraint_sequence $recipe $data_slew $clock_slew $load $far $offsets] events cycles stop
+            set sources [sources $recipe $events $stop $vdd [dict create $data 0 $clock 1]]
+            set values [transient session $point/$round $sources $load [expr {$stop * 1e-9}] $measures $optional]
+            set verdict [latch::verdicts $recipe $cycles $values $settled $vdd $point/$round]
+            foreach name $open {
+                dict set searches $name [search_step [dict get $searches $name] [dict get $verdict $name]]
+            }
+        }
+        foreach name $names {
+            set value [dict get $searches $name pass]
+            dict set found $name $data_slew $clock_slew $value
+            dict set guess $name $value
+        }
+    }
+
+    set timing [dict get $results timing]
+    foreach kind {setup hold} {
+        set entry [dict create pin $data related $clock type ${kind}_falling tables {}]
+        foreach edge {rise fall} {
+            set rows {}
+            foreach data_slew $slews {
+                set row {}
+                foreach clock_slew $slews {
+                    lappend row [dict get $found ${kind}_$edge $data_slew $clock_slew]
+                }
+                lappend rows $row
+            }
+            dict set entry tables ${edge}_constraint $rows
+        }
+        lappend timing $entry
+    }
+    dict set results timing $timing
+    return $results
+}
+
+# Pulse width of GATE high
+
+# Per slew, two cycles: GATE pulses high with D already at the new level,
+# once to store a 1 and once to store a 0. A wide pulse after each cycle
+# passes D again, so that a cycle that failed leaves the next one its start.
+proc tidal::char::latch::pulse_sequence {recipe slews load far widths} {
+    lassign [tidal::char::latch_names $recipe] data clock output
+    set events {}
+    set cycles {}
+    set longest [expr {[tcl::mathfunc::max {*}$slews] / $tidal::char::ramp_share}]
+    set settle [tidal::char::spacing $recipe 0 $load]
+    set time [expr {$longest + 0.5}]
+    # close the latch on D = 0
+    lappend events [list $time $clock [lindex $slews 0]]
+    set time [expr {$time + $longest + $settle}]
+    foreach slew $slews index {0 1} {
+        set ramp [expr {$slew / $tidal::char::ramp_share}]
+        foreach level {1 0} {
+            set name "pulse${level}_$index"
+            set width [dict get $widths $name]
+            if {$width > $far || $width <= 0} {
+                tidal::fail "the pulse width $width ns is outside (0, $far] ns"
+            }
+            lappend events [list $time $data $slew]
+            set start [expr {$time + $ramp + $settle}]
+            lappend events [list $start $clock $slew] [list [expr {$start + $width}] $clock $slew]
+            set from [expr {$start - $ramp / 2 - 0.01}]
+            set restore [expr {$start + $far + $ramp + $settle}]
+            lappend events [list $restore $clock $slew] [list [expr {$restore + $far}] $clock $slew]
+            dict set cycles $name [dict create from $from to [expr {$restore - $ramp / 2 - 0.02}] level $level start $start]
+            set time [expr {$restore + $far + $ramp + $settle}]
+        }
+    }
+    return [list $events $cycles $time]
+}
+
+proc tidal::char::latch_pulses {sessionName recipe corner results} {
+    upvar 1 $sessionName session
+    lassign [latch_names $recipe] data clock output
+    set vdd [dict get $corner vdd]
+    set slews [dict get $recipe pulse_slews]
+    set load [lindex [dict get $recipe loads] 0]
+    set search [dict get $recipe search]
+    set g [string tolower $clock]
+    set q [string tolower $output]
+    set far [expr {2.0 + 2 * [tcl::mathfunc::max {*}$slews] / $tidal::char::ramp_share}]
+    set point "pulse/[dict get $corner name]/$clock"
+
+    set widths [dict create]
+    foreach index {0 1} {
+        foreach level {1 0} {
+            dict set widths pulse${level}_$index $far
+        }
+    }
+    set measure_list {}
+    lassign [latch::pulse_sequence $recipe $slews $load $far $widths] events cycles stop
+    dict for {name cycle} $cycles {
+        set level [dict get $cycle level]
+        set from [expr {[dict get $cycle from] * 1e-9}]
+        lappend measure_list [measure_at ${name}_end v($q) [expr {[dict get $cycle to] * 1e-9}]]
+        lappend measure_list [measure_crossing ${name}_delay $q $level $from [expr {[dict get $cycle start] * 1e-9}] $vdd]
+    }
+    set optional [lmap name [dict keys $cycles] {string cat $name _delay}]
+    set sources [sources $recipe $events $stop $vdd [dict create $data 0 $clock 1]]
+    set values [transient session $point/reference $sources $load [expr {$stop * 1e-9}] $measure_list $optional]
+    set settled [dict create]
+    dict for {name cycle} $cycles {
+        set final [share [dict get $values ${name}_end] [dict get $cycle level] $vdd]
+        if {$final < 0.9 || [dict get $values ${name}_delay] < 0} {
+            tidal::fail "point $point: the $name case fails with a pulse of $far ns"
+        }
+        dict set settled $name [dict get $values ${name}_delay]
+    }
+
+    set searches [dict create]
+    foreach slew $slews index {0 1} {
+        set start [expr {$slew / $tidal::char::ramp_share + 0.05}]
+        foreach level {1 0} {
+            dict set searches pulse${level}_$index [search_new $start [expr {max([dict get $search first_step_ps] / 1000.0, 0.1 * $start)}] \
+                [expr {[dict get $search resolution_ps] / 1000.0}] [dict get $search fraction] [dict get $search most_steps]]
+        }
+    }
+    set names [dict keys $searches]
+    set round 0
+    while {1} {
+        set open [lmap name $names {expr {[search_done [dict get $searches $name]] ? [continue] : $name}}]
+        if {[llength $open] == 0} {
+            break
+        }
+        incr round
+        if {$round > [dict get $search most_steps]} {
+            tidal::fail "point $point: [join $open {, }] did not converge in [dict get $search most_steps] steps"
+        }
+        foreach name $names {
+            set next [expr {$name in $open ? [dict get $searches $name next] : [dict get $searches $name pass]}]
+            if {$next > $far || $next <= 0} {
+                tidal::fail "point $point: the $name search left (0, $far] ns"
+            }
+            dict set widths $name $next
+        }
+        lassign [latch::pulse_sequence $recipe $slews $load $far $widths] events cycles stop
+        set sources [sources $recipe $events $stop $vdd [dict create $data 0 $clock 1]]
+        set values [transient session $point/$round $sources $load [expr {$stop * 1e-9}] $measure_list $optional]
+        foreach name $open {
+            set cycle [dict get $cycles $name]
+            set final [share [dict get $values ${name}_end] [dict get $cycle level] $vdd]
+            set works [setup_works $final [dict get $values ${name}_delay] [dict get $settled $name] \
+                [dict get $search pushout] $point/$round]
+            dict set searches $name [search_step [dict get $searches $name] $works]
+        }
+    }
+    set row {}
+    foreach index {0 1} {
+        lappend row [expr {max([dict get $searches pulse1_$index pass], [dict get $searches pulse0_$index pass])}]
+    }
+    set timing [dict get $results timing]
+    lappend timing [dict create pin $clock related $clock type min_pulse_width tables [dict create rise_constraint $row]]
+    dict set results timing $timing
+    return $results
+}
