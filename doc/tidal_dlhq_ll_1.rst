@@ -64,6 +64,44 @@ The GATE to gb pMOS is on no arc to Q, since the falling GATE edge only closes t
 
 The output stage is weaker than that of sg13g2_dlhq_1 (pMOS 0.39 um against 1.12 um), so the delay ratio grows with the load. The load and slew of compare_dlhq_ll_1, and the max_capacitance of the Liberty, must account for it.
 
+Timing
+------
+
+The Liberty of both corners comes from ``tclsh tidal.tcl char -corner tt,ss tidal_dlhq_ll_1`` on the extracted netlist (doc/characterisation.rst). At input slew 0.174 ns and a load of 0.039 pF its delays stand beside the kit's Liberty of sg13g2_dlhq_1 as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - tt, this cell (ps)
+     - tt, sg13g2_dlhq_1 (ps)
+     - ss, this cell (ps)
+     - ss, sg13g2_dlhq_1 (ps)
+   * - D to Q rise
+     - 523
+     - 342
+     - 826
+     - 515
+   * - D to Q fall
+     - 494
+     - 302
+     - 764
+     - 461
+   * - GATE to Q rise
+     - 634
+     - 316
+     - 995
+     - 475
+   * - GATE to Q fall
+     - 535
+     - 308
+     - 821
+     - 472
+
+GATE to Q rise is 2.0 times the kit's figure at tt and 2.1 times at ss at this point, so the latch is at or past the delay limit of the specification before compare_dlhq_ll_1 has measured both cells on extracted netlists. The weak output stage also puts the rising output slew past the 2.5074 ns end of the slew index at 0.223 pF (tt) and 0.141 pF (ss), and the Liberty's max_capacitance is set there instead of the kit's 0.3 pF.
+
+GATE reaches the storage loop through two small inverters, so the latch closes well after the 50 % point of the falling GATE edge. The hold time of a rising D is 0.20 ns at the fastest slews at tt and grows to 0.96 ns with a 2.5 ns GATE slew, where the kit's hold times are negative. A rising D may arrive up to 0.15 ns after GATE falls and still be stored. The minimum GATE pulse is 0.116 ns at tt and 0.171 ns at ss at the fastest slew.
+
 Layout
 ------
 

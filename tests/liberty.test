@@ -354,4 +354,26 @@ test interpolate-4 {bilinear interpolation takes rows along the first axis} -bod
         [near [tidal::verilog::bilinear $axis $axis $rows 0.174 0.0186] 0.4]
 } -result {1 1 1}
 
+
+# the committed views that char wrote
+test views-1 {OpenSTA and Yosys read the committed libraries with no message} -body {
+    set found {}
+    foreach corner {tt ss} {
+        set file [file join $root views lib tidalclock_$corner.lib]
+        lappend found [lrange [sta_read $file tidalclock_$corner/tidal_dlhq_ll_1] 0 1] [yosys_read $file]
+    }
+    set found
+} -result {{0 0} {0 {} 0 0} {0 0} {0 {} 0 0}}
+
+test views-2 {each committed specify delay is the typical Liberty entry of the third slew and second load} -body {
+    set model [tidal::read_file [file join $root views verilog tidal_dlhq_ll_1.v]]
+    set committed [liberty_tables [tidal::read_file [file join $root views lib tidalclock_tt.lib]]]
+    regexp {\(D => Q\) = \((\S+), (\S+)\);} $model - d_rise d_fall
+    regexp {\(posedge GATE => \(Q \+: D\)\) = \((\S+), (\S+)\);} $model - g_rise g_fall
+    list [expr {$d_rise == [lindex [dict get $committed {Q D combinational cell_rise}] 2 1]}] \
+        [expr {$d_fall == [lindex [dict get $committed {Q D combinational cell_fall}] 2 1]}] \
+        [expr {$g_rise == [lindex [dict get $committed {Q GATE rising_edge cell_rise}] 2 1]}] \
+        [expr {$g_fall == [lindex [dict get $committed {Q GATE rising_edge cell_fall}] 2 1]}]
+} -result {1 1 1 1}
+
 cleanupTests

@@ -214,6 +214,10 @@ proc tidal::char::parse_recipe {text cell} {
             tidal::fail "the recipe of $cell has no number for search $key"
         }
     }
+    set steps [dict get $body search most_steps]
+    if {![string is integer -strict $steps] || $steps < 1} {
+        tidal::fail "the recipe of $cell has '$steps' for search most_steps, which is no count"
+    }
     foreach key {base_ns per_pf_ns} {
         if {![dict exists $body settle $key] || ![string is double -strict [dict get $body settle $key]]} {
             tidal::fail "the recipe of $cell has no number for settle $key"
@@ -257,8 +261,9 @@ proc tidal::char::lef_area {cell} {
 # Input waveforms
 
 # Straight ramps, each given by the time of its 50 % point and its 20 % to
-# 80 % slew, added up and clipped to the rails, so that a pulse narrower than
-# its ramps becomes a triangle. Returns the PWL pairs of the source.
+# 80 % slew, added up and clipped to the rails. A pulse narrower than its
+# ramps so never reaches the rail: it stands at width / ramp of the swing.
+# Returns the PWL pairs of the source.
 proc tidal::char::pwl {initial edges low high stop} {
     variable ramp_share
     set times [list 0.0 $stop]
@@ -357,7 +362,11 @@ proc tidal::char::open_session {dir deck} {
     fconfigure $channel -buffering line
     set log [open [file join $dir session.log] w]
     set session [dict create channel $channel log $log transients 0 seconds 0.0 dir $dir]
-    send session [list "echo ready"]
+    set output [send session [list "echo ready"]]
+    if {[set line [solver_error $output]] ne ""} {
+        close_session session
+        tidal::fail "ngspice could not load [file tail $deck]: '$line' (see [file join $dir session.log])"
+    }
     return $session
 }
 
@@ -367,11 +376,16 @@ proc tidal::char::send {sessionName commands} {
     upvar 1 $sessionName session
     set channel [dict get $session channel]
     set log [dict get $session log]
-    foreach command $commands {
-        puts $channel $command
-        puts $log "> $command"
+    try {
+        foreach command $commands {
+            puts $channel $command
+            puts $log "> $command"
+        }
+        puts $channel "echo @@end"
+    } trap POSIX {message} {
+        flush $log
+        return -code error -errorcode {TIDAL TRUNCATED} "ngspice is gone ($message)"
     }
-    puts $channel "echo @@end"
     set output {}
     while {1} {
         if {[gets $channel line] < 0} {
@@ -423,6 +437,7 @@ proc tidal::char::transient {sessionName point sources load stop measures {optio
         }
         append line " $name=\$&$name"
     }
+    append line " end"
     lappend commands $line "destroy all"
     set started [clock milliseconds]
     try {
@@ -434,16 +449,33 @@ proc tidal::char::transient {sessionName point sources load stop measures {optio
     dict incr session transients
     dict set session seconds [expr {[dict get $session seconds] + $seconds}]
     puts [dict get $session log] "# point $point took $seconds s"
-    foreach line [split $output \n] {
-        if {[regexp -nocase {timestep too small|simulation\(s\) aborted|singular matrix|no such vector|unknown parameter} $line]} {
-            tidal::fail "point $point: ngspice says '[string trim $line]' (see [file join [dict get $session dir] session.log])"
-        }
+    if {[set line [solver_error $output]] ne ""} {
+        tidal::fail "point $point: ngspice says '$line' (see [file join [dict get $session dir] session.log])"
     }
     return [read_point $output $point [lmap measure $measures {lindex $measure 0}]]
 }
 
-# A point is taken only when its line is there once, whole, and every
-# expected value on it is a number.
+# The first line of ngspice's output that voids a run, or nothing. A failed
+# measurement is left to the reader, which refuses a missing value unless the
+# search expected it.
+proc tidal::char::solver_error {output} {
+    foreach line [split $output \n] {
+        set line [string trim $line]
+        if {[regexp -nocase {no such (device|vector|variable)} $line]} {
+            return $line
+        }
+        if {[regexp -nocase {meas(ure)?\M} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^(error|fatal)\M|timestep too small|simulation\(s\) aborted|singular matrix|no circuit loaded|aren't any circuits|unknown parameter|could not find|unable to open} $line]} {
+            return $line
+        }
+    }
+    return ""
+}
+
+# A point is taken only when its line is there once, whole (it ends with the
+# word end), and every expected value on it is a number.
 proc tidal::char::read_point {text point names} {
     set lines [regexp -all -inline -line "^point [string map {. \\.} $point] .*$" $text]
     if {[llength $lines] == 0} {
@@ -452,8 +484,12 @@ proc tidal::char::read_point {text point names} {
     if {[llength $lines] > 1} {
         tidal::fail "point $point: more than one line of measurements"
     }
+    set words [split [string trim [lindex $lines 0]]]
+    if {[lindex $words end] ne "end"} {
+        tidal::fail "point $point: the line of measurements is cut short"
+    }
     set values [dict create]
-    foreach word [lrange [lindex $lines 0] 2 end] {
+    foreach word [lrange $words 2 end-1] {
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.*)$} $word - name value]} {
             tidal::fail "point $point: cannot read '$word'"
         }
@@ -514,8 +550,8 @@ proc tidal::char::measure_extreme {name kind signal from to} {
 # Criteria
 
 # A setup case works when Q ends at the new value and its D to Q delay is at
-# most the pushout over the settled delay. The delay is -1 when Q never
-# crossed, which is only possible when Q ends wrong.
+# most the pushout over the settled delay. When Q ends wrong, its level alone
+# decides, whatever crossing the delay found.
 proc tidal::char::setup_works {final_share delay settled pushout point} {
     if {$final_share < 0.9} {
         return 0

@@ -102,9 +102,13 @@ proc tidal::char::latch_tables {sessionName recipe corner results} {
                     arc_* {
                         set related [expr {$purpose eq "arc_d" ? $data : $clock}]
                         set out [expr {$level ? "rise" : "fall"}]
-                        if {![dict exists $tables $related cell_$out $slew $load]} {
-                            dict set tables $related cell_$out $slew $load [expr {[dict get $values delay$k] * 1e9}]
-                            dict set tables $related ${out}_transition $slew $load [expr {[dict get $values slew$k] * 1e9}]
+                        # the slower of the events that make the same arc
+                        foreach {table key} [list cell_$out delay$k ${out}_transition slew$k] {
+                            set value [expr {[dict get $values $key] * 1e9}]
+                            if {[dict exists $tables $related $table $slew $load]} {
+                                set value [expr {max($value, [dict get $tables $related $table $slew $load])}]
+                            }
+                            dict set tables $related $table $slew $load $value
                         }
                         # the load's own CV2 is drawn from VDD on a rising output
                         set internal [expr {$level ? $joules - $load * 1e-12 * $vdd * $vdd : $joules}]

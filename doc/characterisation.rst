@@ -1,0 +1,87 @@
+Characterisation
+================
+
+``tclsh tidal.tcl char -corner tt,ss CELL`` gives each cell its Liberty and Verilog timing from the netlist that ``signoff extract`` writes, which is the netlist that the sign-off simulates again. One ngspice session runs for each cell and corner, in build/char/CELL/CORNER, with one thread. The sessions of a cell's two corners run side by side, and as many sessions run at once as the machine has cores.
+
+The deck loads the kit's model sections for the corner (cornerMOSlv.lib mos_tt or mos_ss, the typical resistor and capacitor sections and the diode section of the corner), sets ``.temp`` and ``.param vdd`` from the locked limits file, and instantiates the cell with a source on each input and a capacitor on the output. ``char`` drives the session through a pipe. For each transient it sets the load with ``alterparam`` and ``reset``, replaces the input waveforms with ``alter``, runs ``tran`` and the ``meas`` statements, and has ngspice print one line for the point. The whole exchange is kept in session.log beside the deck.
+
+The reader takes a point only when its line is there once and every expected value on it is a number. A missing line, a non-numeric value, an extra value, a session that ends early, or a solver error stops ``char`` with the point named. Nothing is written to views/ unless every cell and corner finished.
+
+Thresholds and waveforms
+------------------------
+
+The thresholds are the kit's: delay at 50 % of the swing, slew from 20 % to 80 %, and slew_derate_from_library 1.0. Inputs are straight ramps whose 20 % to 80 % time is the table's slew, so a ramp lasts slew / 0.6. Overlapping ramps on one input are added and clipped to the rails, so that a pulse narrower than its ramps is a triangle.
+
+Tables
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty item
+     - Points
+     - Method
+   * - delay and slew
+     - 7 input slews (0.0186 to 2.5074 ns) by 7 loads (0.001 to 0.3 pF)
+     - one transient for each point, which makes every arc's rising and falling output
+   * - internal power
+     - the same points, and the 7 slews for an input's own power
+     - energy from VDD over each event's window, less the standing current, and less the load's CV2 on a rising output
+   * - pin capacitance
+     - slew 0.0966 ns, load 0.001 pF
+     - charge over swing, rising and falling apart, the mean over the events of the table transient
+   * - setup and hold
+     - 3 data slews by 3 clock slews (0.0186, 0.3294 and 2.5074 ns), load 0.001 pF
+     - a search per kind of cell, below
+   * - min_pulse_width
+     - the fastest and slowest slew, load 0.001 pF
+     - a search per kind of cell, below
+   * - max_capacitance
+     - derived from the slew tables
+     - the largest load at which no output slew passes the last slew of the index, at most the recipe's value
+
+Each event of a table transient must have settled to within 2 % of its level before the next one. The recipe's settle time (a fixed time and a time per pF of load) sets the gaps, and a point that does not settle stops ``char``.
+
+Searches
+--------
+
+A latch works in a setup case when Q ends at the value that D had before GATE fell and its D to Q delay is at most 10 % over its settled value. It works in a hold case when Q ends at the stored value and never moves more than 10 % of the swing away from it. A GATE pulse works when Q ends at the new value with a GATE to Q delay at most 10 % over that of a long pulse.
+
+One transient holds four cycles, one for each search (setup and hold, D rising and falling), so the four searches of a table point step together. A wide GATE pulse after each pulse cycle, and the reopening GATE after each constraint cycle, pass D again, so that a case that failed leaves the next cycle its starting state. The first transient of each point puts every case far from its limit and gives the settled delays. Each search starts from the result of the neighbouring table point, in snake order over the table, doubles its step until the result changes, and then halves the bracket until it is at most 0.2 ps or 5 % of the value, whichever is larger. The value written is the passing end of the bracket.
+
+Budget
+------
+
+The cost is counted in transients. A recipe's budget is its table points and, for each constraint point and the pulse search, one reference transient and the recipe's most_steps. It must stay at most 400 for each cell and corner, which a unit test holds, and ``char`` stops when a run takes more than its recipe allows.
+
+The run of ``tclsh tidal.tcl char -corner tt,ss tidal_dlhq_ll_1`` on this machine took 164 transients in 221 s at tt and 160 transients in 211 s at ss.
+
+Recipe
+------
+
+cells/CELL/CELL.char.tcl is a list of keys and values. Lines that start with # are comments.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Value
+   * - kind
+     - latch (the kinds of the later cells are added with them)
+   * - pins, storage, clock, data, output
+     - the pins in port order with their direction, the Liberty storage group, and the roles of the pins
+   * - arcs
+     - the delay arcs with their timing_type and timing_sense
+   * - slews, loads, constraint_slews, pulse_slews
+     - the table indices, in ns and pF
+   * - max_capacitance
+     - the most the output may be given
+   * - settle
+     - base_ns and per_pf_ns, the time an event is given to settle
+   * - search
+     - resolution_ps, fraction, first_step_ps, most_steps, pushout, glitch, guess_ps
+
+Views
+-----
+
+views/lib/tidalclock_tt.lib and tidalclock_ss.lib are whole libraries, with the area taken from the LEF. views/verilog/CELL.v is a behavioural model with a specify block. Its delays are the typical corner's table entries at input slew 0.174 ns and the second load, its ``$setuphold`` values the larger of the rise and fall constraint interpolated at 0.174 ns on both axes, and its ``$width`` the pulse width interpolated at 0.174 ns. Every one of these files says on its first line which command wrote it. Leakage entries are added by ``leak``, which is not built yet.
