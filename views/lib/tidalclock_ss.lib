@@ -192,7 +192,7 @@ library (tidalclock_ss) {
           values ( \
             "0.254124, 0.571489, 0.771002, 1.09264, 1.63049, 2.52584, 4.01597", \
             "0.280722, 0.598123, 0.797655, 1.11923, 1.65721, 2.55258, 4.04325", \
-            "0.308898, 0.626214, 0.825758, 1.14743, 1.6854, 2.58077, 4.07063", \
+            "0.308898, 0.626214, 0.825758, 1.14743, 1.6854, 2.58077, 4.07137", \
             "0.366883, 0.683954, 0.883525, 1.20524, 1.74322, 2.6384, 4.12801", \
             "0.477476, 0.796453, 0.995947, 1.31765, 1.85585, 2.75142, 4.24286", \
             "0.652659, 0.984006, 1.18354, 1.50553, 2.04301, 2.93861, 4.43033", \
@@ -203,13 +203,13 @@ library (tidalclock_ss) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0634579, 0.451272, 0.721292, 1.1687, 1.92076, 3.18758, 5.29755", \
-            "0.063279, 0.451259, 0.720876, 1.16852, 1.92225, 3.18785, 5.29386", \
-            "0.0633316, 0.451206, 0.720853, 1.16871, 1.92241, 3.18798, 5.2981", \
-            "0.0633809, 0.451242, 0.720859, 1.16868, 1.92213, 3.18596, 5.3004", \
-            "0.0683538, 0.451567, 0.720857, 1.16856, 1.92211, 3.18958, 5.30046", \
-            "0.0820276, 0.455621, 0.722802, 1.16848, 1.92434, 3.19117, 5.30211", \
-            "0.106784, 0.467586, 0.73044, 1.16973, 1.92128, 3.18665, 5.30167" \
+            "0.0634579, 0.451569, 0.721494, 1.1687, 1.92415, 3.19084, 5.30664", \
+            "0.063298, 0.451259, 0.721667, 1.16852, 1.92229, 3.18841, 5.29707", \
+            "0.0633316, 0.451581, 0.721429, 1.16871, 1.92431, 3.19231, 5.30594", \
+            "0.0634754, 0.451583, 0.720859, 1.16868, 1.92441, 3.19242, 5.30682", \
+            "0.0683538, 0.451759, 0.721598, 1.16856, 1.92281, 3.19275, 5.30525", \
+            "0.0822358, 0.455621, 0.72306, 1.16921, 1.92434, 3.19223, 5.30397", \
+            "0.106872, 0.467586, 0.730528, 1.17066, 1.92549, 3.18665, 5.30167" \
           );
         }
         cell_fall (delay) {

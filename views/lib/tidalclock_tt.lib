@@ -179,7 +179,7 @@ library (tidalclock_tt) {
     pin (Q) {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.2227;
+      max_capacitance : 0.2226;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       timing () {
@@ -190,26 +190,26 @@ library (tidalclock_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.152298, 0.350899, 0.475322, 0.677325, 1.01438, 1.57642, 2.51388", \
+            "0.152298, 0.350899, 0.475322, 0.677325, 1.01452, 1.57672, 2.51388", \
             "0.175786, 0.374323, 0.498773, 0.70081, 1.03864, 1.60019, 2.53771", \
             "0.200538, 0.398977, 0.523438, 0.725358, 1.06334, 1.62511, 2.56285", \
-            "0.247868, 0.447104, 0.571536, 0.773502, 1.11151, 1.67357, 2.60807", \
-            "0.321187, 0.526167, 0.650689, 0.852628, 1.19015, 1.75166, 2.68754", \
-            "0.425368, 0.643428, 0.768402, 0.970576, 1.30784, 1.86924, 2.8061", \
-            "0.569064, 0.812925, 0.939417, 1.1419, 1.47953, 2.04084, 2.97643" \
+            "0.247868, 0.447104, 0.571536, 0.773502, 1.11151, 1.67357, 2.60904", \
+            "0.321187, 0.526167, 0.650689, 0.852628, 1.19015, 1.75207, 2.68908", \
+            "0.425368, 0.643428, 0.768402, 0.970576, 1.30784, 1.86958, 2.80625", \
+            "0.569064, 0.812925, 0.939417, 1.1419, 1.47953, 2.04125, 2.97643" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0389982, 0.284748, 0.45636, 0.740528, 1.22143, 2.02484, 3.36499", \
-            "0.0390708, 0.284921, 0.45628, 0.740776, 1.22168, 2.0237, 3.37168", \
-            "0.0391, 0.284933, 0.456233, 0.739955, 1.22289, 2.02902, 3.37112", \
-            "0.0414489, 0.284737, 0.456458, 0.739417, 1.22277, 2.02653, 3.37479", \
-            "0.0483231, 0.286492, 0.456885, 0.739548, 1.22029, 2.02669, 3.37031", \
-            "0.060672, 0.291863, 0.460376, 0.741479, 1.22218, 2.02346, 3.36972", \
-            "0.0793167, 0.304276, 0.46759, 0.746098, 1.22209, 2.02489, 3.36964" \
+            "0.0390945, 0.284748, 0.456623, 0.740816, 1.22293, 2.02856, 3.37408", \
+            "0.0390732, 0.284921, 0.456653, 0.740776, 1.22269, 2.02929, 3.37485", \
+            "0.0391663, 0.284933, 0.456613, 0.740038, 1.22289, 2.02906, 3.37438", \
+            "0.0415157, 0.284877, 0.456691, 0.740767, 1.22277, 2.02839, 3.37479", \
+            "0.0483231, 0.286532, 0.456885, 0.740634, 1.22337, 2.02669, 3.37031", \
+            "0.060672, 0.291863, 0.460376, 0.742156, 1.22324, 2.0288, 3.36972", \
+            "0.0795092, 0.304276, 0.46759, 0.746356, 1.22209, 2.02742, 3.3715" \
           );
         }
         cell_fall (delay) {
