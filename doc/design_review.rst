@@ -31,7 +31,7 @@ Three reviewers worked through the architecture before any cell was drawn and fo
      - A constraint searched for by a 10 % growth of clock-to-output delay has no output edge when a latch closes, misses a shortened clock gate pulse, and a coarse bracket near zero still works 30 % short of the value.
      - high
      - A criterion for each kind of cell (stored value and glitch for latches, full or no pulse for clock gates, pushout for the flip-flop), a search seeded from the neighbouring point, and a bracket of at most 0.2 ps or 5 % of the value.
-     - Not built yet: ``char`` and the arcs check are on signoff/pending.
+     - tests/char.test (planted glitches of 9.5 and 10.5 % and pushouts of 9.5 and 10.5 % through ngspice with the library's own measurements, the search's bracket just past and at its limit); the arcs check of ``signoff run signoff/central.toml`` at tt and ss, which simulated each setup, hold and pulse width table of tidal_dlhq_ll_1 at one grid point and found the cell working just past the stated value and disturbed 30 % short of it. The clock gate and flip-flop criteria come with their cells.
    * - 5
      - Leakage read 100 ns after a write sequence is the single-device value, about four times too high, because the middle node of an off stack settles over microseconds.
      - high
@@ -41,7 +41,7 @@ Three reviewers worked through the architecture before any cell was drawn and fo
      - The characterisation of the whole library on two cores exceeded the hour given to CI, and the central cells were judged only at the end.
      - high
      - CI signs off the central configuration first and stops on a failure, then the whole library. Characterisation is budgeted in transients per cell and corner.
-     - ``make test`` runs signoff/central.toml before signoff/tidalclock.toml and prints each stage's time. The transient budget comes with ``char``.
+     - ``make test`` runs signoff/central.toml before signoff/tidalclock.toml and prints each stage's time. ``char`` prints the transients and seconds of each cell and corner, and tests/char.test fails when a recipe's budget passes 400 transients (tidal_dlhq_ll_1: at most 219, 164 at tt and 160 at ss in the run that made the committed Liberty).
    * - 7
      - sg13g2_lgcp_1 leaks most with CLK, GATE and GCLK high, where the output nMOS and the NAND2's CLK pMOS are off. A clock gate treated for standby alone misses the leakage limit.
      - medium
