@@ -617,6 +617,45 @@ proc tidal::char::search_step {search works} {
     return $search
 }
 
+# a search with the recipe's step and limits
+proc tidal::char::search_for {recipe start} {
+    set search [dict get $recipe search]
+    set step [expr {max([dict get $search first_step_ps] / 1000.0, 0.1 * abs($start))}]
+    return [search_new $start $step [expr {[dict get $search resolution_ps] / 1000.0}] \
+        [dict get $search fraction] [dict get $search most_steps]]
+}
+
+# Steps several searches together, one transient a round, until every
+# bracket is narrow enough. trial is a command that is given the session,
+# the round and the value to try for each search, and returns whether each
+# case worked; a search that is done keeps its passing value. Returns the
+# passing values.
+proc tidal::char::search_together {sessionName point searches trial} {
+    upvar 1 $sessionName session
+    set names [dict keys $searches]
+    set most [dict get [lindex [dict values $searches] 0] most]
+    set round 0
+    while {1} {
+        set open [lmap name $names {expr {[search_done [dict get $searches $name]] ? [continue] : $name}}]
+        if {[llength $open] == 0} {
+            break
+        }
+        incr round
+        if {$round > $most} {
+            tidal::fail "point $point: [join $open {, }] did not converge in $most steps"
+        }
+        set values [dict create]
+        foreach name $names {
+            dict set values $name [dict get $searches $name [expr {$name in $open ? "next" : "pass"}]]
+        }
+        set verdict [{*}$trial session $round $values]
+        foreach name $open {
+            dict set searches $name [search_step [dict get $searches $name] [dict get $verdict $name]]
+        }
+    }
+    return [dict map {name search} $searches {dict get $search pass}]
+}
+
 # Worker: one cell at one corner in one ngspice session
 
 proc tidal::char::worker {cell corner_name record} {

@@ -283,6 +283,23 @@ proc tidal::char::latch::verdicts {recipe cycles values settled vdd point} {
     return $found
 }
 
+# one round of the constraint searches: the four cases at the given offsets
+proc tidal::char::latch::constraint_trial {recipe corner data_slew clock_slew far measures optional settled point sessionName round offsets} {
+    upvar 1 $sessionName session
+    lassign [tidal::char::latch_names $recipe] data clock output
+    set vdd [dict get $corner vdd]
+    set load [lindex [dict get $recipe loads] 0]
+    dict for {name offset} $offsets {
+        if {abs($offset) > $far} {
+            tidal::fail "point $point: the $name search left the $far ns that the sequence allows"
+        }
+    }
+    lassign [constraint_sequence $recipe $data_slew $clock_slew $load $far $offsets] events cycles stop
+    set sources [tidal::char::sources $recipe $events $stop $vdd [dict create $data 0 $clock 1]]
+    set values [tidal::char::transient session $point/$round $sources $load [expr {$stop * 1e-9}] $measures $optional]
+    return [verdicts $recipe $cycles $values $settled $vdd $point/$round]
+}
+
 proc tidal::char::latch_constraints {sessionName recipe corner results} {
     upvar 1 $sessionName session
     lassign [latch_names $recipe] data clock output
@@ -333,41 +350,10 @@ proc tidal::char::latch_constraints {sessionName recipe corner results} {
 
         set searches [dict create]
         foreach name $names {
-            set start [dict get $guess $name]
-            set step [expr {max([dict get $search first_step_ps] / 1000.0, 0.1 * abs($start))}]
-            dict set searches $name [search_new $start $step [expr {[dict get $search resolution_ps] / 1000.0}] \
-                [dict get $search fraction] [dict get $search most_steps]]
+            dict set searches $name [search_for $recipe [dict get $guess $name]]
         }
-        set round 0
-        while {1} {
-            set open [lmap name $names {expr {[search_done [dict get $searches $name]] ? [continue] : $name}}]
-            if {[llength $open] == 0} {
-                break
-            }
-            incr round
-            if {$round > [dict get $search most_steps]} {
-                tidal::fail "point $point: [join $open {, }] did not converge in [dict get $search most_steps] steps"
-            }
-            foreach name $names {
-                set next [dict get $searches $name next]
-                if {$name ni $open} {
-                    set next [dict get $searches $name pass]
-                }
-                if {abs($next) > $far} {
-                    tidal::fail "point $point: the $name search left the $far ns that the sequence allows"
-                }
-                dict set offsets $name $next
-            }
-            lassign [latch::constraint_sequence $recipe $data_slew $clock_slew $load $far $offsets] events cycles stop
-            set sources [sources $recipe $events $stop $vdd [dict create $data 0 $clock 1]]
-            set values [transient session $point/$round $sources $load [expr {$stop * 1e-9}] $measures $optional]
-            set verdict [latch::verdicts $recipe $cycles $values $settled $vdd $point/$round]
-            foreach name $open {
-                dict set searches $name [search_step [dict get $searches $name] [dict get $verdict $name]]
-            }
-        }
-        foreach name $names {
-            set value [dict get $searches $name pass]
+        set trial [list latch::constraint_trial $recipe $corner $data_slew $clock_slew $far $measures $optional $settled $point]
+        dict for {name value} [search_together session $point $searches $trial] {
             dict set found $name $data_slew $clock_slew $value
             dict set guess $name $value
         }
@@ -429,14 +415,35 @@ proc tidal::char::latch::pulse_sequence {recipe slews load far widths} {
     return [list $events $cycles $time]
 }
 
+# one round of the pulse searches: the four cycles at the given widths
+proc tidal::char::latch::pulse_trial {recipe corner far measures optional settled point sessionName round widths} {
+    upvar 1 $sessionName session
+    lassign [tidal::char::latch_names $recipe] data clock output
+    set vdd [dict get $corner vdd]
+    set load [lindex [dict get $recipe loads] 0]
+    dict for {name width} $widths {
+        if {$width > $far || $width <= 0} {
+            tidal::fail "point $point: the $name search left (0, $far] ns"
+        }
+    }
+    lassign [pulse_sequence $recipe [dict get $recipe pulse_slews] $load $far $widths] events cycles stop
+    set sources [tidal::char::sources $recipe $events $stop $vdd [dict create $data 0 $clock 1]]
+    set values [tidal::char::transient session $point/$round $sources $load [expr {$stop * 1e-9}] $measures $optional]
+    set verdict [dict create]
+    dict for {name cycle} $cycles {
+        set final [tidal::char::share [dict get $values ${name}_end] [dict get $cycle level] $vdd]
+        dict set verdict $name [tidal::char::setup_works $final [dict get $values ${name}_delay] [dict get $settled $name] \
+            [dict get $recipe search pushout] $point/$round]
+    }
+    return $verdict
+}
+
 proc tidal::char::latch_pulses {sessionName recipe corner results} {
     upvar 1 $sessionName session
     lassign [latch_names $recipe] data clock output
     set vdd [dict get $corner vdd]
     set slews [dict get $recipe pulse_slews]
     set load [lindex [dict get $recipe loads] 0]
-    set search [dict get $recipe search]
-    set g [string tolower $clock]
     set q [string tolower $output]
     set far [expr {2.0 + 2 * [tcl::mathfunc::max {*}$slews] / $tidal::char::ramp_share}]
     set point "pulse/[dict get $corner name]/$clock"
@@ -469,44 +476,15 @@ proc tidal::char::latch_pulses {sessionName recipe corner results} {
 
     set searches [dict create]
     foreach slew $slews index {0 1} {
-        set start [expr {$slew / $tidal::char::ramp_share + 0.05}]
         foreach level {1 0} {
-            dict set searches pulse${level}_$index [search_new $start [expr {max([dict get $search first_step_ps] / 1000.0, 0.1 * $start)}] \
-                [expr {[dict get $search resolution_ps] / 1000.0}] [dict get $search fraction] [dict get $search most_steps]]
+            dict set searches pulse${level}_$index [search_for $recipe [expr {$slew / $tidal::char::ramp_share + 0.05}]]
         }
     }
-    set names [dict keys $searches]
-    set round 0
-    while {1} {
-        set open [lmap name $names {expr {[search_done [dict get $searches $name]] ? [continue] : $name}}]
-        if {[llength $open] == 0} {
-            break
-        }
-        incr round
-        if {$round > [dict get $search most_steps]} {
-            tidal::fail "point $point: [join $open {, }] did not converge in [dict get $search most_steps] steps"
-        }
-        foreach name $names {
-            set next [expr {$name in $open ? [dict get $searches $name next] : [dict get $searches $name pass]}]
-            if {$next > $far || $next <= 0} {
-                tidal::fail "point $point: the $name search left (0, $far] ns"
-            }
-            dict set widths $name $next
-        }
-        lassign [latch::pulse_sequence $recipe $slews $load $far $widths] events cycles stop
-        set sources [sources $recipe $events $stop $vdd [dict create $data 0 $clock 1]]
-        set values [transient session $point/$round $sources $load [expr {$stop * 1e-9}] $measure_list $optional]
-        foreach name $open {
-            set cycle [dict get $cycles $name]
-            set final [share [dict get $values ${name}_end] [dict get $cycle level] $vdd]
-            set works [setup_works $final [dict get $values ${name}_delay] [dict get $settled $name] \
-                [dict get $search pushout] $point/$round]
-            dict set searches $name [search_step [dict get $searches $name] $works]
-        }
-    }
+    set trial [list latch::pulse_trial $recipe $corner $far $measure_list $optional $settled $point]
+    set widths [search_together session $point $searches $trial]
     set row {}
     foreach index {0 1} {
-        lappend row [expr {max([dict get $searches pulse1_$index pass], [dict get $searches pulse0_$index pass])}]
+        lappend row [expr {max([dict get $widths pulse1_$index], [dict get $widths pulse0_$index])}]
     }
     set timing [dict get $results timing]
     lappend timing [dict create pin $clock related $clock type min_pulse_width tables [dict create rise_constraint $row]]
