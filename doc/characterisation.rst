@@ -3,7 +3,7 @@ Characterisation
 
 ``tclsh tidal.tcl char -corner tt,ss CELL`` gives each cell its Liberty and Verilog timing from the netlist that ``signoff extract`` writes, which is the netlist that the sign-off simulates again. One ngspice session runs for each cell and corner, in build/char/CELL/CORNER, with one thread. The sessions of a cell's two corners run side by side, and as many sessions run at once as the machine has cores.
 
-The deck loads the kit's model sections for the corner (cornerMOSlv.lib mos_tt or mos_ss, the typical resistor and capacitor sections and the diode section of the corner), sets ``.temp`` and ``.param vdd`` from the locked limits file, and instantiates the cell with a source on each input and a capacitor on the output. ``char`` drives the session through a pipe. For each transient it sets the load with ``alterparam`` and ``reset``, replaces the input waveforms with ``alter``, runs ``tran`` and the ``meas`` statements, and has ngspice print one line for the point. The whole exchange is kept in session.log beside the deck.
+The deck loads the kit's model sections for the corner (cornerMOSlv.lib mos_tt or mos_ss, the typical resistor and capacitor sections and the diode section of the corner), sets ``.temp`` and ``.param vdd`` from the locked limits file, and instantiates the cell with a source on each input and a capacitor on the output. ``char`` drives the session through a pipe. For each transient it sets the load with ``alterparam`` and ``reset``, replaces the input waveforms with ``alter``, runs ``tran`` and the ``meas`` statements, and has ngspice print one line for the point. The whole exchange is kept in session.log beside the deck, and the commands alone in commands.txt, so that ``ngspice -p DECK < commands.txt`` replays the run.
 
 The reader takes a point only when its line is there once and every expected value on it is a number. A missing line, a non-numeric value, an extra value, a session that ends early, or a solver error stops ``char`` with the point named. Nothing is written to views/ unless every cell and corner finished.
 
@@ -31,21 +31,21 @@ Tables
      - slew 0.0966 ns, load 0.001 pF
      - charge over swing, rising and falling apart, the mean over the events of the table transient
    * - setup and hold
-     - 3 data slews by 3 clock slews (0.0186, 0.3294 and 2.5074 ns), load 0.001 pF
+     - 4 data slews by 4 clock slews (0.0186, 0.51636, 1.263 and 2.5074 ns, the kit's constraint index), load 0.001 pF
      - a search per kind of cell, below
    * - min_pulse_width
      - the fastest and slowest slew, load 0.001 pF
-     - a search per kind of cell, below
+     - a search per kind of cell, below, and never less than the ramp of the slew
    * - max_capacitance
      - derived from the slew tables
-     - the largest load at which no output slew passes the last slew of the index, at most the recipe's value
+     - the largest load at which no output slew passes the last slew of the index, at most the recipe's value, and the least of the corners in every Liberty file
 
-Each event of a table transient must have settled to within 2 % of its level before the next one. The recipe's settle time (a fixed time and a time per pF of load) sets the gaps, and a point that does not settle stops ``char``.
+Each event of a table transient must have settled to within 0.5 % of the swing before the next one. The recipe's settle time (a fixed time and a time per pF of load) sets the gaps, and a point that does not settle stops ``char``.
 
 Searches
 --------
 
-A latch works in a setup case when Q ends at the value that D had before GATE fell and its D to Q delay is at most 10 % over its settled value. It works in a hold case when Q ends at the stored value and never moves more than 10 % of the swing away from it. A GATE pulse works when Q ends at the new value with a GATE to Q delay at most 10 % over that of a long pulse.
+A latch works in a setup case when Q ends at the value that D had before GATE fell, its D to Q delay is at most 10 % over its settled value, and Q, once within 10 % of its new level, never falls back by more than 10 % of the swing. It works in a hold case when Q ends at the stored value and never moves more than 10 % of the swing away from it. A GATE pulse works when Q ends at the new value with a GATE to Q delay at most 10 % over that of a long pulse.
 
 One transient holds four cycles, one for each search (setup and hold, D rising and falling), so the four searches of a table point step together. A wide GATE pulse after each pulse cycle, and the reopening GATE after each constraint cycle, pass D again, so that a case that failed leaves the next cycle its starting state. The first transient of each point puts every case far from its limit and gives the settled delays. Each search starts from the result of the neighbouring table point, in snake order over the table, doubles its step until the result changes, and then halves the bracket until it is at most 0.2 ps or 5 % of the value, whichever is larger. The value written is the passing end of the bracket.
 
@@ -54,7 +54,7 @@ Budget
 
 The cost is counted in transients. A recipe's budget is its table points and, for each constraint point and the pulse search, one reference transient and the recipe's most_steps. It must stay at most 400 for each cell and corner, which a unit test holds, and ``char`` stops when a run takes more than its recipe allows.
 
-The run of ``tclsh tidal.tcl char -corner tt,ss tidal_dlhq_ll_1`` on this machine took 164 transients in 221 s at tt and 160 transients in 211 s at ss.
+The run of ``tclsh tidal.tcl char -corner tt,ss tidal_dlhq_ll_1`` that made the committed Liberty took 241 transients in 253 s at tt and 246 transients in 256 s at ss, against a budget of 338.
 
 Recipe
 ------

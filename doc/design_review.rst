@@ -41,7 +41,7 @@ Three reviewers worked through the architecture before any cell was drawn and fo
      - The characterisation of the whole library on two cores exceeded the hour given to CI, and the central cells were judged only at the end.
      - high
      - CI signs off the central configuration first and stops on a failure, then the whole library. Characterisation is budgeted in transients per cell and corner.
-     - ``make test`` runs signoff/central.toml before signoff/tidalclock.toml and prints each stage's time. ``char`` prints the transients and seconds of each cell and corner, and tests/char.test fails when a recipe's budget passes 400 transients (tidal_dlhq_ll_1: at most 219, 164 at tt and 160 at ss in the run that made the committed Liberty).
+     - ``make test`` runs signoff/central.toml before signoff/tidalclock.toml and prints each stage's time. ``char`` prints the transients and seconds of each cell and corner, and tests/char.test fails when a recipe's budget passes 400 transients (tidal_dlhq_ll_1: at most 338, 241 at tt and 246 at ss in the run that made the committed Liberty).
    * - 7
      - sg13g2_lgcp_1 leaks most with CLK, GATE and GCLK high, where the output nMOS and the NAND2's CLK pMOS are off. A clock gate treated for standby alone misses the leakage limit.
      - medium
@@ -76,7 +76,7 @@ Three reviewers worked through the architecture before any cell was drawn and fo
      - The output pull-up is a third of the kit latch's. Estimated from the kit's Liberty slope, the GATE to Q rise ratio passes 2.0 above about 30 fF at ss, and Q's slew reaches the largest Liberty slew at about 0.14 pF.
      - medium
      - The compare bench states its load and slew, and the Liberty's max_capacitance is set from the slew limit, not copied from the kit.
-     - Open: compare_dlhq_ll_1 and ``char`` are on signoff/pending.
+     - ``char`` sets max_capacitance from the slew tables (0.223 pF at tt, 0.141 pF at ss, and 0.141 pF in both Liberty files); char-maxcap-1 to char-maxcap-5 in tests/char.test. compare_dlhq_ll_1 is on signoff/pending.
    * - 14
      - The plan's breakdown of the binding state named the output nMOS's gate current as off current and left out the GATE to gb pMOS, which is off there.
      - medium
@@ -102,3 +102,68 @@ Three reviewers worked through the architecture before any cell was drawn and fo
      - low
      - ``.nodeset`` on the storage nets of both cells, as the leakage method requires, and a check of Q in each state.
      - Open: ``leak`` is on signoff/pending.
+
+Review of the characteriser
+---------------------------
+
+The characteriser departs from the architecture in how it drives ngspice (through a pipe, since each search chooses its next transient from the last result), so its plan was given with the requirements alone to one more reviewer, who ran the kit latch in ngspice where a case needed numbers. Rows 19 to 28 are that reviewer's cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - Setup and hold bend with slew, and a timing tool draws a straight line between index points. With constraint slews of 0.0186, 0.3294 and 2.5074 ns, the kit latch's setup for a rising D read 25 ps low at 1.263 ns, and 45 ps low at ss.
+     - high
+     - The constraint tables take the kit's index of 0.0186, 0.51636, 1.263 and 2.5074 ns, 4 by 4. The recipe's budget is 338 transients, within 400.
+     - The recipe of tidal_dlhq_ll_1; char-budget-1 in tests/char.test; the arcs check at tt and ss.
+   * - 20
+     - The value written is the passing end of the bracket, and the boundary moves by about 1 ps with the time step, so a figure found with a coarse step can fail at a finer one.
+     - medium
+     - Not changed. The transient options are the sign-off's own (reltol 1e-3, trtol 0.15, chgtol 1e-16), and the sign-off tests each constraint at least 2 ps and 5 % beyond the stated value.
+     - The arcs check at tt and ss.
+   * - 21
+     - A constraint under about 0.67 ps lies within the 0.2 ps bracket of the point 30 % short of it, where the cell may still work.
+     - low
+     - Not changed. The sign-off's disturbed point lies at least 2 ps and a tenth of the cell's delay short of the value, beyond the bracket.
+     - The arcs check at tt and ss.
+   * - 22
+     - At the slowest pulse slew the search ends at a pulse narrower than its own ramps, which never reaches the rail, so the figure depends on the cell's switching threshold and on how ramps overlap.
+     - medium
+     - No pulse width is written shorter than the ramp of its slew (slew / 0.6, 4.18 ns at 2.5074 ns).
+     - char-pulses-3 in tests/char.test.
+   * - 23
+     - The deck in build/char holds no loop, so it cannot reproduce a figure on its own, and nothing bounds a transient that stops making progress.
+     - medium
+     - Every command sent to ngspice is kept in commands.txt beside the deck, so ``ngspice -p DECK < commands.txt`` replays the run. A transient that never ends is not bounded by ``char``, whose limits are counts, and fails when the CI run's time ends.
+     - Not tested. The replay file is written by every run.
+   * - 24
+     - The setup criterion did not apply the glitch limit, so a Q that crosses in time and then falls back by 10.5 % of the swing passed.
+     - low
+     - A setup case also fails when Q, once within 10 % of its new level, falls back by more than 10 % of the swing.
+     - char-planted-8 and char-planted-9 in tests/char.test.
+   * - 25
+     - The settle check accepted a 2 % residual, which shortens the next delay by up to 2.6 % and uses half of the sign-off's tolerance.
+     - low
+     - Each event must settle to within 0.5 % of the swing. The storage node itself is not checked, only Q.
+     - Every table point of ``char``; the recipe's settle time grew to 2 ns and 80 ns per pF to meet it at ss.
+   * - 26
+     - max_capacitance set for each corner on its own lets the typical corner allow loads that the slow corner refuses.
+     - low
+     - Each output carries the least max_capacitance of the corners in every Liberty file.
+     - The committed Liberty files.
+   * - 27
+     - The architecture asks for short windows around each edge and secant steps on the pushout. The table transients are long runs of thirteen events, and the searches halve alone.
+     - low
+     - Open. The budget is held by count. The run that made the committed Liberty took 253 s at tt and 256 s at ss, one core each.
+     - The transient counts that ``char`` prints.
+   * - 28
+     - After a transient that ngspice aborted, a later measurement can still print a number, and a PWL with times out of order draws only a warning.
+     - low
+     - Any solver error in a point's exchange stops ``char`` with the point named, including aborted runs, a timestep too small, PWL times that do not increase, an unloaded circuit and a missing node or source. PWL times are rounded to 1 fs before duplicates are dropped.
+     - char-session-1 to char-session-7 in tests/char.test.

@@ -98,9 +98,9 @@ The Liberty of both corners comes from ``tclsh tidal.tcl char -corner tt,ss tida
      - 821
      - 472
 
-GATE to Q rise is 2.0 times the kit's figure at tt and 2.1 times at ss at this point, so the latch is at or past the delay limit of the specification before compare_dlhq_ll_1 has measured both cells on extracted netlists. The weak output stage also puts the rising output slew past the 2.5074 ns end of the slew index at 0.223 pF (tt) and 0.141 pF (ss), and the Liberty's max_capacitance is set there instead of the kit's 0.3 pF.
+GATE to Q rise is 2.0 times the kit's figure at tt and 2.1 times at ss at this point, so the latch is at or past the delay limit of the specification before compare_dlhq_ll_1 has measured both cells on extracted netlists. The weak output stage also puts the rising output slew past the 2.5074 ns end of the slew index at 0.223 pF (tt) and 0.141 pF (ss), so both Liberty files carry a max_capacitance of 0.141 pF instead of the kit's 0.3 pF.
 
-GATE reaches the storage loop through two small inverters, so the latch closes well after the 50 % point of the falling GATE edge. The hold time of a rising D is 0.20 ns at the fastest slews at tt and grows to 0.96 ns with a 2.5 ns GATE slew, where the kit's hold times are negative. A rising D may arrive up to 0.15 ns after GATE falls and still be stored. The minimum GATE pulse is 0.116 ns at tt and 0.171 ns at ss at the fastest slew.
+GATE reaches the storage loop through two small inverters, so the latch closes well after the 50 % point of the falling GATE edge. The hold time of a rising D is 0.20 ns at the fastest slews at tt and grows to 0.96 ns with a 2.5 ns GATE slew, where the kit's hold times are negative. A rising D may arrive up to 0.15 ns after GATE falls and still be stored. The minimum GATE pulse is 0.116 ns at tt and 0.171 ns at ss at the fastest slew, and the 4.18 ns ramp itself at the slowest.
 
 Layout
 ------

@@ -54,6 +54,14 @@ proc planted_q {shapes events cycles stop} {
                 lappend points [expr {$cross - $edge / 2}] $level [expr {$cross + $edge / 2}] $new
                 set level $new
             }
+            dip {
+                set cross [expr {$time + $settled}]
+                lappend points [expr {$cross - $edge / 2}] $level [expr {$cross + $edge / 2}] $new
+                set begin [expr {$cross + $start}]
+                set low [expr {$new + ($level - $new) * $share}]
+                lappend points $begin $new [expr {$begin + $width / 2}] $low [expr {$begin + $width}] $new
+                set level $new
+            }
             glitch {
                 set begin [expr {$time + $start}]
                 set peak [expr {$level + ($new - $level) * $share}]
@@ -141,6 +149,14 @@ test char-planted-6 {a setup case whose Q never reaches the new level fails} -bo
 test char-planted-7 {a hold case whose Q ends at the new level fails} -body {
     planted_verdicts hold_lost
 } -result {setup_rise 1 setup_fall 1 hold_rise 0 hold_fall 0}
+
+test char-planted-8 {a setup case whose Q falls back by 10.5 % of the swing after reaching its level fails and 9.5 % passes, D rising} -body {
+    planted_verdicts dip_rise_over
+} -result {setup_rise 0 setup_fall 1 hold_rise 1 hold_fall 1}
+
+test char-planted-9 {a setup case whose Q falls back by 10.5 % of the swing after reaching its level fails and 9.5 % passes, D falling} -body {
+    planted_verdicts dip_fall_over
+} -result {setup_rise 1 setup_fall 0 hold_rise 1 hold_fall 1}
 
 # reader
 set point constraint/tt/D=0.0186/GATE=0.3294/1
@@ -243,13 +259,21 @@ test char-session-5 {a deck that does not load fails when the session opens} -se
     outcome {tidal::char::open_session $dir $deck}
 } -match glob -result {fails: ngspice could not load planted.sp: *unknown subckt*}
 
-test char-session-7 {a source that is not in the deck fails the point} -body {
+test char-session-6 {a source that is not in the deck fails the point} -body {
     set session [tidal::char::open_session $session_dir $session_deck]
     outcome {tidal::char::transient session foreign_source {vclock {0 0 1e-9 0 2e-9 1.2}} 0.001 1e-8 \
         [list [tidal::char::measure_at level v(d) 5e-9]]}
 } -cleanup {
     tidal::char::close_session session
 } -match glob -result {fails: point foreign_source: *}
+
+test char-session-7 {PWL times that do not increase fail the point} -body {
+    set session [tidal::char::open_session $session_dir $session_deck]
+    outcome {tidal::char::transient session backwards {vd {0 0 2e-9 1.2 1e-9 0 3e-9 1.2}} 0.001 1e-8 \
+        [list [tidal::char::measure_at level v(d) 5e-9]]}
+} -cleanup {
+    tidal::char::close_session session
+} -match glob -result {fails: point backwards: ngspice says '*non-increasing*'*}
 
 # search
 proc search_to {threshold guess} {
@@ -325,9 +349,9 @@ test char-recipe-4 {a slew that is no number fails} -body {
     recipe_case recipe_text_slew
 } -result {fails: the recipe of recipe_text_slew has 'fast' in slews, which is no positive number}
 
-test char-recipe-5 {a constraint slew that is not among the slews fails} -body {
-    recipe_case recipe_foreign_slew
-} -result {fails: the recipe of recipe_foreign_slew has the slew 0.3 in constraint_slews, which is not one of its slews}
+test char-recipe-5 {constraint slews that do not rise fail} -body {
+    recipe_case recipe_slews_not_rising
+} -result {fails: the recipe of recipe_slews_not_rising has constraint_slews that do not rise: 0.0186 1.263 0.51636 2.5074}
 
 test char-recipe-6 {six slews fail} -body {
     recipe_case recipe_six_slews
@@ -354,7 +378,7 @@ test char-budget-2 {a recipe one search step past the budget is over it, one ste
         lappend counts $count [expr {$count > $tidal::char::budget}]
     }
     list $tidal::char::budget $counts
-} -result {400 {409 1 399 0}}
+} -result {400 {406 1 389 0}}
 
 # input waveforms
 proc crossing {pairs volts} {
@@ -442,7 +466,7 @@ proc pulse_row {thresholds} {
 test char-pulses-1 {the pulse width of a slew is the larger of its two searches, storing 0 the larger} -setup {
     stub_pulses
 } -body {
-    pulse_row {pulse1_0 0.30 pulse0_0 0.45 pulse1_1 3.1 pulse0_1 2.2}
+    pulse_row {pulse1_0 0.30 pulse0_0 0.45 pulse1_1 4.9 pulse0_1 4.4}
 } -cleanup {
     unstub_pulses
 } -result {min_pulse_width 1 1}
@@ -450,10 +474,22 @@ test char-pulses-1 {the pulse width of a slew is the larger of its two searches,
 test char-pulses-2 {the pulse width of a slew is the larger of its two searches, storing 1 the larger} -setup {
     stub_pulses
 } -body {
-    pulse_row {pulse1_0 0.45 pulse0_0 0.30 pulse1_1 2.2 pulse0_1 3.1}
+    pulse_row {pulse1_0 0.45 pulse0_0 0.30 pulse1_1 4.4 pulse0_1 4.9}
 } -cleanup {
     unstub_pulses
 } -result {min_pulse_width 1 1}
+
+test char-pulses-3 {a pulse narrower than the ramp of its slew is written as the ramp} -setup {
+    stub_pulses
+} -body {
+    set session {}
+    set corner [dict create name tt vdd $::vdd]
+    set ::pulse_thresholds {pulse1_0 0.45 pulse0_0 0.30 pulse1_1 2.2 pulse0_1 3.1}
+    set results [tidal::char::latch_pulses session $::recipe $corner [dict create timing {}]]
+    format %.4f [lindex [dict get [lindex [dict get $results timing] end] tables rise_constraint] 1]
+} -cleanup {
+    unstub_pulses
+} -result [format %.4f [expr {2.5074 / 0.6}]]
 
 # the session logs stay for a run that failed
 if {$tcltest::numTests(Failed) == 0} {

@@ -54,10 +54,35 @@ proc tidal::char::main {args} {
     }
     run_workers $jobs [cores] [join $corners ,]
 
+    # each output gets the least max_capacitance of the corners, so that a
+    # load that one corner allows no other refuses
+    set all [dict create]
+    foreach cell [library_cells $corners $cells] {
+        set outputs [dict create]
+        foreach corner $corners {
+            set results [load_results $cell $corner]
+            dict set all $cell $corner $results
+            dict for {pin entry} [dict get $results pins] {
+                if {[dict exists $entry max_capacitance]} {
+                    set most [dict get $entry max_capacitance]
+                    if {[dict exists $outputs $pin]} {
+                        set most [expr {min($most, [dict get $outputs $pin])}]
+                    }
+                    dict set outputs $pin $most
+                }
+            }
+        }
+        foreach corner $corners {
+            dict for {pin most} $outputs {
+                dict set all $cell $corner pins $pin max_capacitance $most
+            }
+        }
+    }
+
     foreach corner $corners {
         set results {}
-        foreach cell [library_cells $corners $cells] {
-            lappend results [load_results $cell $corner]
+        dict for {cell entry} $all {
+            lappend results [dict get $entry $corner]
         }
         set name tidalclock_$corner
         set text [tidal::liberty::library $name $results]
@@ -68,7 +93,7 @@ proc tidal::char::main {args} {
     # the Verilog timing is the typical corner's
     set typical [expr {"tt" in $corners ? "tt" : [lindex $corners 0]}]
     foreach cell $cells {
-        set text [tidal::verilog::module [load_results $cell $typical]]
+        set text [tidal::verilog::module [dict get $all $cell $typical]]
         tidal::write_file [tidal::path build verilog $cell.v] $text
         tidal::write_file [tidal::path views verilog $cell.v] $text
         puts "wrote views/verilog/$cell.v"
@@ -197,16 +222,16 @@ proc tidal::char::parse_recipe {text cell} {
     if {[dict get $body kind] ni $kinds} {
         tidal::fail "$cell is of kind '[dict get $body kind]', which char does not characterise yet"
     }
-    foreach {key count} {slews 7 loads 7 constraint_slews 3 pulse_slews 2} {
+    foreach {key count} {slews 7 loads 7 constraint_slews 4 pulse_slews 2} {
         if {[llength [dict get $body $key]] != $count} {
             tidal::fail "the recipe of $cell has [llength [dict get $body $key]] $key, the tables take $count"
         }
-    }
-    foreach key {constraint_slews pulse_slews} {
-        foreach slew [dict get $body $key] {
-            if {$slew ni [dict get $body slews]} {
-                tidal::fail "the recipe of $cell has the slew $slew in $key, which is not one of its slews"
+        set previous 0
+        foreach value [dict get $body $key] {
+            if {$value <= $previous} {
+                tidal::fail "the recipe of $cell has $key that do not rise: [dict get $body $key]"
             }
+            set previous $value
         }
     }
     foreach key {resolution_ps fraction first_step_ps most_steps pushout glitch guess_ps} {
@@ -272,7 +297,8 @@ proc tidal::char::pwl {initial edges low high stop} {
         set ramp [expr {$slew / $ramp_share}]
         lappend times [expr {$time - $ramp / 2}] [expr {$time + $ramp / 2}]
     }
-    set times [lsort -real -unique $times]
+    # times one femtosecond apart are one point, so that no two are written equal
+    set times [lsort -real -unique [lmap time $times {expr {round($time * 1e15) / 1e15}}]]
     set pairs {}
     foreach time $times {
         if {$time < 0} {
@@ -288,7 +314,7 @@ proc tidal::char::pwl {initial edges low high stop} {
             set sign [expr {-$sign}]
         }
         set level [expr {min(1.0, max(0.0, $level))}]
-        lappend pairs [format %.6e $time] [format %.6g [expr {$low + $level * ($high - $low)}]]
+        lappend pairs [format %.9e $time] [format %.6g [expr {$low + $level * ($high - $low)}]]
     }
     return $pairs
 }
@@ -361,7 +387,9 @@ proc tidal::char::open_session {dir deck} {
     }
     fconfigure $channel -buffering line
     set log [open [file join $dir session.log] w]
-    set session [dict create channel $channel log $log transients 0 seconds 0.0 dir $dir]
+    # the commands alone, so that ngspice -p DECK < commands.txt replays the run
+    set script [open [file join $dir commands.txt] w]
+    set session [dict create channel $channel log $log script $script transients 0 seconds 0.0 dir $dir]
     set output [send session [list "echo ready"]]
     if {[set line [solver_error $output]] ne ""} {
         close_session session
@@ -380,6 +408,7 @@ proc tidal::char::send {sessionName commands} {
         foreach command $commands {
             puts $channel $command
             puts $log "> $command"
+            puts [dict get $session script] $command
         }
         puts $channel "echo @@end"
     } trap POSIX {message} {
@@ -411,6 +440,7 @@ proc tidal::char::close_session {sessionName} {
     catch {read $channel}
     catch {close $channel}
     close [dict get $session log]
+    close [dict get $session script]
 }
 
 # Runs one transient with the given sources and load, and the measurements
@@ -467,7 +497,7 @@ proc tidal::char::solver_error {output} {
         if {[regexp -nocase {meas(ure)?\M} $line]} {
             continue
         }
-        if {[regexp -nocase {^(error|fatal)\M|timestep too small|simulation\(s\) aborted|singular matrix|no circuit loaded|aren't any circuits|unknown parameter|could not find|unable to open} $line]} {
+        if {[regexp -nocase {^(error|fatal)\M|non-increasing|timestep too small|simulation\(s\) aborted|singular matrix|no circuit loaded|aren't any circuits|unknown parameter|could not find|unable to open} $line]} {
             return $line
         }
     }

@@ -90,7 +90,7 @@ proc tidal::char::latch_tables {sessionName recipe corner results} {
                 set level [dict get $event level]
 
                 # every event must have settled before the next one
-                if {[share [dict get $values end$k] $level $vdd] < 0.98} {
+                if {[share [dict get $values end$k] $level $vdd] < 0.995} {
                     tidal::fail "point $point: $output is at [format %.3g [dict get $values end$k]] V after event [expr {$k + 1}], short of its level; the recipe's settle time is too short or the cell is wrong"
                 }
 
@@ -245,6 +245,7 @@ proc tidal::char::latch::constraint_sequence {recipe data_slew clock_slew load f
 
 proc tidal::char::latch::constraint_measures {recipe cycles vdd} {
     lassign [tidal::char::latch_names $recipe] data clock output
+    set glitch [dict get $recipe search glitch]
     set d [string tolower $data]
     set q [string tolower $output]
     set measures {}
@@ -256,7 +257,12 @@ proc tidal::char::latch::constraint_measures {recipe cycles vdd} {
         if {[string match setup_* $name]} {
             set edge [dict get $cycle data_edge]
             lappend measures [tidal::char::measure_delay ${name}_delay $d $edge $q $edge $from $vdd]
-            lappend optional ${name}_delay
+            # once Q is within the glitch share of its level, how far it falls back
+            set near [expr {$edge ? 1.0 - $glitch : $glitch}]
+            lappend measures [list ${name}_near "when v($q)=[format %.6g [expr {$near * $vdd}]] td=[format %.6e $from] [tidal::char::direction $edge]=1"]
+            set kind [expr {$edge ? "min" : "max"}]
+            lappend measures [list ${name}_dip "$kind v($q) from=\$&${name}_near to=[format %.6e $to]"]
+            lappend optional ${name}_delay ${name}_near
         } else {
             set kind [expr {[dict get $cycle level] ? "min" : "max"}]
             lappend measures [tidal::char::measure_extreme ${name}_peak $kind v($q) $from $to]
@@ -273,8 +279,10 @@ proc tidal::char::latch::verdicts {recipe cycles values settled vdd point} {
         set level [dict get $cycle level]
         set final [tidal::char::share [dict get $values ${name}_end] $level $vdd]
         if {[string match setup_* $name]} {
-            dict set found $name [tidal::char::setup_works $final [dict get $values ${name}_delay] \
+            set works [tidal::char::setup_works $final [dict get $values ${name}_delay] \
                 [dict get $settled $name] [dict get $search pushout] $point]
+            set glitch [expr {1.0 - [tidal::char::share [dict get $values ${name}_dip] $level $vdd]}]
+            dict set found $name [expr {$works && [tidal::char::hold_works $final $glitch [dict get $search glitch]]}]
         } else {
             set glitch [expr {1.0 - [tidal::char::share [dict get $values ${name}_peak] $level $vdd]}]
             dict set found $name [tidal::char::hold_works $final $glitch [dict get $search glitch]]
@@ -315,8 +323,9 @@ proc tidal::char::latch_constraints {sessionName recipe corner results} {
 
     # snake order, so that each point starts from its neighbour's result
     set order {}
-    foreach data_slew $slews row {0 1 2} {
-        set columns [expr {$row % 2 ? [lreverse $slews] : $slews}]
+    set row 0
+    foreach data_slew $slews {
+        set columns [expr {[incr row] % 2 ? $slews : [lreverse $slews]}]
         foreach clock_slew $columns {
             lappend order [list $data_slew $clock_slew]
         }
@@ -482,9 +491,11 @@ proc tidal::char::latch_pulses {sessionName recipe corner results} {
     }
     set trial [list latch::pulse_trial $recipe $corner $far $measure_list $optional $settled $point]
     set widths [search_together session $point $searches $trial]
+    # a pulse narrower than its ramps never reaches the rails, so no pulse of
+    # that slew is shorter than the ramp
     set row {}
-    foreach index {0 1} {
-        lappend row [expr {max([dict get $widths pulse1_$index], [dict get $widths pulse0_$index])}]
+    foreach slew $slews index {0 1} {
+        lappend row [expr {max([dict get $widths pulse1_$index], [dict get $widths pulse0_$index], $slew / $tidal::char::ramp_share)}]
     }
     set timing [dict get $results timing]
     lappend timing [dict create pin $clock related $clock type min_pulse_width tables [dict create rise_constraint $row]]

@@ -23,6 +23,14 @@ cases {
         setup_rise {glitch 0.4} setup_fall {glitch 0.4}
         hold_rise {glitch 0.05} hold_fall {glitch 0.05}
     }
+    dip_rise_over {
+        setup_rise {dip 0.105} setup_fall {dip 0.095}
+        hold_rise {glitch 0.095} hold_fall {glitch 0.095}
+    }
+    dip_fall_over {
+        setup_rise {dip 0.095} setup_fall {dip 0.105}
+        hold_rise {glitch 0.095} hold_fall {glitch 0.095}
+    }
     hold_lost {
         setup_rise {delay 0.05} setup_fall {delay 0.05}
         hold_rise {delay 0.0} hold_fall {delay 0.0}

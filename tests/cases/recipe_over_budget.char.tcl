@@ -10,8 +10,8 @@ arcs {
 }
 slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
 loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
-constraint_slews {0.0186 0.3294 2.5074}
+constraint_slews {0.0186 0.51636 1.263 2.5074}
 pulse_slews {0.0186 2.5074}
 max_capacitance 0.3
 settle {base_ns 2 per_pf_ns 40}
-search {resolution_ps 0.2 fraction 0.05 first_step_ps 20 most_steps 35 pushout 0.10 glitch 0.10 guess_ps 50}
+search {resolution_ps 0.2 fraction 0.05 first_step_ps 20 most_steps 20 pushout 0.10 glitch 0.10 guess_ps 50}

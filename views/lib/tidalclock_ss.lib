@@ -55,8 +55,8 @@ library (tidalclock_ss) {
   lu_table_template (constraint) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.3294, 2.5074");
-    index_2 ("0.0186, 0.3294, 2.5074");
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
   }
   lu_table_template (pulse_width) {
     variable_1 : constrained_pin_transition;
@@ -74,9 +74,9 @@ library (tidalclock_ss) {
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.00259642;
-      rise_capacitance : 0.0026023;
-      fall_capacitance : 0.00259055;
+      capacitance : 0.00259566;
+      rise_capacitance : 0.0026024;
+      fall_capacitance : 0.00258891;
       max_transition : 2.5074;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
@@ -84,21 +84,23 @@ library (tidalclock_ss) {
         related_pin : "GATE";
         timing_type : setup_falling;
         rise_constraint (constraint) {
-          index_1 ("0.0186, 0.3294, 2.5074");
-          index_2 ("0.0186, 0.3294, 2.5074");
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.29, -0.3915, -1.21365", \
-            "-0.168394, -0.280657, -1.12263", \
-            "0.381606, 0.267124, -0.641098" \
+            "-0.29, -0.4785, -0.81345, -1.22018", \
+            "-0.111103, -0.296274, -0.640592, -1.06765", \
+            "0.103897, -0.0961027, -0.436103, -0.872205", \
+            "0.386104, 0.176104, -0.173896, -0.632349" \
           );
         }
         fall_constraint (constraint) {
-          index_1 ("0.0186, 0.3294, 2.5074");
-          index_2 ("0.0186, 0.3294, 2.5074");
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.09, 0.04, 0.105", \
-            "0.19, 0.13, 0.075", \
-            "0.47, 0.376, -0.1504" \
+            "0.0925, 0.0225, 0.045, 0.1", \
+            "0.23375, 0.11375, 0.06375, 0.03875", \
+            "0.362313, 0.20833, 0.020833, -0.066667", \
+            "0.474041, 0.305833, 0.085833, -0.151667" \
           );
         }
       }
@@ -106,21 +108,23 @@ library (tidalclock_ss) {
         related_pin : "GATE";
         timing_type : hold_falling;
         rise_constraint (constraint) {
-          index_1 ("0.0186, 0.3294, 2.5074");
-          index_2 ("0.0186, 0.3294, 2.5074");
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.38, 0.494, 1.3338", \
-            "0.259091, 0.37013, 1.23377", \
-            "-0.194318, -0.086818, 0.853182" \
+            "0.38, 0.57, 0.912, 1.3224", \
+            "0.214787, 0.409117, 0.74385, 1.19016", \
+            "0.0308756, 0.230876, 0.600277, 1.02047", \
+            "-0.198668, 0.00133189, 0.37885, 0.841888" \
           );
         }
         fall_constraint (constraint) {
-          index_1 ("0.0186, 0.3294, 2.5074");
-          index_2 ("0.0186, 0.3294, 2.5074");
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.021875, 0.090625, 0.610625", \
-            "-0.0975316, -0.0175316, 0.534297", \
-            "-0.247532, -0.154707, 0.385293" \
+            "-0.021875, 0.158125, 0.368125, 0.625813", \
+            "-0.125601, 0.0143986, 0.230377, 0.485005", \
+            "-0.195601, -0.0381014, 0.161899, 0.421899", \
+            "-0.252356, -0.0823556, 0.137644, 0.379709" \
           );
         }
       }
@@ -128,20 +132,20 @@ library (tidalclock_ss) {
         when : "!GATE";
         rise_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.00244523, -0.00224679, -0.00222584, -0.0022163, -0.00221464, -0.00221639, -0.00221947");
+          values ("-0.00245791, -0.00224756, -0.00222579, -0.00221628, -0.00221506, -0.00221359, -0.00221962");
         }
         fall_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00254367, 0.00240757, 0.00239173, 0.00238507, 0.00238247, 0.00238619, 0.00238994");
+          values ("0.00254506, 0.00240828, 0.00239229, 0.00238534, 0.00238262, 0.00238518, 0.00238974");
         }
       }
     }
     pin (GATE) {
       direction : "input";
       clock : true;
-      capacitance : 0.00250428;
-      rise_capacitance : 0.00250585;
-      fall_capacitance : 0.00250271;
+      capacitance : 0.00250021;
+      rise_capacitance : 0.00250633;
+      fall_capacitance : 0.00249409;
       max_transition : 2.5074;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
@@ -150,29 +154,29 @@ library (tidalclock_ss) {
         timing_type : min_pulse_width;
         rise_constraint (pulse_width) {
           index_1 ("0.0186, 2.5074");
-          values ("0.171, 2.64312");
+          values ("0.171, 4.179");
         }
       }
       internal_power () {
         when : "!D&!Q";
         rise_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00353823, 0.00354278, 0.00347948, 0.00338728, 0.00330829, 0.0032789, 0.00337801");
+          values ("0.00354501, 0.0035411, 0.00347868, 0.00338728, 0.00330805, 0.00327878, 0.00337796");
         }
         fall_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00536496, 0.0051563, 0.00507307, 0.00500456, 0.00496793, 0.00498139, 0.00511657");
+          values ("0.00536805, 0.00515091, 0.00507083, 0.00500652, 0.00496983, 0.0049829, 0.00511646");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00299277, 0.00299641, 0.00293565, 0.00284886, 0.00277147, 0.00274406, 0.0028422");
+          values ("0.0029895, 0.00299638, 0.00293541, 0.00284896, 0.0027716, 0.00274482, 0.00284158");
         }
         fall_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00516762, 0.00490017, 0.00481678, 0.00475119, 0.00471522, 0.00473129, 0.00487272");
+          values ("0.00516587, 0.00490074, 0.00481299, 0.00475177, 0.00471567, 0.0047317, 0.00487285");
         }
       }
     }
@@ -190,52 +194,52 @@ library (tidalclock_ss) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.254124, 0.571489, 0.771002, 1.09264, 1.63049, 2.52584, 4.01597", \
-            "0.280722, 0.598123, 0.797655, 1.11923, 1.65721, 2.55258, 4.04325", \
-            "0.308898, 0.626214, 0.825758, 1.14743, 1.6854, 2.58077, 4.07137", \
-            "0.366883, 0.683954, 0.883525, 1.20524, 1.74322, 2.6384, 4.12801", \
-            "0.477476, 0.796453, 0.995947, 1.31765, 1.85585, 2.75142, 4.24286", \
-            "0.652659, 0.984006, 1.18354, 1.50553, 2.04301, 2.93861, 4.43033", \
-            "0.915691, 1.27441, 1.47555, 1.79762, 2.33464, 3.22905, 4.71957" \
+            "0.25413, 0.571486, 0.771012, 1.09263, 1.63065, 2.52584, 4.01689", \
+            "0.280731, 0.598118, 0.797655, 1.11926, 1.65717, 2.55258, 4.0436", \
+            "0.308898, 0.62622, 0.825768, 1.14743, 1.68528, 2.58077, 4.07063", \
+            "0.366913, 0.683958, 0.88352, 1.20528, 1.7433, 2.6384, 4.12903", \
+            "0.477445, 0.796451, 0.995929, 1.31766, 1.85582, 2.75142, 4.24286", \
+            "0.65263, 0.984011, 1.18363, 1.50554, 2.04301, 2.93861, 4.43033", \
+            "0.915704, 1.27439, 1.47555, 1.79762, 2.33464, 3.22905, 4.72089" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0634579, 0.451569, 0.721494, 1.1687, 1.92415, 3.19084, 5.30664", \
-            "0.063298, 0.451259, 0.721667, 1.16852, 1.92229, 3.18841, 5.29707", \
-            "0.0633316, 0.451581, 0.721429, 1.16871, 1.92431, 3.19231, 5.30594", \
-            "0.0634754, 0.451583, 0.720859, 1.16868, 1.92441, 3.19242, 5.30682", \
-            "0.0683538, 0.451759, 0.721598, 1.16856, 1.92281, 3.19275, 5.30525", \
-            "0.0822358, 0.455621, 0.72306, 1.16921, 1.92434, 3.19223, 5.30397", \
-            "0.106872, 0.467586, 0.730528, 1.17066, 1.92549, 3.18665, 5.30167" \
+            "0.0634591, 0.451621, 0.721551, 1.1687, 1.9228, 3.18898, 5.30556", \
+            "0.0634135, 0.451567, 0.721508, 1.16884, 1.92358, 3.19148, 5.30542", \
+            "0.0633274, 0.451597, 0.721332, 1.16874, 1.92445, 3.1906, 5.30102", \
+            "0.0635649, 0.451598, 0.721435, 1.16792, 1.92309, 3.19247, 5.3004", \
+            "0.0682727, 0.451827, 0.721615, 1.16858, 1.92321, 3.19217, 5.30547", \
+            "0.0823082, 0.455649, 0.72321, 1.16928, 1.92533, 3.19117, 5.30446", \
+            "0.106778, 0.467557, 0.730727, 1.17082, 1.92138, 3.18665, 5.30337" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.307615, 0.582041, 0.707599, 0.896694, 1.20388, 1.71078, 2.54664", \
-            "0.339283, 0.613793, 0.739379, 0.928528, 1.23602, 1.74351, 2.5808", \
-            "0.363666, 0.638193, 0.763815, 0.952982, 1.26051, 1.76896, 2.607", \
-            "0.404849, 0.679228, 0.804863, 0.99411, 1.30227, 1.81119, 2.65119", \
-            "0.471078, 0.752068, 0.877819, 1.06726, 1.37551, 1.88619, 2.72802", \
-            "0.556974, 0.863753, 0.993651, 1.18548, 1.49465, 2.00555, 2.8514", \
-            "0.6606, 1.00872, 1.14493, 1.34088, 1.65311, 2.16741, 3.01758" \
+            "0.307635, 0.582355, 0.707978, 0.897242, 1.20558, 1.71811, 2.57445", \
+            "0.339341, 0.614137, 0.739806, 0.929126, 1.23752, 1.75103, 2.60522", \
+            "0.363698, 0.638594, 0.764339, 0.953739, 1.2624, 1.77496, 2.63047", \
+            "0.404884, 0.679704, 0.805471, 0.994914, 1.30388, 1.81695, 2.67048", \
+            "0.471078, 0.75253, 0.87848, 1.06793, 1.37688, 1.88948, 2.7439", \
+            "0.557017, 0.864161, 0.994236, 1.18617, 1.49553, 2.0093, 2.86416", \
+            "0.660607, 1.0089, 1.14521, 1.34122, 1.65367, 2.16832, 3.0222" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0746512, 0.312497, 0.442182, 0.667834, 1.07163, 1.76309, 2.92281", \
-            "0.0744878, 0.312531, 0.441961, 0.667953, 1.07188, 1.76312, 2.92252", \
-            "0.0745891, 0.312489, 0.441934, 0.667284, 1.07176, 1.7631, 2.92259", \
-            "0.0747068, 0.312281, 0.442129, 0.667202, 1.07182, 1.7617, 2.92142", \
-            "0.0821742, 0.314049, 0.442733, 0.667978, 1.07181, 1.76313, 2.9226", \
-            "0.0968711, 0.332497, 0.456119, 0.675986, 1.07544, 1.76382, 2.92269", \
-            "0.123038, 0.361549, 0.479796, 0.692811, 1.08669, 1.77093, 2.92547" \
+            "0.0746587, 0.312542, 0.44226, 0.667976, 1.07167, 1.76101, 2.92114", \
+            "0.074692, 0.312508, 0.442355, 0.668145, 1.07168, 1.76272, 2.92274", \
+            "0.0746043, 0.31249, 0.442319, 0.668029, 1.07173, 1.761, 2.92279", \
+            "0.0746192, 0.312361, 0.44174, 0.66806, 1.0718, 1.76205, 2.9224", \
+            "0.0822318, 0.314004, 0.442436, 0.66761, 1.07186, 1.76101, 2.92205", \
+            "0.096843, 0.332115, 0.456057, 0.676052, 1.07509, 1.76356, 2.92074", \
+            "0.123007, 0.361402, 0.479561, 0.69301, 1.08613, 1.76961, 2.92583" \
           );
         }
       }
@@ -247,52 +251,52 @@ library (tidalclock_ss) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.404057, 0.720449, 0.919939, 1.2416, 1.77925, 2.67446, 4.1623", \
-            "0.441833, 0.75827, 0.957762, 1.27954, 1.81718, 2.71076, 4.20017", \
-            "0.479337, 0.795842, 0.995349, 1.3169, 1.85487, 2.74835, 4.24083", \
-            "0.551874, 0.868422, 1.06798, 1.38957, 1.92748, 2.8207, 4.3105", \
-            "0.667555, 0.984198, 1.18382, 1.50568, 2.04343, 2.93668, 4.42688", \
-            "0.832175, 1.14893, 1.34856, 1.67053, 2.20739, 3.10169, 4.59462", \
-            "1.0517, 1.36849, 1.56818, 1.89014, 2.42729, 3.32141, 4.81302" \
+            "0.404026, 0.720234, 0.919628, 1.24135, 1.77884, 2.67284, 4.1622", \
+            "0.441826, 0.758067, 0.957516, 1.27921, 1.8168, 2.71143, 4.19989", \
+            "0.479352, 0.795655, 0.995075, 1.3168, 1.85359, 2.74889, 4.24048", \
+            "0.55187, 0.868302, 1.06773, 1.38952, 1.92705, 2.82022, 4.31069", \
+            "0.667539, 0.98416, 1.1837, 1.50558, 2.04338, 2.9377, 4.42701", \
+            "0.832176, 1.14895, 1.34854, 1.67054, 2.20803, 3.1032, 4.59339", \
+            "1.05168, 1.36853, 1.56824, 1.89012, 2.42679, 3.32233, 4.81342" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0633552, 0.451592, 0.721122, 1.16831, 1.92212, 3.18776, 5.30467", \
-            "0.0633096, 0.451573, 0.72164, 1.16854, 1.92269, 3.19198, 5.30456", \
-            "0.0632867, 0.451352, 0.720861, 1.16633, 1.92479, 3.19194, 5.30537", \
-            "0.0633833, 0.451588, 0.720626, 1.16757, 1.92207, 3.1911, 5.30438", \
-            "0.063266, 0.451479, 0.720182, 1.16851, 1.9219, 3.19085, 5.30491", \
-            "0.0634522, 0.451472, 0.721164, 1.16814, 1.92293, 3.19071, 5.2962", \
-            "0.0633309, 0.451554, 0.721434, 1.16707, 1.92072, 3.19047, 5.2982" \
+            "0.0633569, 0.451384, 0.721648, 1.16839, 1.92256, 3.19181, 5.30545", \
+            "0.0633079, 0.451597, 0.720853, 1.16754, 1.92214, 3.19282, 5.30487", \
+            "0.0632893, 0.451531, 0.721646, 1.16852, 1.92437, 3.19267, 5.30531", \
+            "0.063293, 0.451456, 0.721433, 1.16755, 1.92295, 3.19025, 5.30575", \
+            "0.0632655, 0.451612, 0.721661, 1.16799, 1.92486, 3.19244, 5.30578", \
+            "0.0634523, 0.451491, 0.721641, 1.16802, 1.92139, 3.19273, 5.30718", \
+            "0.0633524, 0.451487, 0.721587, 1.16572, 1.924, 3.1922, 5.30193" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.345254, 0.619949, 0.745585, 0.934584, 1.24256, 1.75651, 2.6106", \
-            "0.382892, 0.65765, 0.783304, 0.97236, 1.28079, 1.79357, 2.64858", \
-            "0.42029, 0.695021, 0.820694, 1.00969, 1.31785, 1.83182, 2.68602", \
-            "0.490723, 0.765426, 0.891111, 1.08011, 1.38869, 1.9023, 2.75655", \
-            "0.603454, 0.878211, 1.00388, 1.1929, 1.50153, 2.01518, 2.86938", \
-            "0.765131, 1.04073, 1.16649, 1.35572, 1.66427, 2.1778, 3.03079", \
-            "0.985342, 1.26352, 1.38914, 1.57831, 1.88699, 2.39823, 3.25208" \
+            "0.345259, 0.620021, 0.745648, 0.934699, 1.24301, 1.7564, 2.60721", \
+            "0.382938, 0.657762, 0.783454, 0.972551, 1.28095, 1.79401, 2.64768", \
+            "0.420303, 0.695145, 0.820851, 1.00986, 1.31832, 1.83074, 2.6858", \
+            "0.490731, 0.765578, 0.891267, 1.08042, 1.38884, 1.902, 2.75641", \
+            "0.603466, 0.878362, 1.00406, 1.19317, 1.50159, 2.01532, 2.86629", \
+            "0.765136, 1.04089, 1.16671, 1.35601, 1.66457, 2.1783, 3.03053", \
+            "0.985335, 1.26355, 1.3894, 1.57859, 1.88697, 2.39867, 3.25379" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0747308, 0.312995, 0.442519, 0.668195, 1.07149, 1.76299, 2.92265", \
-            "0.0748347, 0.312987, 0.442679, 0.668201, 1.07189, 1.76125, 2.9226", \
-            "0.0747176, 0.312965, 0.442685, 0.66796, 1.07158, 1.76332, 2.92242", \
-            "0.074771, 0.31295, 0.442715, 0.667973, 1.07174, 1.76315, 2.92247", \
-            "0.0750891, 0.312817, 0.442296, 0.667854, 1.07175, 1.76312, 2.92375", \
-            "0.0762886, 0.313255, 0.443093, 0.668332, 1.07196, 1.76284, 2.92175", \
-            "0.0803392, 0.314015, 0.443177, 0.668403, 1.06992, 1.76084, 2.91887" \
+            "0.0747141, 0.312884, 0.442686, 0.6682, 1.07189, 1.76232, 2.92189", \
+            "0.0749192, 0.312834, 0.442628, 0.668203, 1.07189, 1.76307, 2.92238", \
+            "0.0747248, 0.312838, 0.442657, 0.66818, 1.07189, 1.76117, 2.92256", \
+            "0.0747394, 0.313001, 0.442761, 0.668205, 1.07189, 1.76307, 2.92249", \
+            "0.0750861, 0.312886, 0.442728, 0.668144, 1.07242, 1.76235, 2.92183", \
+            "0.076289, 0.313233, 0.443102, 0.668622, 1.07196, 1.76305, 2.92122", \
+            "0.0804347, 0.314107, 0.443123, 0.668398, 1.07067, 1.76291, 2.92135" \
           );
         }
       }
@@ -302,26 +306,26 @@ library (tidalclock_ss) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0033481, 0.00339154, 0.0034005, 0.00322533, 0.00163903, -0.00381843, -0.0166584", \
-            "0.00341631, 0.00347106, 0.00348203, 0.00333307, 0.00178576, -0.00356275, -0.0162578", \
-            "0.00337713, 0.0034257, 0.00343798, 0.00331359, 0.00183128, -0.0034697, -0.0161274", \
-            "0.00332123, 0.00335886, 0.00336986, 0.00327619, 0.00190439, -0.00327241, -0.0157023", \
-            "0.0032972, 0.00330383, 0.00332142, 0.00329105, 0.00210463, -0.00274888, -0.0149379", \
-            "0.0034073, 0.003381, 0.00338668, 0.00341073, 0.00263208, -0.00147428, -0.0128483", \
-            "0.00386424, 0.003803, 0.00379636, 0.0037538, 0.003578, 0.000960644, -0.00830657" \
+            "0.00334703, 0.00353513, 0.00338047, 0.00335491, 0.00324843, 0.00308551, 0.00288989", \
+            "0.00341722, 0.00347294, 0.00345798, 0.00344055, 0.00334998, 0.00316392, 0.0029174", \
+            "0.00337773, 0.00343055, 0.00341088, 0.00339986, 0.00329059, 0.0031812, 0.00293416", \
+            "0.00332099, 0.00336338, 0.00335315, 0.00332396, 0.00319455, 0.00308749, 0.00291527", \
+            "0.00329361, 0.00330951, 0.00329746, 0.00327918, 0.00320309, 0.00306726, 0.00272626", \
+            "0.00340824, 0.00338787, 0.00337207, 0.00333589, 0.00329675, 0.0031839, 0.00286773", \
+            "0.00386429, 0.00381102, 0.00379912, 0.00367198, 0.0035983, 0.00345576, 0.00323743" \
           );
         }
         fall_power (power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00825316, 0.00853834, 0.00855011, 0.00857317, 0.00861917, 0.00869898, 0.0088087", \
-            "0.00827416, 0.00838719, 0.0084025, 0.00842406, 0.00848141, 0.00860027, 0.00876082", \
-            "0.00825347, 0.00836631, 0.00838214, 0.00840274, 0.0084696, 0.00861849, 0.00882486", \
-            "0.00823167, 0.00833812, 0.00835603, 0.00837533, 0.00845374, 0.00864799, 0.00893451", \
-            "0.00822323, 0.00830718, 0.00832465, 0.00834334, 0.00842545, 0.00867884, 0.00909312", \
-            "0.00830513, 0.00834299, 0.00836108, 0.00837751, 0.00844105, 0.00871813, 0.00929916", \
-            "0.0087144, 0.00867582, 0.00868893, 0.00870021, 0.00872065, 0.00891273, 0.00955522" \
+            "0.00842056, 0.00854662, 0.00856513, 0.00858216, 0.00859688, 0.00861672, 0.00860656", \
+            "0.00827289, 0.0083964, 0.00841681, 0.00843248, 0.00844824, 0.00846762, 0.00847815", \
+            "0.00825418, 0.00837501, 0.00839582, 0.00841221, 0.00842907, 0.00844586, 0.00845892", \
+            "0.00823374, 0.00834823, 0.00836797, 0.00838669, 0.008405, 0.0084223, 0.00843797", \
+            "0.0082236, 0.00831543, 0.00833787, 0.00835792, 0.00837634, 0.00839378, 0.0084095", \
+            "0.0083051, 0.00834946, 0.00837102, 0.00839192, 0.00840948, 0.00842488, 0.0084393", \
+            "0.00871458, 0.00868092, 0.00869391, 0.00870971, 0.0087244, 0.00873608, 0.00874631" \
           );
         }
       }
@@ -331,26 +335,26 @@ library (tidalclock_ss) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00825791, 0.00829189, 0.00831062, 0.00801712, 0.00613645, 0.000141229, -0.0131772", \
-            "0.00825922, 0.00828956, 0.00830899, 0.00805119, 0.00617623, 0.000173064, -0.0130657", \
-            "0.00819295, 0.00822964, 0.00825209, 0.00800008, 0.00614886, 0.000192756, -0.0131605", \
-            "0.00810639, 0.00814309, 0.00817306, 0.007939, 0.00620483, 0.000304919, -0.0128034", \
-            "0.00803976, 0.00806977, 0.00809783, 0.00796959, 0.00643621, 0.000887824, -0.011948", \
-            "0.00802963, 0.00805921, 0.00808559, 0.00807642, 0.0070607, 0.00237361, -0.00963356", \
-            "0.00815208, 0.008205, 0.00819396, 0.00817689, 0.00792095, 0.00515463, -0.00455047" \
+            "0.00826411, 0.00829472, 0.0082724, 0.00824448, 0.00818224, 0.00805857, 0.0078192", \
+            "0.00825992, 0.00829574, 0.00828488, 0.00825667, 0.00819113, 0.0080423, 0.00782437", \
+            "0.00819351, 0.00822626, 0.00820965, 0.00817482, 0.00813168, 0.00798125, 0.00770717", \
+            "0.00810773, 0.00814736, 0.0081193, 0.0081051, 0.00803294, 0.0079311, 0.00767425", \
+            "0.00804047, 0.00807928, 0.00805743, 0.00802934, 0.00795476, 0.00784027, 0.00760905", \
+            "0.00803031, 0.00806734, 0.00804873, 0.00802298, 0.00794199, 0.00781922, 0.00757935", \
+            "0.00815282, 0.00821036, 0.00819388, 0.00806864, 0.00804182, 0.00792891, 0.00762511" \
           );
         }
         fall_power (power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00854363, 0.00875701, 0.00867082, 0.00868094, 0.0086917, 0.00869749, 0.00870598", \
-            "0.00853961, 0.00865723, 0.00866955, 0.00867965, 0.0086893, 0.00869857, 0.00870799", \
-            "0.00846343, 0.00858048, 0.0085933, 0.0086033, 0.00861302, 0.0086223, 0.00863224", \
-            "0.00835228, 0.00846704, 0.00847958, 0.00848998, 0.00850016, 0.00850968, 0.00851921", \
-            "0.00824909, 0.00836001, 0.00837278, 0.00838373, 0.00839378, 0.00840298, 0.00841214", \
-            "0.0082033, 0.00830439, 0.00831872, 0.00833055, 0.00834099, 0.00835119, 0.00835978", \
-            "0.00830015, 0.00838148, 0.00839766, 0.00841071, 0.00842205, 0.00843259, 0.00844043" \
+            "0.00864027, 0.0086738, 0.00868767, 0.00868886, 0.00869846, 0.00870777, 0.0087169", \
+            "0.0085415, 0.00866543, 0.0086772, 0.00868795, 0.00869943, 0.00870934, 0.0087203", \
+            "0.00846388, 0.00859667, 0.00860039, 0.00861192, 0.00862316, 0.00863363, 0.00864395", \
+            "0.00835252, 0.00847296, 0.0084868, 0.00849884, 0.00850955, 0.00852057, 0.00853055", \
+            "0.0082494, 0.00836518, 0.00837941, 0.00839211, 0.00840281, 0.00841312, 0.008424", \
+            "0.00820511, 0.00830922, 0.00832443, 0.00833789, 0.00835098, 0.00836017, 0.00836993", \
+            "0.00830058, 0.0083847, 0.00840259, 0.00841635, 0.00842857, 0.00843971, 0.00844887" \
           );
         }
       }

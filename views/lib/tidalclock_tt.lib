@@ -55,8 +55,8 @@ library (tidalclock_tt) {
   lu_table_template (constraint) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.3294, 2.5074");
-    index_2 ("0.0186, 0.3294, 2.5074");
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
   }
   lu_table_template (pulse_width) {
     variable_1 : constrained_pin_transition;
@@ -74,9 +74,9 @@ library (tidalclock_tt) {
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.00270908;
-      rise_capacitance : 0.00272528;
-      fall_capacitance : 0.00269288;
+      capacitance : 0.00270834;
+      rise_capacitance : 0.00270378;
+      fall_capacitance : 0.0027129;
       max_transition : 2.5074;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
@@ -84,21 +84,23 @@ library (tidalclock_tt) {
         related_pin : "GATE";
         timing_type : setup_falling;
         rise_constraint (constraint) {
-          index_1 ("0.0186, 0.3294, 2.5074");
-          index_2 ("0.0186, 0.3294, 2.5074");
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.15, -0.27, -0.891", \
-            "-0.0629275, -0.180428, -0.8019", \
-            "0.287072, 0.15789, -0.54211" \
+            "-0.15, -0.35, -0.595, -0.8925", \
+            "-0.0192184, -0.219639, -0.488086, -0.780937", \
+            "0.120782, -0.0917184, -0.371718, -0.669093", \
+            "0.28624, 0.0662402, -0.220801, -0.535274" \
           );
         }
         fall_constraint (constraint) {
-          index_1 ("0.0186, 0.3294, 2.5074");
-          index_2 ("0.0186, 0.3294, 2.5074");
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0725, 0.04, 0.11", \
-            "0.1575, 0.0825, 0.0225", \
-            "0.3875, 0.290625, -0.105352" \
+            "0.075, 0.04375, 0.06625, 0.11125", \
+            "0.194375, 0.069375, 0.026875, -0.018125", \
+            "0.294375, 0.136148, -0.00385156, -0.103852", \
+            "0.397895, 0.241148, 0.0811484, -0.0963516" \
           );
         }
       }
@@ -106,21 +108,23 @@ library (tidalclock_tt) {
         related_pin : "GATE";
         timing_type : hold_falling;
         rise_constraint (constraint) {
-          index_1 ("0.0186, 0.3294, 2.5074");
-          index_2 ("0.0186, 0.3294, 2.5074");
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.2, 0.32, 0.96", \
-            "0.1221, 0.2442, 0.888", \
-            "-0.1429, -0.0204, 0.6996" \
+            "0.2, 0.4, 0.66, 0.957", \
+            "0.0845016, 0.293919, 0.559845, 0.8613", \
+            "-0.0248734, 0.190127, 0.490127, 0.784203", \
+            "-0.144642, 0.0703577, 0.38818, 0.705782" \
           );
         }
         fall_constraint (constraint) {
-          index_1 ("0.0186, 0.3294, 2.5074");
-          index_2 ("0.0186, 0.3294, 2.5074");
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.02875, 0.06875, 0.44875", \
-            "-0.0908047, -0.0133047, 0.370219", \
-            "-0.240805, -0.138463, 0.251537" \
+            "-0.02875, 0.11625, 0.26625, 0.439312", \
+            "-0.109915, 0.0150852, 0.15321, 0.340467", \
+            "-0.169915, -0.0205398, 0.11946, 0.28946", \
+            "-0.234839, -0.0848387, 0.0676613, 0.246041" \
           );
         }
       }
@@ -128,20 +132,20 @@ library (tidalclock_tt) {
         when : "!GATE";
         rise_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.0032004, -0.00293091, -0.00290375, -0.0028936, -0.00289329, -0.00289722, -0.00289895");
+          values ("-0.00316659, -0.00293101, -0.00290447, -0.00289373, -0.00289344, -0.00289763, -0.00290013");
         }
         fall_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00328501, 0.00308324, 0.00308265, 0.00309624, 0.0030939, 0.00309541, 0.00309797");
+          values ("0.00328867, 0.00312314, 0.00310418, 0.00309531, 0.00309363, 0.00309491, 0.0030983");
         }
       }
     }
     pin (GATE) {
       direction : "input";
       clock : true;
-      capacitance : 0.00258958;
-      rise_capacitance : 0.00259137;
-      fall_capacitance : 0.00258778;
+      capacitance : 0.00259896;
+      rise_capacitance : 0.00260099;
+      fall_capacitance : 0.00259692;
       max_transition : 2.5074;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
@@ -150,36 +154,36 @@ library (tidalclock_tt) {
         timing_type : min_pulse_width;
         rise_constraint (pulse_width) {
           index_1 ("0.0186, 2.5074");
-          values ("0.116, 2.43167");
+          values ("0.116, 4.179");
         }
       }
       internal_power () {
         when : "!D&!Q";
         rise_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00438193, 0.00431923, 0.00421849, 0.00412956, 0.00410062, 0.00424572, 0.00472958");
+          values ("0.00440176, 0.00431925, 0.00421844, 0.00412946, 0.00410066, 0.00424541, 0.00473027");
         }
         fall_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00672269, 0.00636872, 0.00627984, 0.00622635, 0.00625037, 0.00643955, 0.00694316");
+          values ("0.00667814, 0.00636913, 0.0062804, 0.00622945, 0.00625093, 0.00643988, 0.00694238");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00362661, 0.00358652, 0.00346671, 0.00338651, 0.00335431, 0.00349515, 0.00396991");
+          values ("0.00362525, 0.00356384, 0.00346695, 0.00337938, 0.00335433, 0.00349495, 0.00396872");
         }
         fall_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00638575, 0.00600954, 0.00593058, 0.00589054, 0.00592203, 0.00612353, 0.00663878");
+          values ("0.00633845, 0.0060191, 0.00593609, 0.00589107, 0.00592244, 0.00612377, 0.00663956");
         }
       }
     }
     pin (Q) {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.2226;
+      max_capacitance : 0.1411;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       timing () {
@@ -190,52 +194,52 @@ library (tidalclock_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.152298, 0.350899, 0.475322, 0.677325, 1.01452, 1.57672, 2.51388", \
-            "0.175786, 0.374323, 0.498773, 0.70081, 1.03864, 1.60019, 2.53771", \
-            "0.200538, 0.398977, 0.523438, 0.725358, 1.06334, 1.62511, 2.56285", \
-            "0.247868, 0.447104, 0.571536, 0.773502, 1.11151, 1.67357, 2.60904", \
-            "0.321187, 0.526167, 0.650689, 0.852628, 1.19015, 1.75207, 2.68908", \
-            "0.425368, 0.643428, 0.768402, 0.970576, 1.30784, 1.86958, 2.80625", \
-            "0.569064, 0.812925, 0.939417, 1.1419, 1.47953, 2.04125, 2.97643" \
+            "0.152313, 0.350896, 0.475297, 0.677156, 1.01463, 1.57642, 2.51421", \
+            "0.175782, 0.37432, 0.498749, 0.700844, 1.0382, 1.60019, 2.53771", \
+            "0.200529, 0.398976, 0.523452, 0.725477, 1.06291, 1.62511, 2.56285", \
+            "0.247847, 0.447101, 0.571521, 0.773668, 1.11106, 1.67357, 2.60807", \
+            "0.321188, 0.526213, 0.650661, 0.852804, 1.19045, 1.7524, 2.68758", \
+            "0.425276, 0.643424, 0.768407, 0.970568, 1.30784, 1.8696, 2.80626", \
+            "0.569041, 0.812968, 0.93943, 1.1419, 1.47953, 2.04099, 2.97643" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0390945, 0.284748, 0.456623, 0.740816, 1.22293, 2.02856, 3.37408", \
-            "0.0390732, 0.284921, 0.456653, 0.740776, 1.22269, 2.02929, 3.37485", \
-            "0.0391663, 0.284933, 0.456613, 0.740038, 1.22289, 2.02906, 3.37438", \
-            "0.0415157, 0.284877, 0.456691, 0.740767, 1.22277, 2.02839, 3.37479", \
-            "0.0483231, 0.286532, 0.456885, 0.740634, 1.22337, 2.02669, 3.37031", \
-            "0.060672, 0.291863, 0.460376, 0.742156, 1.22324, 2.0288, 3.36972", \
-            "0.0795092, 0.304276, 0.46759, 0.746356, 1.22209, 2.02742, 3.3715" \
+            "0.0390956, 0.284756, 0.456637, 0.740678, 1.2229, 2.02561, 3.3712", \
+            "0.0390953, 0.284901, 0.456661, 0.741067, 1.22288, 2.02399, 3.37483", \
+            "0.0391052, 0.284931, 0.456653, 0.740696, 1.22167, 2.02902, 3.37112", \
+            "0.0415168, 0.285001, 0.456687, 0.740902, 1.22255, 2.02653, 3.37479", \
+            "0.0483769, 0.286497, 0.456973, 0.740741, 1.22273, 2.02669, 3.37425", \
+            "0.0606385, 0.291895, 0.460034, 0.741368, 1.22284, 2.02889, 3.36972", \
+            "0.0792828, 0.304268, 0.46759, 0.746208, 1.22209, 2.02707, 3.3711" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.200241, 0.370721, 0.446161, 0.558911, 0.741527, 1.04366, 1.54752", \
-            "0.227963, 0.398482, 0.473947, 0.586731, 0.769321, 1.07234, 1.57602", \
-            "0.248171, 0.418621, 0.494115, 0.606961, 0.78959, 1.09261, 1.59545", \
-            "0.282401, 0.454166, 0.529665, 0.642536, 0.8252, 1.12794, 1.63123", \
-            "0.329692, 0.514068, 0.591059, 0.704586, 0.887366, 1.19029, 1.69449", \
-            "0.397396, 0.600768, 0.680883, 0.797041, 0.981968, 1.28527, 1.78919", \
-            "0.493765, 0.728784, 0.813804, 0.933313, 1.11907, 1.42351, 1.92829" \
+            "0.200251, 0.370858, 0.446332, 0.559115, 0.741745, 1.04448, 1.54726", \
+            "0.227967, 0.398661, 0.474182, 0.587004, 0.769703, 1.07252, 1.57535", \
+            "0.248193, 0.418842, 0.494383, 0.607266, 0.789975, 1.09262, 1.596", \
+            "0.282419, 0.454387, 0.529949, 0.642889, 0.825597, 1.12864, 1.63179", \
+            "0.329727, 0.514254, 0.59132, 0.704911, 0.887634, 1.19068, 1.6938", \
+            "0.397404, 0.600847, 0.681046, 0.7973, 0.982167, 1.2854, 1.78942", \
+            "0.493785, 0.728821, 0.813918, 0.933373, 1.11928, 1.42325, 1.92898" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0477091, 0.190271, 0.266449, 0.400045, 0.638812, 1.04898, 1.73791", \
-            "0.0476444, 0.190331, 0.266464, 0.400031, 0.638586, 1.04809, 1.73636", \
-            "0.0476588, 0.190253, 0.2663, 0.399958, 0.639055, 1.04804, 1.73798", \
-            "0.0504409, 0.190464, 0.26631, 0.40021, 0.638743, 1.04885, 1.73738", \
-            "0.0574348, 0.198174, 0.27153, 0.402436, 0.639814, 1.04808, 1.73638", \
-            "0.0691474, 0.211693, 0.283044, 0.41215, 0.646114, 1.05238, 1.73766", \
-            "0.0886561, 0.234376, 0.300659, 0.423158, 0.653348, 1.05753, 1.74159" \
+            "0.047711, 0.190277, 0.266529, 0.4, 0.638808, 1.04878, 1.73796", \
+            "0.0476159, 0.190314, 0.266464, 0.400017, 0.638801, 1.04877, 1.73796", \
+            "0.0476704, 0.190257, 0.266469, 0.399906, 0.638724, 1.04888, 1.73798", \
+            "0.0504548, 0.190456, 0.266498, 0.400279, 0.638712, 1.04775, 1.738", \
+            "0.0574394, 0.198172, 0.271502, 0.402518, 0.639384, 1.04831, 1.73826", \
+            "0.0691627, 0.211794, 0.283084, 0.411792, 0.645463, 1.0522, 1.73728", \
+            "0.0887466, 0.234415, 0.300726, 0.423556, 0.653621, 1.05785, 1.74198" \
           );
         }
       }
@@ -247,52 +251,52 @@ library (tidalclock_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.240207, 0.438253, 0.562667, 0.76478, 1.10202, 1.66425, 2.59906", \
-            "0.276547, 0.474643, 0.599059, 0.801055, 1.13854, 1.70097, 2.63731", \
-            "0.31122, 0.509324, 0.633773, 0.835838, 1.17309, 1.73526, 2.67261", \
-            "0.36688, 0.56503, 0.689498, 0.891589, 1.22882, 1.79026, 2.72864", \
-            "0.445208, 0.643419, 0.76788, 0.969996, 1.30727, 1.87007, 2.80709", \
-            "0.547234, 0.745531, 0.869925, 1.07179, 1.40939, 1.97176, 2.90731", \
-            "0.663894, 0.862051, 0.986555, 1.18868, 1.52613, 2.08725, 3.02609" \
+            "0.240185, 0.438184, 0.562567, 0.764644, 1.10188, 1.66447, 2.60165", \
+            "0.276547, 0.474553, 0.598987, 0.801034, 1.13826, 1.70027, 2.63629", \
+            "0.311206, 0.509245, 0.633646, 0.835749, 1.17286, 1.73519, 2.67072", \
+            "0.366885, 0.565003, 0.689433, 0.891535, 1.22894, 1.79049, 2.72648", \
+            "0.445219, 0.643394, 0.767912, 0.970057, 1.3077, 1.87008, 2.80738", \
+            "0.547258, 0.745508, 0.870047, 1.07184, 1.40968, 1.97087, 2.90851", \
+            "0.663874, 0.862076, 0.986502, 1.1885, 1.52655, 2.08727, 3.0247" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0389791, 0.284878, 0.456606, 0.740768, 1.22237, 2.02874, 3.37482", \
-            "0.0389871, 0.284698, 0.456658, 0.740655, 1.22266, 2.02846, 3.37181", \
-            "0.0390466, 0.284651, 0.456375, 0.740829, 1.22235, 2.02505, 3.36572", \
-            "0.0390898, 0.284887, 0.456414, 0.741197, 1.22221, 2.02819, 3.37145", \
-            "0.0390204, 0.284768, 0.456621, 0.740739, 1.22201, 2.02789, 3.36625", \
-            "0.0389923, 0.284536, 0.45531, 0.740381, 1.22227, 2.02919, 3.36759", \
-            "0.0388368, 0.284889, 0.456534, 0.740684, 1.21974, 2.02721, 3.37146" \
+            "0.0390158, 0.28454, 0.45665, 0.740873, 1.22102, 2.02794, 3.36981", \
+            "0.0390041, 0.284801, 0.456439, 0.741195, 1.22103, 2.02417, 3.37453", \
+            "0.0389967, 0.284786, 0.456552, 0.739863, 1.22112, 2.02564, 3.37437", \
+            "0.0390796, 0.284884, 0.45666, 0.739811, 1.22092, 2.02995, 3.3745", \
+            "0.0390201, 0.284737, 0.456616, 0.741204, 1.22239, 2.02798, 3.37122", \
+            "0.0390152, 0.284657, 0.455281, 0.739449, 1.22142, 2.0301, 3.36391", \
+            "0.038841, 0.284773, 0.45664, 0.739173, 1.22008, 2.02658, 3.36787" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.219288, 0.389998, 0.465482, 0.578185, 0.760584, 1.06344, 1.56562", \
-            "0.255415, 0.426101, 0.501594, 0.614309, 0.796813, 1.09937, 1.60317", \
-            "0.289118, 0.459781, 0.535286, 0.648022, 0.830523, 1.13314, 1.63692", \
-            "0.343833, 0.514474, 0.589993, 0.702749, 0.885111, 1.1881, 1.69141", \
-            "0.421969, 0.593051, 0.668633, 0.781417, 0.963907, 1.2661, 1.76937", \
-            "0.527017, 0.698694, 0.774228, 0.887064, 1.06937, 1.37157, 1.87533", \
-            "0.653831, 0.829009, 0.904659, 1.01757, 1.19999, 1.50284, 2.00657" \
+            "0.219297, 0.390042, 0.465538, 0.578265, 0.76071, 1.06278, 1.56626", \
+            "0.255418, 0.426169, 0.501684, 0.614395, 0.79692, 1.09966, 1.60251", \
+            "0.289108, 0.459862, 0.535382, 0.648113, 0.830649, 1.13276, 1.63628", \
+            "0.343871, 0.514564, 0.590085, 0.702863, 0.88539, 1.18806, 1.69183", \
+            "0.421968, 0.593151, 0.668734, 0.781578, 0.964093, 1.26645, 1.77017", \
+            "0.527015, 0.698724, 0.774322, 0.887087, 1.06952, 1.37248, 1.87565", \
+            "0.653872, 0.829091, 0.904671, 1.01753, 1.19995, 1.50298, 2.00624" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0477871, 0.190482, 0.266793, 0.400171, 0.638569, 1.04783, 1.73786", \
-            "0.0478684, 0.190519, 0.26681, 0.400184, 0.638776, 1.04884, 1.73719", \
-            "0.0478654, 0.19054, 0.266738, 0.400165, 0.638782, 1.04881, 1.73595", \
-            "0.0478019, 0.1905, 0.266763, 0.400024, 0.638914, 1.04778, 1.73778", \
-            "0.0483123, 0.190774, 0.26688, 0.400215, 0.639138, 1.04898, 1.73759", \
-            "0.0498392, 0.190894, 0.266699, 0.399632, 0.637879, 1.04904, 1.73793", \
-            "0.0544893, 0.192156, 0.267754, 0.40053, 0.638909, 1.04854, 1.73543" \
+            "0.0477896, 0.190506, 0.266624, 0.400108, 0.638781, 1.04898, 1.73795", \
+            "0.0478641, 0.190495, 0.26665, 0.400207, 0.63878, 1.04848, 1.7375", \
+            "0.0478431, 0.190484, 0.266646, 0.400214, 0.638801, 1.04898, 1.73753", \
+            "0.0479235, 0.190468, 0.266999, 0.400152, 0.638741, 1.04943, 1.73721", \
+            "0.0483097, 0.190662, 0.266939, 0.400189, 0.639074, 1.04895, 1.73765", \
+            "0.0498167, 0.1908, 0.267006, 0.399819, 0.638222, 1.04862, 1.73811", \
+            "0.054657, 0.192164, 0.267577, 0.400583, 0.638602, 1.04848, 1.73454" \
           );
         }
       }
@@ -302,26 +306,26 @@ library (tidalclock_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00395897, 0.00399847, 0.00395958, 0.00390759, 0.00378912, 0.00354679, 0.00296903", \
-            "0.00403856, 0.00407312, 0.00403573, 0.00397841, 0.00390016, 0.00368199, 0.00299453", \
-            "0.0039924, 0.00401368, 0.00398062, 0.00393763, 0.00383969, 0.00368188, 0.00301901", \
-            "0.00397612, 0.00396222, 0.00393214, 0.00388597, 0.00377134, 0.00362609, 0.00305358", \
-            "0.00413037, 0.00406768, 0.00403258, 0.00397829, 0.00388581, 0.00370257, 0.00315779", \
-            "0.00471737, 0.00460678, 0.00454215, 0.00439935, 0.00431286, 0.00416373, 0.00376278", \
-            "0.00621575, 0.00594142, 0.00593023, 0.00589398, 0.00566203, 0.00530527, 0.00514627" \
+            "0.00395992, 0.00400786, 0.00395552, 0.00390722, 0.00372664, 0.00345097, 0.00295125", \
+            "0.00407385, 0.00407765, 0.00404393, 0.00395371, 0.00381891, 0.00352994, 0.00299904", \
+            "0.0039937, 0.00401767, 0.0039892, 0.00391314, 0.00377737, 0.00347901, 0.0029954", \
+            "0.00397639, 0.00396641, 0.00393579, 0.00386136, 0.00367987, 0.00344319, 0.00298187", \
+            "0.00413123, 0.00407459, 0.00404361, 0.00397494, 0.00380476, 0.00354777, 0.00304498", \
+            "0.00471745, 0.00460748, 0.00455162, 0.00440277, 0.00427006, 0.00400235, 0.00354134", \
+            "0.00621598, 0.00594775, 0.0059397, 0.00589838, 0.00564911, 0.00512881, 0.00478347" \
           );
         }
         fall_power (power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0107147, 0.010826, 0.0108449, 0.0108595, 0.0108745, 0.0108885, 0.0109007", \
-            "0.0105303, 0.0106389, 0.0106593, 0.0106747, 0.0106873, 0.0107026, 0.0107176", \
-            "0.0104763, 0.0106029, 0.0106242, 0.0106412, 0.0106531, 0.0106677, 0.0106857", \
-            "0.0104868, 0.010566, 0.0105866, 0.0106043, 0.0106189, 0.0106333, 0.0106537", \
-            "0.0105846, 0.0106095, 0.0106297, 0.0106485, 0.0106613, 0.0106735, 0.0106939", \
-            "0.0110954, 0.0110172, 0.0110319, 0.0110472, 0.0110603, 0.0110669, 0.0110813", \
-            "0.0126033, 0.0123537, 0.0123523, 0.0123572, 0.012367, 0.0123698, 0.0123703" \
+            "0.0107026, 0.0108342, 0.0108526, 0.0108723, 0.0108893, 0.0108913, 0.0109044", \
+            "0.0105311, 0.0106489, 0.0106694, 0.0106871, 0.0107043, 0.0107194, 0.0107307", \
+            "0.0104996, 0.0106127, 0.0106124, 0.0106519, 0.0106699, 0.0106863, 0.0106997", \
+            "0.0104878, 0.010573, 0.010596, 0.0106171, 0.0106359, 0.0106539, 0.0106687", \
+            "0.0105857, 0.010615, 0.0106373, 0.0106584, 0.0106775, 0.0106945, 0.0107092", \
+            "0.011096, 0.0110204, 0.011036, 0.0110519, 0.0110695, 0.0110841, 0.0110952", \
+            "0.0126026, 0.0123565, 0.0123532, 0.0123601, 0.0123706, 0.0123824, 0.0123925" \
           );
         }
       }
@@ -331,26 +335,26 @@ library (tidalclock_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0101302, 0.0101322, 0.0100829, 0.0100777, 0.00992343, 0.00978733, 0.00908963", \
-            "0.010061, 0.0100744, 0.0100354, 0.00998693, 0.00984137, 0.00963392, 0.00888607", \
-            "0.00996582, 0.00997973, 0.0099541, 0.00990023, 0.00977229, 0.00958867, 0.00893353", \
-            "0.00988847, 0.00989458, 0.0098758, 0.00980265, 0.00969957, 0.00945492, 0.00880622", \
-            "0.00987929, 0.00989545, 0.009857, 0.00980445, 0.00969427, 0.00952094, 0.00896548", \
-            "0.0100443, 0.0101044, 0.00999209, 0.00990792, 0.00981609, 0.0097787, 0.00920776", \
-            "0.0105505, 0.0105635, 0.0105636, 0.010542, 0.0102858, 0.010052, 0.00990185" \
+            "0.0101315, 0.010146, 0.0101072, 0.0100601, 0.00989669, 0.00959536, 0.00915006", \
+            "0.0100612, 0.0100784, 0.0100539, 0.00996708, 0.00982685, 0.00954099, 0.00902776", \
+            "0.0099673, 0.00998416, 0.00993131, 0.00990035, 0.00972941, 0.00944716, 0.00903583", \
+            "0.00988911, 0.00990015, 0.00986787, 0.00982185, 0.00966542, 0.00938212, 0.00894923", \
+            "0.00988002, 0.00990075, 0.00986531, 0.00978551, 0.00964808, 0.0093395, 0.00883484", \
+            "0.0100433, 0.0101118, 0.0100249, 0.00992833, 0.00979717, 0.00949824, 0.00902877", \
+            "0.0105505, 0.0105758, 0.0105617, 0.0105479, 0.0102783, 0.00990066, 0.00948103" \
           );
         }
         fall_power (power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0107308, 0.0107254, 0.0107423, 0.0107509, 0.010758, 0.0107665, 0.0107761", \
-            "0.0105251, 0.0106432, 0.0106545, 0.0106676, 0.0106757, 0.0106843, 0.0106943", \
-            "0.0104016, 0.0105162, 0.0105302, 0.0105416, 0.0105507, 0.0105599, 0.0105692", \
-            "0.0102856, 0.0103957, 0.0104104, 0.0104216, 0.0104314, 0.0104409, 0.0104496", \
-            "0.0102429, 0.0103424, 0.0103584, 0.0103705, 0.0103814, 0.0103908, 0.0103991", \
-            "0.0103933, 0.0104696, 0.0104868, 0.0105004, 0.0105132, 0.0105225, 0.0105297", \
-            "0.0109488, 0.0109775, 0.0109945, 0.011011, 0.0110233, 0.0110318, 0.0110406" \
+            "0.0106181, 0.0107315, 0.0107518, 0.0107604, 0.010776, 0.0107798, 0.010792", \
+            "0.0105253, 0.0106467, 0.0106615, 0.010673, 0.0106844, 0.0106944, 0.0107051", \
+            "0.0104018, 0.0105198, 0.0105361, 0.0105482, 0.0105599, 0.0105695, 0.0105794", \
+            "0.0102859, 0.0103993, 0.0104221, 0.0104286, 0.0104468, 0.0104501, 0.0104601", \
+            "0.010243, 0.0103458, 0.0103631, 0.0103767, 0.0103884, 0.0103987, 0.0104079", \
+            "0.0103954, 0.0104716, 0.0104903, 0.0105042, 0.0105179, 0.0105286, 0.010537", \
+            "0.0109495, 0.0109786, 0.0109982, 0.0110144, 0.0110275, 0.0110368, 0.0110452" \
           );
         }
       }

@@ -16,9 +16,9 @@ module tidal_dlhq_ll_1 (D, GATE, Q);
     assign Q = IQ;
 
     specify
-        (D => Q) = (0.398977, 0.418621);
-        (posedge GATE => (Q +: D)) = (0.509324, 0.459781);
-        $setuphold(negedge GATE, D, 0.088125, 0.221575);
-        $width(posedge GATE, 0.26059);
+        (D => Q) = (0.398976, 0.418842);
+        (posedge GATE => (Q +: D)) = (0.509245, 0.459862);
+        $setuphold(negedge GATE, D, 0.0933749, 0.227299);
+        $width(posedge GATE, 0.369693);
     endspecify
 endmodule
