@@ -15,12 +15,8 @@ proc tidal_run {environment args} {
             set ::env($name) $value
         }
     }
-    set status 0
     try {
-        set output [exec tclsh [file join $::root tidal.tcl] {*}$args 2>@1]
-    } trap CHILDSTATUS {output options} {
-        set status [lindex [dict get $options -errorcode] 2]
-        regsub {\n?child process exited abnormally$} $output {} output
+        return [tool tclsh [file join $::root tidal.tcl] {*}$args]
     } finally {
         # unsetting the whole env array would cut its link to the process
         foreach name [array names ::env] {
@@ -31,6 +27,17 @@ proc tidal_run {environment args} {
         dict for {name value} $saved {
             set ::env($name) $value
         }
+    }
+}
+
+# a program's exit status and what it printed
+proc tool {args} {
+    set status 0
+    try {
+        set output [exec {*}$args 2>@1]
+    } trap CHILDSTATUS {output options} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\n?child process exited abnormally$} $output {} output
     }
     return [list $status $output]
 }

@@ -28,17 +28,6 @@ proc written {name text} {
     return $file
 }
 
-# exit status and what the tool printed
-proc tool {args} {
-    set status 0
-    try {
-        set output [exec {*}$args 2>@1]
-    } trap CHILDSTATUS {output options} {
-        set status [lindex [dict get $options -errorcode] 2]
-    }
-    return [list $status $output]
-}
-
 proc messages {output} {
     return [regexp -all -nocase -line {warning|error} $output]
 }
