@@ -1,5 +1,13 @@
-# drawn cells are those with a layout script
-CELLS := $(sort $(notdir $(patsubst %/,%,$(dir $(filter-out %.char.tcl,$(wildcard cells/*/*.tcl))))))
+# the kit is checked before anything runs
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/.),)
+$(error PDK_ROOT=$(PDK_ROOT) has no ihp-sg13g2 folder)
+endif
+
+# the library's drawn cells
+CELLS := $(shell tclsh tidal.tcl cells)
 CONFIGS := central tidalclock
 comma := ,
 
@@ -9,7 +17,7 @@ define timed
 	echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all cells extract char unit signoff test $(CONFIGS)
+.PHONY: all cells extract char views unit signoff test $(CONFIGS)
 
 all: cells
 
@@ -21,6 +29,11 @@ extract: cells
 
 char: extract
 	$(call timed,tclsh tidal.tcl char -corner tt$(comma)ss $(CELLS),char)
+
+# copies the built LEF, Liberty and Verilog into views/ for a commit; CI
+# never runs it
+views:
+	tclsh tidal.tcl views $(CELLS)
 
 unit:
 	$(call timed,tclsh tests/all.tcl,unit tests)

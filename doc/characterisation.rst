@@ -5,7 +5,7 @@ Characterisation
 
 The deck loads the kit's model sections for the corner (cornerMOSlv.lib mos_tt or mos_ss, the typical resistor and capacitor sections and the diode section of the corner), sets ``.temp`` and ``.param vdd`` from the locked limits file, and instantiates the cell with a source on each input and a capacitor on the output. ``char`` drives the session through a pipe. For each transient it sets the load with ``alterparam`` and ``reset``, replaces the input waveforms with ``alter``, runs ``tran`` and the ``meas`` statements, and has ngspice print one line for the point. The whole exchange is kept in session.log beside the deck, and the commands alone in commands.txt, so that ``ngspice -p DECK < commands.txt`` replays the run.
 
-The reader takes a point only when its line is there once and every expected value on it is a number. A missing line, a non-numeric value, an extra value, a session that ends early, or a solver error stops ``char`` with the point named. Nothing is written to views/ unless every cell and corner finished.
+The reader takes a point only when its line is there once and every expected value on it is a number. A missing line, a non-numeric value, an extra value, a session that ends early, or a solver error stops ``char`` with the point named. Nothing is written to build/lib or build/verilog unless every cell and corner finished.
 
 Thresholds and waveforms
 ------------------------
@@ -84,4 +84,4 @@ cells/CELL/CELL.char.tcl is a list of keys and values. Lines that start with # a
 Views
 -----
 
-views/lib/tidalclock_tt.lib and tidalclock_ss.lib are whole libraries, with the area taken from the LEF. views/verilog/CELL.v is a behavioural model with a specify block. Its delays are the typical corner's table entries at input slew 0.174 ns and the second load, its ``$setuphold`` values the larger of the rise and fall constraint interpolated at 0.174 ns on both axes, and its ``$width`` the pulse width interpolated at 0.174 ns. Every one of these files says on its first line which command wrote it. Leakage entries are added by ``leak``, which is not built yet.
+build/lib/tidalclock_tt.lib and tidalclock_ss.lib are whole libraries, with the area taken from the LEF in build/lef. build/verilog/CELL.v is a behavioural model with a specify block. Its delays are the typical corner's table entries at input slew 0.174 ns and the second load, its ``$setuphold`` values the larger of the rise and fall constraint interpolated at 0.174 ns on both axes, and its ``$width`` the pulse width interpolated at 0.174 ns. Every one of these files says on its first line which command wrote it, and ``tclsh tidal.tcl views`` copies them into views/ for a commit. Leakage entries are added by ``leak``, which is not built yet.

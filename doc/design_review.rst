@@ -167,3 +167,63 @@ The characteriser departs from the architecture in how it drives ngspice (throug
      - low
      - Any solver error in a point's exchange stops ``char`` with the point named, including aborted runs, a timestep too small, PWL times that do not increase, an unloaded circuit and a missing node or source. PWL times are rounded to 1 fs before duplicates are dropped.
      - char-session-1 to char-session-7 in tests/char.test.
+
+Second review of the plan and review of its changes
+---------------------------------------------------
+
+The architecture's own review (Design review of the architecture, sections Second review, Review of the second turn's changes and Found by simulation before drawing) found nine more cases after the first. Rows 29 to 37 carry them in this library's words, with what covers each here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - A Liberty with setup and hold of D alone has no check between RESET_B and the closing GATE edge of tidal_dlhrq_ll_1, and flags no clock pulse too short for a slow low-leakage cell.
+     - high
+     - Recovery and removal of RESET_B against the closing GATE edge, and min_pulse_width for GATE, GATE_N, CLK (high and low), PC (high and low) and RESET_B, each found by its cell kind's criterion and counted in the 400-transient budget.
+     - The GATE pulse width of tidal_dlhq_ll_1 is in its Liberty at tt and ss (char-pulses-1 to char-pulses-3 in tests/char.test) and is simulated again by the arcs check of ``signoff run signoff/central.toml``. Not built yet for the other pins: the pending rows of tidal_dlhrq_ll_1, tidal_dllq_ll_1, tidal_icg_ll_2 and tidal_erff_2 state the widths and the recovery and removal that each must carry.
+   * - 30
+     - The select latch of tidal_erff_2 swings its NOR on VDD in every PC cycle, and that energy is never recovered, so the cell can use more than it saves while the energy row against PC alone passes.
+     - medium
+     - erclock also reports the VDD energy and the ratio of the cell's PC and VDD energy to the clock and VDD energy of sg13g2_dfrbpq_1 at the same frequency, data and load, held by the stretch row erff_total_energy_stretch. The locked energy row stands.
+     - Not built yet: tidal_erff_2, erclock and the stretch row are on signoff/pending.
+   * - 31
+     - A delay ratio taken at one heavy load hides a cell whose internal delay is twice the kit's.
+     - medium
+     - compare_CELL measures every arc at the first, middle and last input slew and load of the kit neighbour's tables and reports the largest ratio over the nine points, as the locked delay rows now state.
+     - Not built yet: compare_dlhq_ll_1 and the other compare benches are on signoff/pending with the nine points in their reasons. The committed Liberty shows the case for this latch in the other direction: its GATE to Q rise is 2.0 times the kit's at 0.174 ns and 0.039 pF at tt (doc/tidal_dlhq_ll_1.rst), and its weak output stage makes the heavy loads the worst.
+   * - 32
+     - Output stages at the kit's strength, made low-leakage by stacking, miss the leakage limit at ss and 27 C, where gate current of on devices dominates.
+     - high
+     - Output stages are sized by the delay limit at the nine points and by the slew index. A stack is used only where its gate current costs less than the off current it saves, and the leakage is compared with the kit's worst state at each of the four points.
+     - Not built yet: ``leak`` and compare_dlhq_ll_1 are on signoff/pending.
+   * - 33
+     - Recovery judged by the stored value and glitch alone accepts a storage node that resolves late, so Q rises after an unbounded time.
+     - medium
+     - Recovery also requires the RESET_B to Q delay to be at most 10 % over its value with an early release.
+     - Not built yet: tidal_dlhrq_ll_1 is on signoff/pending, with the criterion in its reason.
+   * - 34
+     - The flip-flop has a pulse width for PC high but none for PC low, while the select latch reloads D only while PC is low.
+     - medium
+     - min_pulse_width for PC low, with D changed just before PC falls.
+     - Not built yet: tidal_erff_2 is on signoff/pending.
+   * - 35
+     - A total energy ratio taken with an ideal square wave into the kit flip-flop's CLK leaves out the C V2 of its clock pin, and reads 10 to 19 % high.
+     - low
+     - The kit flip-flop's CLK is driven by sg13g2_buf_2, and the pin's share of the buffer's energy is counted and checked once against the pin capacitance times V2.
+     - Not built yet: erclock is on signoff/pending.
+   * - 36
+     - A minimum pulse width on GCLK, an output that no bench can drive.
+     - low
+     - Both widths of the clock gate go on CLK, as in sg13g2_lgcp_1.
+     - Not built yet: tidal_icg_ll_2 is on signoff/pending, with the rule in its reason.
+   * - 37
+     - With its enable NOR skewed by long pull-ups, the flip-flop's select latch never opens at ss from 200 MHz, because the NOR cannot recharge while PC is low.
+     - high
+     - The NOR has L = 0.13 um pull-ups and switches near 0.45 to 0.5 V.
+     - Not built yet: tidal_erff_2, its logic check and the erclock frequency sweep are on signoff/pending.

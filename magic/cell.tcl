@@ -1,10 +1,8 @@
-# Layout helpers for the cell scripts, sourced inside Magic after magic/row.tcl.
-# Coordinates are microns on the 5 nm grid.
-
 namespace eval cell {
     namespace export rect contacts pin island
     variable contact 0.16
     variable name ""
+    variable expected ""
     variable width 0
 }
 
@@ -26,6 +24,10 @@ proc cell::rect {type x1 y1 x2 y2} {
 }
 
 proc cell::begin {cell_name} {
+    variable expected
+    if {$expected ne "" && $cell_name ne $expected} {
+        error "the script begins $cell_name, but it is the layout script of $expected"
+    }
     variable name $cell_name
     drc off
     cellname rename (UNNAMED) $cell_name

@@ -42,4 +42,34 @@ test commands-10 {char with no cell stops} -body {
     tidal_run [list PDK_ROOT $pdk] char -corner tt,ss
 } -result {1 {tidal: no cell given}}
 
+test commands-11 {-kit with no name names the slip} -body {
+    tidal_run [list PDK_ROOT $pdk] -kit
+} -result {1 {tidal: -kit needs the name of a kit}}
+
+test commands-12 {-kit followed by a command word is not taken as a kit} -body {
+    tidal_run [list PDK_ROOT $pdk] -kit -x build tidal_dlhq_ll_1
+} -result {1 {tidal: -kit needs the name of a kit}}
+
+test commands-13 {an unknown option of build is named} -body {
+    tidal_run [list PDK_ROOT $pdk] build -x tidal_dlhq_ll_1
+} -result {1 {tidal: build has no option '-x'}}
+
+test commands-14 {an unknown option of char names those it takes} -body {
+    tidal_run [list PDK_ROOT $pdk] char -corners tt tidal_dlhq_ll_1
+} -result {1 {tidal: char has no option '-corners' (it takes -corner, -worker, -record)}}
+
+test commands-15 {an option that needs a value and has none} -body {
+    tidal_run [list PDK_ROOT $pdk] char tidal_dlhq_ll_1 -corner
+} -result {1 {tidal: char: -corner needs a value}}
+
+test commands-16 {cells lists the drawn cells of the library} -body {
+    tidal_run [list PDK_ROOT $pdk] cells
+} -result {0 tidal_dlhq_ll_1}
+
+test commands-17 {a kit folder without the kit's files is refused} -body {
+    set kit [makeDirectory kit17]
+    file mkdir [file join $kit ihp-sg13g2]
+    tidal_run [list PDK_ROOT $kit] build tidal_dlhq_ll_1
+} -cleanup {removeDirectory kit17} -match glob -result {1 {tidal: PDK_ROOT=* has an ihp-sg13g2 folder without libs.tech/xschem/xschemrc}}
+
 cleanupTests

@@ -45,3 +45,25 @@ proc tool {args} {
 proc case_file {name} {
     return [file join $::root tests cases $name]
 }
+
+# A copy of the project's sources under the test folder, for commands that
+# must be run on bad inputs away from the work tree.
+proc project_copy {name} {
+    set copy [file join [tcltest::temporaryDirectory] $name]
+    file delete -force $copy
+    file mkdir $copy
+    foreach entry {cells lib magic signoff views tidal.tcl Makefile} {
+        file copy [file join $::root $entry] $copy
+    }
+    return $copy
+}
+
+# replaces the first occurrence of a string in a file
+proc edit_file {file from to} {
+    set text [tidal::read_file $file]
+    set at [string first $from $text]
+    if {$at < 0} {
+        error "$file holds no '$from'"
+    }
+    tidal::write_file $file [string replace $text $at [expr {$at + [string length $from] - 1}] $to]
+}

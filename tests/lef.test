@@ -22,7 +22,14 @@ test lef-4 {no GatPoly shape is left anywhere} -body {
 test lef-5 {the committed view of the latch has its pins in the schematic's order on Metal1} -body {
     set view [tidal::read_file [file join $root views lef tidal_dlhq_ll_1.lef]]
     list [regexp -all -inline -line {^  PIN \S+} $view] [regexp -all {LAYER GatPoly} $view] \
-        [regexp -inline {SITE \S+} $view] [regexp -inline {CLASS \S+} $view] [regexp -inline {SYMMETRY [^;]+} $view]
-} -result {{{  PIN D} {  PIN GATE} {  PIN Q} {  PIN VDD} {  PIN VSS}} 0 {{SITE CoreSite}} {{CLASS CORE}} {{SYMMETRY X Y }}}
+        [regexp -inline {SITE \S+} $view] [regexp -inline {CLASS \S+} $view] [regexp -inline {SYMMETRY [^;]+} $view] \
+        [regexp -all {USE (?:POWER|GROUND) ;\s+SHAPE ABUTMENT ;} $view]
+} -result {{{  PIN D} {  PIN GATE} {  PIN Q} {  PIN VDD} {  PIN VSS}} 0 {{SITE CoreSite}} {{CLASS CORE}} {{SYMMETRY X Y }} 2}
+
+test lef-6 {the ground pin carries SHAPE ABUTMENT and NOWIREEXTENSIONATPIN is gone} -body {
+    list [regexp -all -inline {USE (?:POWER|GROUND) ;\s+SHAPE ABUTMENT ;} $text] [regexp -all NOWIREEXTENSIONATPIN $text] \
+        [regexp -all {SHAPE} $text]
+} -result {{{USE GROUND ;
+    SHAPE ABUTMENT ;}} 0 1}
 
 cleanupTests

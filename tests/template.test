@@ -40,7 +40,7 @@ test template-kit-2 {row.tcl starts with the line that marks it as written by th
 test template-command-1 {an unknown option is refused before magic starts} -body {
     lassign [tidal_run {PDK ihp-sg13g2} template -wirte] status output
     list $status [lindex [split $output \n] 0]
-} -result {1 {tidal: template takes only -write, not '-wirte'}}
+} -result {1 {tidal: template has no option '-wirte' (it takes -write)}}
 
 # reader output
 test template-parse-1 {a complete reader output gives every figure in order} -body {

@@ -1,14 +1,3 @@
-# tidal_dlhq_ll_1 on the row template
-#
-# Three islands: the GATE buffer (gb, g), the two clocked inverters around
-# their shared storage contact s, and the forward (sb) and output (Q)
-# inverters. The clocked inverters' clock fingers cross over the s contact:
-# gb runs as a poly Z from the upper left finger to the lower right one, g in
-# metal from the lower left pad to the upper right one. s therefore leaves
-# over the diffusions (laneN, laneP) to a strap beyond the island and goes on
-# as a poly bar to the inverters' gates, while sb comes back to its clocked
-# gate on a poly bar lower in the gap.
-
 namespace import cell::*
 
 # device sizes from the schematic: nMOS W (L = 0.13), pMOS {W L}
@@ -58,7 +47,7 @@ proc strap {name} {
 
 cell::begin tidal_dlhq_ll_1
 
-# ---- GATE buffer
+# GATE buffer
 set columns [island 0.24 $nbot $pbot [subst {
     {contact gb n low p low}
     {gate g1 n {$gate_n 2} p {$gate_p} join 1}
@@ -88,7 +77,7 @@ rect poly [right g2] [lo $gbbar] $slot [hi $gbbar]
 poly_pad $slot [lo $lane4]
 rect metal1 $slot [expr {[lo $lane4] - 0.05}] [expr {$slot + 0.16}] [expr {[hi $lane4] + 0.05}]
 
-# ---- clocked inverters
+# clocked inverters
 set middle [island [expr {[right g] + 0.35}] $nbot $pbot [subst {
     {contact rail_b n low p high}
     {gate d n {$input_n 1} p {$input_p_d} join 1}
@@ -148,7 +137,7 @@ rect metal1 [expr {[left s] - 0.05}] [lo $laneP] [expr {$strap_x + 0.16}] [hi $l
 rect metal1 $strap_x [lo $laneN] [expr {$strap_x + 0.16}] [hi $laneP]
 poly_pad $strap_x [lo $spc]
 
-# ---- forward and output inverters
+# forward and output inverters
 set sb_x [expr {$strap_x + 0.34}]
 set last [island $sb_x $nbot $pbot [subst {
     {contact sb n low p low}
@@ -168,7 +157,7 @@ to_vss rail_d [expr {$nbot + 0.28}]
 to_vdd rail_d [expr {$pbot + 0.02}]
 strap q
 
-# ---- rails, ties and pins in the schematic's port order
+# rails, ties and pins in the schematic's port order
 set width [cell::sites_for [expr {[right q] + 0.07}]]
 cell::frame $width
 pin D 1 input signal {*}$d_pin

@@ -1,10 +1,26 @@
-namespace eval tidal::build {}
+namespace eval tidal::build {
+    # symbol types that draw no device
+    variable wiring_types {
+        ipin opin iopin label noconn logo launcher probe show_label annotator
+        architecture netlist_commands netlist_options scope timescale
+        verilog_preprocessor bus_tap
+    }
+}
 
 proc tidal::build::main {args} {
     foreach cell $args {
+        clean $cell
         netlist $cell
         layout $cell
-        puts "built $cell: build/cdl/$cell.cdl build/gds/$cell.gds views/lef/$cell.lef"
+        puts "built $cell: build/cdl/$cell.cdl build/gds/$cell.gds build/lef/$cell.lef"
+    }
+}
+
+# A build that fails must leave none of the cell's old outputs behind, and
+# the extraction of the old layout goes with them.
+proc tidal::build::clean {cell} {
+    foreach {dir name} [list cdl $cell.cdl gds $cell.gds lef $cell.lef mag $cell.mag extracted $cell.spice] {
+        file delete -force [tidal::path build $dir $name]
     }
 }
 
@@ -33,25 +49,98 @@ proc tidal::build::netlist {cell} {
             tidal::fail "$cell has no [file tail $file]"
         }
     }
+    set devices [devices $source]
     set work [tidal::workdir xschem $cell]
     set home [file join $work home]
     file mkdir [file join $home .xschem]
     set output [tidal::path build cdl]
     file mkdir $output
-    file delete -force [file join $output $cell.cdl]
+    set log [file join $work xschem.log]
 
-    set saved [array get ::env HOME]
+    # the kit's xschemrc reads PDK, which on this machine may name another kit
+    set saved [array get ::env]
     set ::env(HOME) $home
+    set ::env(PDK) $tidal::kit
     try {
-        tidal::run [file join $work xschem.log] xschem -n -s -q -x \
+        tidal::run $log xschem -n -s -q -x \
             --rcfile [tidal::pdk libs.tech xschem xschemrc] \
             --tcl {set top_is_subckt 1; set undo_type memory} \
             -o $output -N $cell.cdl $source
+    } trap TIDAL {message} {
+        set printed [string trim [tidal::read_file $log]]
+        if {$printed eq ""} {
+            set printed "xschem printed nothing"
+        }
+        tidal::fail "xschem could not netlist cells/$cell/$cell.sch: [lindex [split $message \n] 0]\n$printed"
     } finally {
-        unset ::env(HOME)
-        array set ::env $saved
+        foreach name {HOME PDK} {
+            unset -nocomplain ::env($name)
+        }
+        foreach name {HOME PDK} {
+            if {[dict exists $saved $name]} {
+                set ::env($name) [dict get $saved $name]
+            }
+        }
     }
-    check_netlist $cell [file join $output $cell.cdl] [symbol_pins $symbol]
+    set file [file join $output $cell.cdl]
+    check_netlist $cell $file [symbol_pins $symbol]
+    check_devices $cell $file $devices
+}
+
+# The device instances of a schematic, as {name symbol} pairs. xschem leaves
+# out an instance whose symbol it cannot find and says nothing, so every
+# symbol is looked up here first, on the kit's xschemrc library path.
+proc tidal::build::devices {file} {
+    variable wiring_types
+    set text [tidal::read_file $file]
+    if {[string trim $text] eq ""} {
+        tidal::fail "cells/[file rootname [file tail $file]]/[file tail $file] is empty"
+    }
+    if {![string match "v \{xschem version=*" $text]} {
+        tidal::fail "[file tail $file] is not an xschem schematic (it must begin with 'v \{xschem version=')"
+    }
+    set devices {}
+    foreach {- symbol attributes} [regexp -all -inline -line {^C \{([^\}]+)\}\s+\S+\s+\S+\s+\S+\s+\S+\s+\{(.*)$} $text] {
+        if {![regexp {(?:^|\s)name=(\S+)} $attributes - name]} {
+            tidal::fail "[file tail $file]: an instance of $symbol has no name"
+        }
+        set path [find_symbol $symbol [file dirname $file]]
+        if {$path eq ""} {
+            tidal::fail "[file tail $file]: the symbol $symbol of $name is not in the kit's or xschem's libraries"
+        }
+        set type ""
+        regexp {\mtype=(\S+)} [tidal::read_file $path] - type
+        if {$type ni $wiring_types} {
+            lappend devices [list $name $symbol]
+        }
+    }
+    return $devices
+}
+
+proc tidal::build::find_symbol {symbol here} {
+    set share [file join [file dirname [file dirname [file normalize [auto_execok xschem]]]] share xschem]
+    foreach dir [list $here [file join $share xschem_library devices] [file join $share xschem_library] \
+            [tidal::pdk libs.tech xschem]] {
+        if {[file isfile [file join $dir $symbol]]} {
+            return [file join $dir $symbol]
+        }
+    }
+    return ""
+}
+
+# every device instance must be in the netlist, by name
+proc tidal::build::check_devices {cell file devices} {
+    set lines [regexp -all -inline -line {^[A-Za-z]\S*} [tidal::read_file $file]]
+    set missing {}
+    foreach device $devices {
+        lassign $device name symbol
+        if {[lsearch -exact -nocase $lines $name] < 0 && [lsearch -exact -nocase $lines X$name] < 0} {
+            lappend missing "$name ($symbol)"
+        }
+    }
+    if {[llength $missing]} {
+        tidal::fail "[file tail $file] lacks [join $missing {, }] of the schematic's [llength $devices] devices"
+    }
 }
 
 proc tidal::build::check_netlist {cell file pins} {
@@ -73,24 +162,77 @@ proc tidal::build::check_netlist {cell file pins} {
     }
 }
 
+# Magic writes into the work folder, and only a GDS, LEF and mag of the cell
+# named are moved into build/, so a script that draws another cell changes
+# nothing outside its work folder.
 proc tidal::build::layout {cell} {
     set script [tidal::path cells $cell $cell.tcl]
     set work [tidal::workdir layout $cell]
-    tidal::magic $work [tidal::path magic build.tcl] [tidal::path] $script [tidal::path build]
-    file mkdir [tidal::path build lef]
-    set text [lef_text $cell [tidal::read_file [tidal::path build lef $cell.lef]]]
-    tidal::write_file [tidal::path build lef $cell.lef] $text
-    tidal::write_file [tidal::path views lef $cell.lef] $text
+    set output [file join $work out]
+    tidal::magic $work [tidal::path magic build.tcl] [tidal::path] $script $output $cell
+    foreach dir {gds lef mag} {
+        set file [file join $output $dir $cell.$dir]
+        if {![file exists $file]} {
+            set found [lmap name [glob -nocomplain -tails -directory [file join $output $dir] *] {file rootname $name}]
+            tidal::fail "cells/$cell/$cell.tcl wrote no $dir for $cell[expr {[llength $found] ? " (it drew [join $found {, }])" : ""}]"
+        }
+    }
+    set top [gds_top_cells [file join $output gds $cell.gds]]
+    if {$top ne [list $cell]} {
+        tidal::fail "the GDS of $cell has the top cell(s) '[join $top {, }]', not $cell"
+    }
+    set lef [tidal::read_file [file join $output lef $cell.lef]]
+    if {[regexp -all -inline -line {^MACRO\s+\S+} $lef] ne [list "MACRO $cell"]} {
+        tidal::fail "the LEF of $cell does not hold exactly one MACRO $cell"
+    }
+    foreach dir {gds mag} {
+        file mkdir [tidal::path build $dir]
+        file rename -force [file join $output $dir $cell.$dir] [tidal::path build $dir $cell.$dir]
+    }
+    tidal::write_file [tidal::path build lef $cell.lef] [lef_text $cell $lef]
+}
+
+# The structures of a GDS stream that no other structure places. A record
+# is a 16-bit length, a type byte and a data type byte.
+proc tidal::build::gds_top_cells {file} {
+    set channel [open $file rb]
+    set data [read $channel]
+    close $channel
+    set names {}
+    set placed {}
+    set at 0
+    set ended 0
+    while {$at + 4 <= [string length $data]} {
+        binary scan $data @${at}Sucu length type
+        if {$length < 4} {
+            break
+        }
+        set body [string trimright [string range $data $at+4 [expr {$at + $length - 1}]] \0]
+        switch $type {
+            6 {lappend names $body}
+            18 {lappend placed $body}
+            4 {set ended 1; break}
+        }
+        incr at $length
+    }
+    if {!$ended} {
+        tidal::fail "[file tail $file] is not a whole GDS stream"
+    }
+    return [lmap name $names {expr {$name in $placed ? [continue] : $name}}]
 }
 
 # Magic writes every layer a pin or obstruction touches. The views keep the
-# metal alone, and pins on Metal1, as the kit's LEF does.
+# metal alone, and pins on Metal1, as the kit's LEF does, and the power pins
+# carry SHAPE ABUTMENT as the kit's do.
 proc tidal::build::lef_text {cell text} {
     set output [list "# written by tclsh tidal.tcl build $cell"]
     set section ""
     set keep 1
     foreach line [split [string trimright $text] \n] {
         set words [string trim $line]
+        if {[regexp {^NOWIREEXTENSIONATPIN\s} $words] || [regexp {^SHAPE\s} $words]} {
+            continue
+        }
         if {[regexp {^PIN\s} $words]} {
             set section pin
         } elseif {$words eq "OBS"} {
@@ -111,6 +253,9 @@ proc tidal::build::lef_text {cell text} {
         }
         if {$keep} {
             lappend output $line
+        }
+        if {$section eq "pin" && [regexp {^USE\s+(POWER|GROUND)\s*;} $words]} {
+            lappend output "[regsub {USE.*} $line {}]SHAPE ABUTMENT ;"
         }
     }
     return "[join $output \n]\n"

@@ -87,16 +87,14 @@ proc tidal::char::main {args} {
         set name tidalclock_$corner
         set text [tidal::liberty::library $name $results]
         tidal::write_file [tidal::path build lib $name.lib] $text
-        tidal::write_file [tidal::path views lib $name.lib] $text
-        puts "wrote views/lib/$name.lib"
+        puts "wrote build/lib/$name.lib"
     }
     # the Verilog timing is the typical corner's
     set typical [expr {"tt" in $corners ? "tt" : [lindex $corners 0]}]
     foreach cell $cells {
         set text [tidal::verilog::module [dict get $all $cell $typical]]
         tidal::write_file [tidal::path build verilog $cell.v] $text
-        tidal::write_file [tidal::path views verilog $cell.v] $text
-        puts "wrote views/verilog/$cell.v"
+        puts "wrote build/verilog/$cell.v"
     }
 }
 
@@ -177,7 +175,7 @@ proc tidal::char::corner {name} {
     tidal::fail "corner '$name' is not in $limits"
 }
 
-# Recipe
+# recipe
 
 proc tidal::char::recipe {cell} {
     variable recipe_keys
@@ -273,17 +271,17 @@ proc tidal::char::netlist {cell} {
 }
 
 proc tidal::char::lef_area {cell} {
-    set file [tidal::path views lef $cell.lef]
+    set file [tidal::path build lef $cell.lef]
     if {![file exists $file]} {
-        tidal::fail "$cell has no LEF view"
+        tidal::fail "$cell has no LEF in build/lef; run 'tclsh tidal.tcl build $cell' first"
     }
     if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} [tidal::read_file $file] - width height]} {
-        tidal::fail "views/lef/$cell.lef has no SIZE"
+        tidal::fail "build/lef/$cell.lef has no SIZE"
     }
     return [format %.4f [expr {$width * $height}]]
 }
 
-# Input waveforms
+# input waveforms
 
 # Straight ramps, each given by the time of its 50 % point and its 20 % to
 # 80 % slew, added up and clipped to the rails. A pulse narrower than its
@@ -331,7 +329,7 @@ proc tidal::char::edges_of {events pin} {
     return $found
 }
 
-# Deck and session
+# deck and session
 
 proc tidal::char::models {corner} {
     set folder [tidal::pdk libs.tech ngspice models]
@@ -540,7 +538,7 @@ proc tidal::char::read_point {text point names} {
     return $values
 }
 
-# Measurements
+# measurements
 
 proc tidal::char::direction {edge} {
     return [expr {$edge ? "rise" : "fall"}]
@@ -577,7 +575,7 @@ proc tidal::char::measure_extreme {name kind signal from to} {
     return [list $name "$kind $signal from=[format %.6e $from] to=[format %.6e $to]"]
 }
 
-# Criteria
+# criteria
 
 # A setup case works when Q ends at the new value and its D to Q delay is at
 # most the pushout over the settled delay. When Q ends wrong, its level alone
@@ -603,7 +601,7 @@ proc tidal::char::share {volts level vdd} {
     return [expr {$level ? $volts / $vdd : 1.0 - $volts / $vdd}]
 }
 
-# Bisection
+# bisection
 
 # A search looks for the least passing value. It holds the bracket ends that
 # are known, and gives the next value to try until the bracket is narrow
@@ -686,7 +684,7 @@ proc tidal::char::search_together {sessionName point searches trial} {
     return [dict map {name search} $searches {dict get $search pass}]
 }
 
-# Worker: one cell at one corner in one ngspice session
+# worker, one cell at one corner in one ngspice session
 
 proc tidal::char::worker {cell corner_name record} {
     set corner [corner $corner_name]

@@ -1,8 +1,5 @@
-# Characterisation of a latch with pins D, GATE and Q, transparent while
-# GATE is high. Times here are in ns, loads in pF and energies in pJ; ngspice
-# gets seconds and farads.
-
 namespace eval tidal::char::latch {
+    # times in ns, loads in pF and energies in pJ, while ngspice takes s and F
     # edge, pin, what it measures, the level Q must settle at
     variable table_events {
         D    rise arc_d     1
@@ -209,7 +206,7 @@ proc tidal::char::mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
-# Setup and hold
+# setup and hold
 
 # Four cycles in one transient, one for each search: setup with D rising and
 # falling before GATE falls, and hold with D rising and falling after it.

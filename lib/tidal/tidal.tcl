@@ -1,14 +1,25 @@
 namespace eval tidal {
     variable root ""
     variable kit ihp-sg13g2
+    variable status 0
+    # name {arguments proc options usage}; options map to 1 when they take a value
     variable commands {
-        build    {cells tidal::build::main    "CELL ...   netlist, draw and write GDS, LEF and CDL"}
-        check    {cells tidal::check::main    "CELL ...   signoff extract and the drawn checks"}
-        template {none  tidal::template::main "[-write]  print the row template read from the kit"}
-        char     {cells tidal::char::main     "-corner tt,ss CELL ...   Liberty and Verilog"}
-        leak     {later {} "-temp 27,125 CELL | -check LIB   leakage by state"}
-        erclock  {later {} "-freq 200e6 tidal_erff_2   power-clock bench"}
-        block    {later {} "the OpenROAD block"}
+        build    {cells tidal::build::main    {} "CELL ...   netlist and draw into build/"}
+        views    {cells tidal::views::main    {} "CELL ...   copy the built LEF, Liberty and Verilog into views/"}
+        check    {cells tidal::check::main    {} "CELL ...   signoff extract and the drawn checks"}
+        cells    {none  tidal::list_cells     {} "          list the drawn cells"}
+        template {none  tidal::template::main {-write 0} "[-write]  print the row template read from the kit"}
+        char     {cells tidal::char::main     {-corner 1 -worker 0 -record 1} "-corner tt,ss CELL ...   Liberty and Verilog into build/"}
+        leak     {later {} {} "-temp 27,125 CELL | -check LIB   leakage by state"}
+        erclock  {later {} {} "-freq 200e6 tidal_erff_2   power-clock bench"}
+        block    {later {} {} "the OpenROAD block"}
+    }
+    # the kit's files that the commands read
+    variable kit_files {
+        libs.tech/xschem/xschemrc
+        libs.tech/magic/ihp-sg13g2.magicrc
+        libs.tech/ngspice/models
+        libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
     }
 }
 
@@ -20,7 +31,7 @@ proc tidal::usage {} {
     variable commands
     set text "usage: tclsh tidal.tcl \[-kit NAME\] COMMAND ...\n"
     dict for {name entry} $commands {
-        append text [format "  %-9s %s\n" $name [lindex $entry 2]]
+        append text [format "  %-9s %s\n" $name [lindex $entry 3]]
     }
     return $text
 }
@@ -31,6 +42,9 @@ proc tidal::main {root argv} {
     try {
         # the machine's PDK variable may name another kit, so only -kit is read
         if {[lindex $argv 0] eq "-kit"} {
+            if {[llength $argv] < 2 || [string match -* [lindex $argv 1]]} {
+                fail "-kit needs the name of a kit"
+            }
             set tidal::kit [lindex $argv 1]
             set argv [lrange $argv 2 end]
         }
@@ -43,16 +57,25 @@ proc tidal::main {root argv} {
         if {![dict exists $commands $command]} {
             fail "unknown command '$command'\n[usage]"
         }
-        lassign [dict get $commands $command] kind proc
+        lassign [dict get $commands $command] kind proc options
         if {$kind eq "later"} {
             fail "'$command' is not built yet; its items are on signoff/pending"
         }
+        check_options $command $options $args
         check_kit
         if {$kind eq "cells"} {
-            set args [cell_arguments $args]
+            set args [cell_arguments $options $args]
+        } elseif {$kind eq "none"} {
+            foreach word $args {
+                if {![string match -* $word]} {
+                    fail "$command takes no cell, not '$word'"
+                }
+            }
         }
+        # a command that passes on another tool's verdict sets status
+        variable status 0
         $proc {*}$args
-        return 0
+        return $status
     } trap TIDAL {message} {
         puts stderr "tidal: $message"
         return 1
@@ -65,6 +88,7 @@ proc tidal::main {root argv} {
 # PDK_ROOT and the kit are checked before any tool starts
 proc tidal::check_kit {} {
     variable kit
+    variable kit_files
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         fail "PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2"
     }
@@ -73,6 +97,31 @@ proc tidal::check_kit {} {
     }
     if {![file isdirectory [pdk]]} {
         fail "PDK_ROOT=$::env(PDK_ROOT) has no $kit folder"
+    }
+    foreach file $kit_files {
+        if {![file exists [pdk {*}[file split $file]]]} {
+            fail "PDK_ROOT=$::env(PDK_ROOT) has an $kit folder without $file"
+        }
+    }
+}
+
+# every word that starts with a dash must be one of the command's options
+proc tidal::check_options {command options arguments} {
+    for {set i 0} {$i < [llength $arguments]} {incr i} {
+        set word [lindex $arguments $i]
+        if {![string match -* $word]} {
+            continue
+        }
+        if {![dict exists $options $word]} {
+            set known [dict keys $options]
+            fail "$command has no option '$word'[expr {[llength $known] ? " (it takes [join $known {, }])" : ""}]"
+        }
+        if {[dict get $options $word]} {
+            if {$i + 1 >= [llength $arguments] || [string match -* [lindex $arguments $i+1]]} {
+                fail "$command: $word needs a value"
+            }
+            incr i
+        }
     }
 }
 
@@ -85,7 +134,7 @@ proc tidal::path {args} {
 }
 
 # 'all' means every cell that has a layout script
-proc tidal::cell_arguments {arguments} {
+proc tidal::cell_arguments {options arguments} {
     set cells {}
     set value 0
     set named 0
@@ -98,7 +147,7 @@ proc tidal::cell_arguments {arguments} {
         }
         if {[string match -* $name]} {
             lappend cells $name
-            set value [expr {$name in {-corner -record}}]
+            set value [dict get $options $name]
             continue
         }
         incr named
@@ -118,6 +167,10 @@ proc tidal::cell_arguments {arguments} {
         fail "no cell given"
     }
     return $cells
+}
+
+proc tidal::list_cells {} {
+    puts [join [drawn_cells] \n]
 }
 
 proc tidal::drawn_cells {} {
@@ -182,13 +235,19 @@ proc tidal::write_file {file text} {
 }
 
 # Magic in batch mode with the kit's rc file. The wrapper prints a marker
-# once the script has run, because Magic exits 0 after a Tcl error.
+# once the script has run, because Magic exits 0 after a Tcl error. The
+# first file and line in the error's trace is where the script stopped.
 proc tidal::magic {dir script args} {
     set wrapper [file join $dir run_magic.tcl]
     write_file $wrapper [string map [list @SCRIPT@ [list $script] @ARGS@ [list $args]] {
 set argv @ARGS@
 if {[catch {source @SCRIPT@} message]} {
-    puts "tidal-magic-error: $message"
+    set where ""
+    regexp {\(file "([^"]+)" line ([0-9]+)\)} $::errorInfo - file line
+    if {[info exists file]} {
+        set where "$file:$line"
+    }
+    puts "tidal-magic-error: [list $where $message]"
     puts $::errorInfo
 } else {
     puts "tidal-magic-done"
@@ -198,8 +257,16 @@ quit -noprompt
     set log [file join $dir magic.log]
     set rc [pdk libs.tech magic ihp-sg13g2.magicrc]
     set output [run $log magic -dnull -noconsole -rcfile $rc $wrapper]
-    if {[regexp -line {^tidal-magic-error: (.*)$} $output - message]} {
-        fail "magic stopped in [file tail $script]: $message (see $log)"
+    if {[regexp -line {^tidal-magic-error: (.*)$} $output - error]} {
+        lassign $error where message
+        set root [file normalize [path]]/
+        if {[string first $root $where] == 0} {
+            set where [string range $where [string length $root] end]
+        }
+        if {$where eq ""} {
+            set where [file tail $script]
+        }
+        fail "$where: $message (magic stopped, see $log)"
     }
     if {![regexp -line {^tidal-magic-done$} $output]} {
         fail "magic did not finish [file tail $script] (see $log)"

@@ -6,12 +6,14 @@ The first cell, tidal_dlhq_ll_1, is drawn, passes the drawn checks of the sign-o
 
 ## Set-up
 
-The kit is ihp-sg13g2 under PDK_ROOT, and the library needs Tcl with tcllib:
+The library needs Tcl with tcllib and make, and the kit ihp-sg13g2 in the folder that PDK_ROOT names:
 
-    apt-get install -y tcl tcllib
+    apt-get install -y tcl tcllib make
     export PDK_ROOT=/opt/pdk
 
-The locked specification in signoff/*.limits.toml is a copy of the project's shared lock, committed unchanged. `signoff lock` compares the two.
+The locked specification, signoff/central.limits.toml and signoff/tidalclock.limits.toml, is copied unchanged from the lock in the shared folder beside the project (shared/lock/signoff/). `signoff lock` compares the copies with that folder, and reports not applicable in a clone that has no shared folder beside it. A new lock is copied in with
+
+    rsync -rl --exclude pending ../shared/lock/ .
 
 ## Tools
 
@@ -36,23 +38,27 @@ Debian 13 does not serve Magic, OpenROAD or OpenSTA, which must be on PATH. Wher
 
 ## Commands
 
-Every command runs from the project root. The commands write under build/, and `build` and `char` also write the committed views under views/.
+Every command runs from the project root and writes under build/, except `views` and `template -write`, which rewrite committed files.
 
 | command | action |
 |---|---|
-| `tclsh tidal.tcl build CELL` | netlists the schematic to build/cdl, draws the layout to build/gds and build/mag, writes build/lef and views/lef |
-| `tclsh tidal.tcl check CELL` | `signoff extract` for the cell and the drawn checks of signoff/central.toml, with the cell's items |
+| `tclsh tidal.tcl build CELL` | netlists the schematic to build/cdl and draws the layout to build/gds, build/mag and build/lef |
+| `tclsh tidal.tcl check CELL` | `signoff extract` for the cell, then the drawn checks of signoff/central.toml; prints the cell's items and exits with the sign-off's status |
+| `tclsh tidal.tcl char -corner tt,ss CELL` | characterises the netlist that `signoff extract` wrote to build/extracted, in one ngspice session per cell and corner, and writes the Liberty to build/lib and the Verilog to build/verilog |
+| `tclsh tidal.tcl views CELL` | copies the cell's LEF and Verilog and the Liberty files from build/ into views/ |
+| `tclsh tidal.tcl cells` | lists the drawn cells |
 | `tclsh tidal.tcl template [-write]` | prints the row template read from sg13g2_inv_1, sg13g2_fill_1 and sg13g2_dlhq_1; -write rewrites magic/row.tcl |
-| `tclsh tidal.tcl char -corner tt,ss CELL` | characterises the netlist that `signoff extract` wrote to build/extracted, in one ngspice session per cell and corner, and writes the Liberty to views/lib and build/lib and the Verilog to views/verilog and build/verilog |
 | `tclsh tidal.tcl leak`, `erclock`, `block` | not built yet; they stop with a message |
 
-CELL may be `all`, the cells that have a layout script. A cell that is not in the library, an unset PDK_ROOT or a kit other than ihp-sg13g2 (`-kit NAME` before the command) stops a command with a message and exit status 1.
+CELL may be `all`, the drawn cells, which are the cells of the library that have a layout script. A cell that is not in the library, an unknown option, an unset PDK_ROOT or a kit other than ihp-sg13g2 (`-kit NAME` before the command) stops a command with a message and exit status 1. `build` removes the cell's old outputs first, so a failed build leaves none of them.
+
+The committed views are changed only by `make views` (or `tclsh tidal.tcl views`), which is run after `make char` when a cell's layout or timing has changed, and its diff is committed with the change. CI never runs it, so the sign-off's rebuilt check compares the committed views with the ones that CI has just built.
 
 ## Tests
 
     make test
 
-runs these stages in order and stops at the first that fails:
+stops with one line when PDK_ROOT is unset or holds no ihp-sg13g2, and otherwise runs these stages in order, stopping at the first that fails:
 
 1. the tcltest suite in tests/,
 2. `tclsh tidal.tcl build` for every drawn cell,
@@ -61,7 +67,7 @@ runs these stages in order and stops at the first that fails:
 5. `signoff run signoff/central.toml`, whole,
 6. `signoff run signoff/tidalclock.toml`, whole.
 
-Each stage prints its time. `make` alone builds the cells. CI runs .ci/run, which installs what is missing and calls `make test`.
+Each stage prints its time. `make` alone builds the cells, and every target takes its cells from `tclsh tidal.tcl cells`. CI runs .ci/run, which installs what is missing, calls `make test` and prints signoff/pending.
 
 ## Layout
 
@@ -70,9 +76,9 @@ Each stage prints its time. `make` alone builds the cells. CI runs .ci/run, whic
 | cells/CELL/ | schematic, symbol and layout script of each cell |
 | magic/ | the Magic side: row template reader, generated row constants (magic/row.tcl), layout helpers |
 | lib/tidal/ | the Tcl package behind tidal.tcl |
-| views/lef/ | LEF written by `build`, committed |
-| views/lib/ | Liberty for tt and ss written by `char`, committed |
-| views/verilog/ | Verilog models written by `char`, committed |
+| views/lef/ | LEF from `build`, committed by `views` |
+| views/lib/ | Liberty for tt and ss from `char`, committed by `views` |
+| views/verilog/ | Verilog models from `char`, committed by `views` |
 | signoff/ | configurations, locked limits and the pending list |
 | tests/ | tcltest files, inputs written for them in tests/cases, planted faults in tests/faults |
 | doc/ | design review, cell notes |
