@@ -60,7 +60,7 @@ test build-6 {an empty schematic is named} -body {
     set copy [project_copy build6]
     tidal::write_file [file join $copy cells $cell $cell.sch] ""
     build_in $copy $cell
-} -cleanup {file delete -force $copy} -result [list 1 "tidal: cells/$cell/$cell.sch is empty"]
+} -cleanup {file delete -force $copy} -result [list 1 "tidal: $cell.sch is empty"]
 
 test build-7 {a netlist short of a device names it} -body {
     set copy [project_copy build7]
@@ -118,8 +118,55 @@ test build-12 {a cut GDS stream fails} -body {
     tidal::build::gds_top_cells $cut
 } -cleanup {file delete -force $copy} -returnCodes error -result {cut.gds is not a whole GDS stream}
 
-test build-13 {make stops with one line when PDK_ROOT is unset} -body {
-    set copy [project_copy build13]
+# a GDS stream of the given records, each {type data-type text}
+proc gds_stream {file records} {
+    set data ""
+    foreach record $records {
+        lassign $record type kind text
+        if {[string length $text] % 2} {
+            append text \0
+        }
+        append data [binary format Sucuc [expr {4 + [string length $text]}] $type $kind] $text
+    }
+    set channel [open $file wb]
+    puts -nonewline $channel $data
+    close $channel
+}
+
+proc structures {placing placed} {
+    list {0 2 "\0\x05"} {5 2 ""} [list 6 6 $placing] [list 18 6 $placed] {7 0 ""} [list 5 2 ""] [list 6 6 $placed] {7 0 ""}
+}
+
+test build-13 {the top cell is the one that no structure places, whichever comes first} -body {
+    set file [file join [temporaryDirectory] tops.gds]
+    set found {}
+    gds_stream $file [list {*}[structures outer inner] {4 0 ""}]
+    lappend found [tidal::build::gds_top_cells $file]
+    gds_stream $file [list {*}[lrange [structures inner outer] 4 end] {*}[lrange [structures inner outer] 0 3] {4 0 ""}]
+    lappend found [tidal::build::gds_top_cells $file]
+} -cleanup {file delete $file} -result {outer inner}
+
+test build-14 {a GDS whose top cell is another name fails} -body {
+    set file [file join [temporaryDirectory] other.gds]
+    gds_stream $file [list {*}[structures tidal_icg_ll_2 $cell] {4 0 ""}]
+    tidal::build::check_tops $cell $file "MACRO $cell\n"
+} -cleanup {file delete $file} -returnCodes error -result "the GDS of $cell has the top cell(s) 'tidal_icg_ll_2', not $cell"
+
+test build-15 {a GDS with two top cells fails} -body {
+    set file [file join [temporaryDirectory] two.gds]
+    gds_stream $file [list {5 2 ""} [list 6 6 $cell] {7 0 ""} {5 2 ""} {6 6 spare} {7 0 ""} {4 0 ""}]
+    tidal::build::check_tops $cell $file "MACRO $cell\n"
+} -cleanup {file delete $file} -returnCodes error -result "the GDS of $cell has the top cell(s) '$cell, spare', not $cell"
+
+test build-16 {a LEF with a second MACRO fails, and one MACRO of the cell passes} -body {
+    set file [file join [temporaryDirectory] one.gds]
+    gds_stream $file [list {5 2 ""} [list 6 6 $cell] {7 0 ""} {4 0 ""}]
+    list [catch {tidal::build::check_tops $cell $file "MACRO $cell\nMACRO spare\n"} message] $message \
+        [tidal::build::check_tops $cell $file "MACRO $cell\n"]
+} -cleanup {file delete $file} -result [list 1 "the LEF of $cell holds 'MACRO $cell, MACRO spare', not MACRO $cell alone" {}]
+
+test build-17 {make stops with one line when PDK_ROOT is unset} -body {
+    set copy [project_copy build17]
     set saved $env(PDK_ROOT)
     unset env(PDK_ROOT)
     try {
@@ -130,10 +177,10 @@ test build-13 {make stops with one line when PDK_ROOT is unset} -body {
     list [lindex $result 0] [llength [split [lindex $result 1] \n]] [lindex $result 1]
 } -cleanup {file delete -force $copy} -match glob -result {2 1 {*PDK_ROOT is not set*}}
 
-test build-14 {make stops with one line when PDK_ROOT holds no ihp-sg13g2} -body {
-    set copy [project_copy build14]
+test build-18 {make stops with one line when PDK_ROOT holds no ihp-sg13g2} -body {
+    set copy [project_copy build18]
     set saved $env(PDK_ROOT)
-    set env(PDK_ROOT) [makeDirectory emptykit14]
+    set env(PDK_ROOT) [makeDirectory emptykit18]
     try {
         set result [tool make -s -C $copy test]
     } finally {
@@ -141,5 +188,10 @@ test build-14 {make stops with one line when PDK_ROOT holds no ihp-sg13g2} -body
     }
     list [lindex $result 0] [llength [split [lindex $result 1] \n]] [lindex $result 1]
 } -cleanup {file delete -force $copy} -match glob -result {2 1 {*has no ihp-sg13g2*}}
+
+test build-19 {views fails when build/lib holds no Liberty} -body {
+    set copy [project_copy build19]
+    tool tclsh [file join $copy tidal.tcl] views $cell
+} -cleanup {file delete -force $copy} -result {1 {tidal: build/lib holds no Liberty; run 'tclsh tidal.tcl char' first}}
 
 cleanupTests

@@ -58,7 +58,12 @@ proc tidal::build::netlist {cell} {
     set log [file join $work xschem.log]
 
     # the kit's xschemrc reads PDK, which on this machine may name another kit
-    set saved [array get ::env]
+    set saved [dict create]
+    foreach name {HOME PDK} {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+        }
+    }
     set ::env(HOME) $home
     set ::env(PDK) $tidal::kit
     try {
@@ -76,10 +81,8 @@ proc tidal::build::netlist {cell} {
         foreach name {HOME PDK} {
             unset -nocomplain ::env($name)
         }
-        foreach name {HOME PDK} {
-            if {[dict exists $saved $name]} {
-                set ::env($name) [dict get $saved $name]
-            }
+        dict for {name value} $saved {
+            set ::env($name) $value
         }
     }
     set file [file join $output $cell.cdl]
@@ -94,7 +97,7 @@ proc tidal::build::devices {file} {
     variable wiring_types
     set text [tidal::read_file $file]
     if {[string trim $text] eq ""} {
-        tidal::fail "cells/[file rootname [file tail $file]]/[file tail $file] is empty"
+        tidal::fail "[file tail $file] is empty"
     }
     if {![string match "v \{xschem version=*" $text]} {
         tidal::fail "[file tail $file] is not an xschem schematic (it must begin with 'v \{xschem version=')"
@@ -118,7 +121,11 @@ proc tidal::build::devices {file} {
 }
 
 proc tidal::build::find_symbol {symbol here} {
-    set share [file join [file dirname [file dirname [file normalize [auto_execok xschem]]]] share xschem]
+    set program [auto_execok xschem]
+    if {$program eq ""} {
+        tidal::fail "xschem is not on PATH"
+    }
+    set share [file join [file dirname [file dirname [file normalize $program]]] share xschem]
     foreach dir [list $here [file join $share xschem_library devices] [file join $share xschem_library] \
             [tidal::pdk libs.tech xschem]] {
         if {[file isfile [file join $dir $symbol]]} {
@@ -177,19 +184,24 @@ proc tidal::build::layout {cell} {
             tidal::fail "cells/$cell/$cell.tcl wrote no $dir for $cell[expr {[llength $found] ? " (it drew [join $found {, }])" : ""}]"
         }
     }
-    set top [gds_top_cells [file join $output gds $cell.gds]]
-    if {$top ne [list $cell]} {
-        tidal::fail "the GDS of $cell has the top cell(s) '[join $top {, }]', not $cell"
-    }
     set lef [tidal::read_file [file join $output lef $cell.lef]]
-    if {[regexp -all -inline -line {^MACRO\s+\S+} $lef] ne [list "MACRO $cell"]} {
-        tidal::fail "the LEF of $cell does not hold exactly one MACRO $cell"
-    }
+    check_tops $cell [file join $output gds $cell.gds] $lef
     foreach dir {gds mag} {
         file mkdir [tidal::path build $dir]
         file rename -force [file join $output $dir $cell.$dir] [tidal::path build $dir $cell.$dir]
     }
     tidal::write_file [tidal::path build lef $cell.lef] [lef_text $cell $lef]
+}
+
+proc tidal::build::check_tops {cell gds lef} {
+    set top [gds_top_cells $gds]
+    if {$top ne [list $cell]} {
+        tidal::fail "the GDS of $cell has the top cell(s) '[join $top {, }]', not $cell"
+    }
+    set macros [regexp -all -inline -line {^MACRO\s+\S+} $lef]
+    if {$macros ne [list "MACRO $cell"]} {
+        tidal::fail "the LEF of $cell holds '[join $macros {, }]', not MACRO $cell alone"
+    }
 }
 
 # The structures of a GDS stream that no other structure places. A record
