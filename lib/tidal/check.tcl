@@ -11,6 +11,7 @@ proc tidal::check::main {args} {
     package require json
 
     cd $tidal::root
+    file mkdir [tidal::path build]
     tidal::run [tidal::path build check_extract.log] signoff extract $configuration {*}$args
     set log [tidal::path build check_run.log]
     set status 0
@@ -18,14 +19,17 @@ proc tidal::check::main {args} {
         exec signoff run $configuration --only [join $checks ,] >& $log
     } trap CHILDSTATUS {- options} {
         set status [lindex [dict get $options -errorcode] 2]
+    } trap POSIX {message} {
+        tidal::fail "signoff could not start: $message"
     }
-    set output [string trim [tidal::read_file $log]]
+    set verdict [lindex [split [string trim [tidal::read_file $log]] \n] end]
 
     set report [tidal::path build signoff [file rootname [file tail $configuration]] report.json]
-    if {[file exists $report]} {
-        print_items [json::json2dict [tidal::read_file $report]] $args
+    if {![file exists $report]} {
+        tidal::fail "signoff wrote no report ($verdict), see $log"
     }
-    puts [lindex [split $output \n] end]
+    print_items [json::json2dict [tidal::read_file $report]] $args
+    puts $verdict
     set tidal::status $status
 }
 
