@@ -327,9 +327,18 @@ test char-search-5 {a search with one end of the bracket unknown is not done} -b
     list [tidal::char::search_done $search] [tidal::char::search_done $passed] [format %.6g [dict get $passed next]]
 } -result {0 0 0.03}
 
-# recipes
-proc recipe_case {name} {
-    outcome {tidal::char::parse_recipe [tidal::read_file [case_file $name.char.tcl]] $name}
+# recipes, each slip planted in a copy of the one within the budget
+proc recipe_text {from to} {
+    set text [tidal::read_file [case_file recipe_within_budget.char.tcl]]
+    set at [string first $from $text]
+    if {$at < 0} {
+        error "the recipe case holds no '$from'"
+    }
+    return [string replace $text $at [expr {$at + [string length $from] - 1}] $to]
+}
+
+proc recipe_case {name from to} {
+    outcome {tidal::char::parse_recipe [recipe_text $from $to] $name}
 }
 
 test char-recipe-1 {the recipe of the latch passes} -body {
@@ -338,23 +347,23 @@ test char-recipe-1 {the recipe of the latch passes} -body {
 } -result latch
 
 test char-recipe-2 {a recipe without max_capacitance fails} -body {
-    recipe_case recipe_missing_key
+    recipe_case recipe_missing_key "max_capacitance 0.3\n" ""
 } -result {fails: the recipe of recipe_missing_key has no max_capacitance}
 
 test char-recipe-3 {a recipe with an unknown key fails} -body {
-    recipe_case recipe_unknown_key
+    recipe_case recipe_unknown_key "\nsearch " "\ncorner tt\nsearch "
 } -result {fails: the recipe of recipe_unknown_key has an unknown key 'corner'}
 
 test char-recipe-4 {a slew that is no number fails} -body {
-    recipe_case recipe_text_slew
+    recipe_case recipe_text_slew {0.0186 0.0966 0.174} {0.0186 fast 0.174}
 } -result {fails: the recipe of recipe_text_slew has 'fast' in slews, which is no positive number}
 
 test char-recipe-5 {constraint slews that do not rise fail} -body {
-    recipe_case recipe_slews_not_rising
+    recipe_case recipe_slews_not_rising {0.51636 1.263} {1.263 0.51636}
 } -result {fails: the recipe of recipe_slews_not_rising has constraint_slews that do not rise: 0.0186 1.263 0.51636 2.5074}
 
 test char-recipe-6 {six slews fail} -body {
-    recipe_case recipe_six_slews
+    recipe_case recipe_six_slews {0.0186 0.0966 0.174} {0.0186 0.174}
 } -result {fails: the recipe of recipe_six_slews has 6 slews, the tables take 7}
 
 test char-budget-1 {every cell's recipe takes at most 400 transients at one corner} -body {
@@ -372,8 +381,8 @@ test char-budget-1 {every cell's recipe takes at most 400 transients at one corn
 
 test char-budget-2 {a recipe one search step past the budget is over it, one step short is not} -body {
     set counts {}
-    foreach name {recipe_over_budget recipe_within_budget} {
-        set case [tidal::char::parse_recipe [tidal::read_file [case_file $name.char.tcl]] $name]
+    foreach {name steps} {recipe_over_budget 20 recipe_within_budget 19} {
+        set case [tidal::char::parse_recipe [recipe_text "most_steps 19" "most_steps $steps"] $name]
         set count [tidal::char::transient_budget $case]
         lappend counts $count [expr {$count > $tidal::char::budget}]
     }

@@ -215,7 +215,34 @@ test liberty-20 {an unknown table name fails} -body {
     fails {tidal::liberty::library tidalclock_tt [list $broken]}
 } -result {fails: tidal_dlhq_ll_1 GATE from GATE (min_pulse_width) has an unknown table rise_width}
 
-test liberty-21 {the errors carry the TIDAL code} -body {
+test liberty-21 {results without their timing, a corner without vdd and a corner that is no dict each fail} -body {
+    set found {}
+    set broken $latch
+    dict unset broken timing
+    lappend found [fails {tidal::liberty::library tidalclock_tt [list $broken]}]
+    set broken $latch
+    dict unset broken corner vdd
+    lappend found [fails {tidal::liberty::library tidalclock_tt [list $broken]}]
+    set broken $latch
+    dict set broken corner "tt \{"
+    lappend found [fails {tidal::liberty::library tidalclock_tt [list $broken]}]
+} -result {{fails: the result set of tidal_dlhq_ll_1 has no timing} {fails: the corner of tidal_dlhq_ll_1 has no vdd} {fails: the corner of tidal_dlhq_ll_1 has no name}}
+
+test liberty-22 {an arc without its tables and a power entry without its when fail} -body {
+    set found {}
+    set broken $latch
+    set arc [lindex [dict get $broken timing] 0]
+    dict unset arc tables
+    dict set broken timing [lreplace [dict get $broken timing] 0 0 $arc]
+    lappend found [fails {tidal::liberty::library tidalclock_tt [list $broken]}]
+    set broken $latch
+    set power [lindex [dict get $broken power] 0]
+    dict unset power when
+    dict set broken power [lreplace [dict get $broken power] 0 0 $power]
+    lappend found [fails {tidal::liberty::library tidalclock_tt [list $broken]}]
+} -result {{fails: a timing arc of tidal_dlhq_ll_1 has no tables} {fails: a power entry of tidal_dlhq_ll_1 has no when}}
+
+test liberty-23 {the errors carry the TIDAL code} -body {
     tidal::liberty::library tidalclock_tt {}
 } -returnCodes error -errorCode TIDAL -result {no cells to write into tidalclock_tt}
 

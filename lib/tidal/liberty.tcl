@@ -290,17 +290,9 @@ proc tidal::liberty::check {results} {
         tidal::fail "results without a cell name"
     }
     set cell [dict get $results cell]
-    foreach key {command corner area slews loads constraint_slews pulse_slews
-            pin_order pins storage timing power leakage} {
-        if {![dict exists $results $key]} {
-            tidal::fail "the results of $cell have no $key"
-        }
-    }
-    foreach key {name process vdd temp} {
-        if {![dict exists $results corner $key]} {
-            tidal::fail "the corner of $cell has no $key"
-        }
-    }
+    require $results {command corner area slews loads constraint_slews pulse_slews
+        pin_order pins storage timing power leakage} "the result set of $cell"
+    require [dict get $results corner] {name process vdd temp} "the corner of $cell"
     numeric "$cell vdd" [dict get $results corner vdd]
     numeric "$cell temp" [dict get $results corner temp]
     numeric "$cell area" [dict get $results area]
@@ -323,11 +315,7 @@ proc tidal::liberty::check {results} {
     set constraints [llength [dict get $results constraint_slews]]
     set pulses [llength [dict get $results pulse_slews]]
     foreach arc [dict get $results timing] {
-        foreach key {pin related type tables} {
-            if {![dict exists $arc $key]} {
-                tidal::fail "a timing arc of $cell has no $key"
-            }
-        }
+        require $arc {pin related type tables} "a timing arc of $cell"
         set pin [dict get $arc pin]
         set related [dict get $arc related]
         set type [dict get $arc type]
@@ -355,11 +343,7 @@ proc tidal::liberty::check {results} {
     }
 
     foreach power [dict get $results power] {
-        foreach key {pin related when tables} {
-            if {![dict exists $power $key]} {
-                tidal::fail "a power entry of $cell has no $key"
-            }
-        }
+        require $power {pin related when tables} "a power entry of $cell"
         set pin [dict get $power pin]
         set related [dict get $power related]
         set what "$cell $pin power[expr {$related eq "" ? "" : " from $related"}]"
@@ -375,6 +359,14 @@ proc tidal::liberty::check {results} {
             tidal::fail "$cell leakage '$pair' is not a pair of state and value"
         }
         numeric "$cell leakage" [lindex $pair 1]
+    }
+}
+
+proc tidal::liberty::require {value keys what} {
+    foreach key $keys {
+        if {[catch {dict exists $value $key} found] || !$found} {
+            tidal::fail "$what has no $key"
+        }
     }
 }
 
