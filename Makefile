@@ -6,8 +6,9 @@ ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/.),)
 $(error PDK_ROOT=$(PDK_ROOT) has no ihp-sg13g2 folder)
 endif
 
-# the library's drawn cells
+# the library's drawn cells and their nearest kit cells
 CELLS := $(shell tclsh tidal.tcl cells)
+NEIGHBOURS := $(shell tclsh tidal.tcl cells -neighbours)
 CONFIGS := central tidalclock
 comma := ,
 
@@ -17,7 +18,7 @@ define timed
 	echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all cells extract char views unit signoff test $(CONFIGS)
+.PHONY: all cells extract char views unit simtest signoff test $(CONFIGS)
 
 all: cells
 
@@ -25,7 +26,7 @@ cells:
 	$(call timed,tclsh tidal.tcl build $(CELLS),build)
 
 extract: cells
-	$(call timed,signoff extract signoff/central.toml $(CELLS),extract)
+	$(call timed,signoff extract signoff/central.toml $(CELLS) $(NEIGHBOURS),extract)
 
 char: extract
 	$(call timed,tclsh tidal.tcl char -corner tt$(comma)ss $(CELLS),char)
@@ -36,13 +37,18 @@ views:
 	tclsh tidal.tcl views $(CELLS)
 
 unit:
-	$(call timed,tclsh tests/all.tcl,unit tests)
+	$(call timed,tclsh tests/all.tcl -notfile 'sim_*.test',unit tests)
+
+# tests that simulate the extracted cells
+simtest: extract
+	$(call timed,tclsh tests/all.tcl -file 'sim_*.test',simulation tests)
 
 $(CONFIGS): char
 	$(call timed,signoff run signoff/$@.toml,$@ sign-off)
 
 signoff: $(CONFIGS)
 
-# unit tests, then build, extract, char and both sign-off runs, central first
+# unit tests, then build, extract, the simulation tests, char and both
+# sign-off runs, central first
 test: unit
-	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory simtest signoff

@@ -36,11 +36,21 @@ Tables
    * - min_pulse_width
      - the fastest and slowest slew, load 0.001 pF
      - a search per kind of cell, below, and never less than the ramp of the slew
+   * - leakage_power
+     - every stored state and input vector, at the corner's temperature
+     - a DC operating point, below, and cell_leakage_power the mean of the states
    * - max_capacitance
      - derived from the slew tables
      - the largest load at which no output slew passes the last slew of the index, at most the recipe's value, and the least of the corners in every Liberty file
 
 Each event of a table transient must have settled to within 0.5 % of the swing before the next one. The recipe's settle time (a fixed time and a time per pF of load) sets the gaps, and a point that does not settle stops ``char``.
+
+Leakage
+-------
+
+Each state is solved as a DC operating point, because the middle node of an off stack charges through picoamperes and needs microseconds to settle. A transient read after 100 ns gives about four times the settled leakage. Every state is a copy of the cell with its own supply and input sources, the inputs at the rails, and the storage nets set by ``.nodeset`` on the net names that ``signoff extract`` keeps (the recipe's leakage nodes). All copies are solved in one operating point with gmin 1e-15 S and abstol 1e-16 A, well below the currents measured, in a run of its own in build/char/CELL/CORNER/leakage. The leakage of a state is the power drawn from VDD and from every input source. A copy whose output is more than 10 % of the swing from the state's level has lost its state, and stops ``char``.
+
+``tclsh tidal.tcl leak -check LIB`` reruns each entry of a Liberty file in an ngspice run of its own, at the file's nom_voltage and nom_temperature, and fails when any entry is more than 10 % from its rerun. The sign-off runs it as the bench leakcheck on the extracted netlist and header that it supplies, where it prints worst_error_pct for the row leakage_recheck. tests/sim_leak.test holds one state of tidal_dlhq_ll_1 and of sg13g2_dlhq_1 to a transient run to 1 ms with Gear integration (the trapezoidal rule rings by microamperes once the steps grow long): the current moves by less than 1 % from 100 us to 1 ms, and the operating point is within 2 % of it.
 
 Searches
 --------
@@ -80,8 +90,10 @@ cells/CELL/CELL.char.tcl is a list of keys and values. Lines that start with # a
      - base_ns and per_pf_ns, the time an event is given to settle
    * - search
      - resolution_ps, fraction, first_step_ps, most_steps, pushout, glitch, guess_ps
+   * - leakage
+     - nodes, the storage nets of the extracted cell and the level each takes (Q or !Q), and kit_nodes, the same for the nearest kit cell
 
 Views
 -----
 
-build/lib/tidalclock_tt.lib and tidalclock_ss.lib are whole libraries, with the area taken from the LEF in build/lef. build/verilog/CELL.v is a behavioural model with a specify block. Its delays are the typical corner's table entries at input slew 0.174 ns and the second load, its ``$setuphold`` values the larger of the rise and fall constraint interpolated at 0.174 ns on both axes, and its ``$width`` the pulse width interpolated at 0.174 ns. Every one of these files says on its first line which command wrote it, and ``tclsh tidal.tcl views`` copies them into views/ for a commit. Leakage entries are added by ``leak``, which is not built yet.
+build/lib/tidalclock_tt.lib and tidalclock_ss.lib are whole libraries, with the area taken from the LEF in build/lef. build/verilog/CELL.v is a behavioural model with a specify block. Its delays are the typical corner's table entries at input slew 0.174 ns and the second load, its ``$setuphold`` values the larger of the rise and fall constraint interpolated at 0.174 ns on both axes, and its ``$width`` the pulse width interpolated at 0.174 ns. Every one of these files says on its first line which command wrote it, and ``tclsh tidal.tcl views`` copies them into views/ for a commit.

@@ -31,8 +31,8 @@ test commands-7 {build with no cell stops} -body {
 } -result {1 {tidal: no cell given}}
 
 test commands-8 {a command that is not built yet says so and fails} -body {
-    tidal_run [list PDK_ROOT $pdk] leak -temp 27,125 tidal_dlhq_ll_1
-} -result {1 {tidal: 'leak' is not built yet; its items are on signoff/pending}}
+    tidal_run [list PDK_ROOT $pdk] erclock -freq 200e6 tidal_erff_2
+} -result {1 {tidal: 'erclock' is not built yet; its items are on signoff/pending}}
 
 test commands-9 {a cell that is not in the library stops char} -body {
     tidal_run [list PDK_ROOT $pdk] char -corner tt,ss tidal_nand2_1

@@ -67,3 +67,13 @@ proc edit_file {file from to} {
     }
     tidal::write_file $file [string replace $text $at [expr {$at + [string length $from] - 1}] $to]
 }
+
+# what a call returned, or the message of the TIDAL error that stopped it
+proc fails {script} {
+    try {
+        uplevel 1 $script
+        return ok
+    } trap TIDAL {message} {
+        return "fails: $message"
+    }
+}

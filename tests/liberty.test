@@ -76,15 +76,6 @@ proc liberty_tables {text} {
     return $tables
 }
 
-proc fails {script} {
-    try {
-        uplevel 1 $script
-        return ok
-    } trap TIDAL {message} {
-        return "fails: $message"
-    }
-}
-
 proc near {value expected} {
     return [expr {abs($value - $expected) <= 1e-6}]
 }
@@ -245,6 +236,34 @@ test liberty-22 {an arc without its tables and a power entry without its when fa
 test liberty-23 {the errors carry the TIDAL code} -body {
     tidal::liberty::library tidalclock_tt {}
 } -returnCodes error -errorCode TIDAL -result {no cells to write into tidalclock_tt}
+
+# reading
+
+test liberty-24 {a written library reads back with its leakage entries} -body {
+    set top [tidal::liberty::parse [tidal::liberty::library tidalclock_tt [list [flop $latch]]] written]
+    set cell [lindex [tidal::liberty::groups $top cell] 0]
+    list [dict get $top args] [tidal::liberty::attribute $top nom_voltage top] [dict get $cell args] \
+        [lmap entry [tidal::liberty::groups $cell leakage_power] {tidal::liberty::attribute $entry when entry}]
+} -result {tidalclock_tt 1.2 tidal_erff_2 {!D&!PC D&!PC !D&PC D&PC}}
+
+test liberty-25 {garbled Liberty text fails with its line} -body {
+    lmap text {
+        "library (x) \{\n  a : 1;\n"
+        "library (x) \{\n  a : 1\n\}\n"
+        "library (x \{\n\}\n"
+        "library (x) \{\n\}\nstray\n"
+        "cell (x) \{\n\}\n"
+        "library (x) \{\n  a : 1;\n  ~ : 2;\n\}\n"
+        ""
+    } {
+        fails {tidal::liberty::parse $text case}
+    }
+} -result {{fails: case:1: group 'library' is not closed} {fails: case:2: attribute 'a' is not closed by ';'} {fails: case:1: the parentheses after 'library' do not close} {fails: case:3: text after the library group} {fails: case: no library group} {fails: case:3: cannot read '~ : 2;'} {fails: case: no library group}}
+
+test liberty-26 {an attribute given twice or not at all fails} -body {
+    set top [tidal::liberty::parse "library (x) \{\n  a : 1;\n  a : 2;\n\}\n" case]
+    list [fails {tidal::liberty::attribute $top a top}] [fails {tidal::liberty::attribute $top b top}]
+} -result {{fails: top has 2 entries of a} {fails: top has no b}}
 
 # Verilog
 

@@ -6,7 +6,7 @@ namespace eval tidal::char {
     variable recipe_keys {
         kind 0 pins 0 storage 0 arcs 0 clock 0 data 0 output 0
         slews 1 loads 1 constraint_slews 1 pulse_slews 1
-        max_capacitance 1 settle 0 search 0
+        max_capacitance 1 settle 0 search 0 leakage 0
     }
     # the kit's input ramp is straight and its slew runs from 20 % to 80 %
     variable ramp_share 0.6
@@ -244,6 +244,11 @@ proc tidal::char::parse_recipe {text cell} {
     foreach key {base_ns per_pf_ns} {
         if {![dict exists $body settle $key] || ![string is double -strict [dict get $body settle $key]]} {
             tidal::fail "the recipe of $cell has no number for settle $key"
+        }
+    }
+    foreach key {nodes kit_nodes} {
+        if {[catch {dict get [dict get $body leakage] $key} nodes] || [catch {dict size $nodes}] || [dict size $nodes] == 0} {
+            tidal::fail "the recipe of $cell has no leakage $key, the storage nets and the levels they take"
         }
     }
     return $body
@@ -707,10 +712,10 @@ proc tidal::char::worker {cell corner_name record} {
         set results [[dict get $recipe kind]_tables session $recipe $corner $results]
         set results [[dict get $recipe kind]_constraints session $recipe $corner $results]
         set results [[dict get $recipe kind]_pulses session $recipe $corner $results]
-        dict set results leakage {}
     } finally {
         close_session session
     }
+    dict set results leakage [tidal::leak::entries $cell $recipe $corner $netlist [file join $dir leakage]]
     set transients [dict get $session transients]
     set seconds [format %.1f [dict get $session seconds]]
     dict set results transients $transients

@@ -124,10 +124,7 @@ proc tidal::liberty::cell {results} {
         append body "cell_leakage_power : [number [expr {$total / [llength $leakage]}]];\n"
         foreach pair $leakage {
             lassign $pair when value
-            set lines "value : [number $value];\n"
-            if {$when ne ""} {
-                append lines "when : \"$when\";\n"
-            }
+            set lines "value : [number $value];\nwhen : \"$when\";\n"
             append body [group "leakage_power ()" $lines]
         }
     }
@@ -358,6 +355,9 @@ proc tidal::liberty::check {results} {
         if {[llength $pair] != 2} {
             tidal::fail "$cell leakage '$pair' is not a pair of state and value"
         }
+        if {[lindex $pair 0] eq ""} {
+            tidal::fail "$cell has a leakage entry without its when"
+        }
         numeric "$cell leakage" [lindex $pair 1]
     }
 }
@@ -474,4 +474,133 @@ proc tidal::liberty::numeric {what value} {
     if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
         tidal::fail "$what has '$value', which is not a number"
     }
+}
+
+# reading
+
+# A Liberty file as a tree of groups. Each group is a dict of type, args
+# (the words in its parentheses), attributes (name and value, in order, a
+# complex attribute's value being its list of arguments) and groups. Text
+# that is not Liberty stops the reader with the line named.
+proc tidal::liberty::parse {text where} {
+    regsub -all {/\*.*?\*/} $text { } text
+    regsub -all {\\\n} $text { } text
+    set tokens {}
+    set lines {}
+    set line 1
+    set at 0
+    set pattern {\A\s*("(?:[^"\\]|\\.)*"|[A-Za-z0-9_.+!\-\[\]&|*^']+|[(){}:;,])}
+    while {[regexp -start $at -indices $pattern $text whole token]} {
+        set spaces [string range $text $at [lindex $token 0]]
+        incr line [regexp -all \n $spaces]
+        lappend tokens [string range $text {*}$token]
+        lappend lines $line
+        set at [expr {[lindex $whole 1] + 1}]
+    }
+    if {[string trim [string range $text $at end]] ne ""} {
+        regexp -start $at -indices {\S} $text first
+        incr line [regexp -all \n [string range $text $at [lindex $first 0]]]
+        tidal::fail "$where:$line: cannot read '[lindex [split [string trim [string range $text $at end]] \n] 0]'"
+    }
+    if {[llength $tokens] == 0} {
+        tidal::fail "$where: no library group"
+    }
+    set position 0
+    set top [statement $tokens $lines position $where]
+    if {$position != [llength $tokens]} {
+        tidal::fail "$where:[lindex $lines $position]: text after the library group"
+    }
+    if {[dict get $top type] ne "library"} {
+        tidal::fail "$where: no library group"
+    }
+    return $top
+}
+
+proc tidal::liberty::statement {tokens lines positionName where} {
+    upvar 1 $positionName position
+    set name [lindex $tokens $position]
+    set line [lindex $lines $position]
+    if {$name eq "" || ![regexp {^[A-Za-z_]} $name]} {
+        tidal::fail "$where:$line: expected a name, found '$name'"
+    }
+    incr position
+    set next [lindex $tokens $position]
+    if {$next eq ":"} {
+        incr position
+        set words {}
+        while {[set token [lindex $tokens $position]] ni {; \{ \} ""}} {
+            lappend words [unquote $token]
+            incr position
+        }
+        if {[lindex $tokens $position] ne ";" || [llength $words] == 0} {
+            tidal::fail "$where:$line: attribute '$name' is not closed by ';'"
+        }
+        incr position
+        return [dict create kind attribute name $name value [join $words]]
+    }
+    if {$next ne "("} {
+        tidal::fail "$where:$line: '$name' is followed by '$next'"
+    }
+    incr position
+    set args {}
+    while {[set token [lindex $tokens $position]] ne ")"} {
+        if {$token in {"" \{ \} ; :}} {
+            tidal::fail "$where:$line: the parentheses after '$name' do not close"
+        }
+        if {$token ne ","} {
+            lappend args [unquote $token]
+        }
+        incr position
+    }
+    incr position
+    if {[lindex $tokens $position] ne "\{"} {
+        if {[lindex $tokens $position] eq ";"} {
+            incr position
+        }
+        return [dict create kind attribute name $name value $args]
+    }
+    incr position
+    set group [dict create kind group type $name args $args attributes {} groups {}]
+    while {[lindex $tokens $position] ne "\}"} {
+        if {$position >= [llength $tokens]} {
+            tidal::fail "$where:$line: group '$name' is not closed"
+        }
+        set inner [statement $tokens $lines position $where]
+        if {[dict get $inner kind] eq "group"} {
+            dict lappend group groups [dict remove $inner kind]
+        } else {
+            dict lappend group attributes [dict get $inner name] [dict get $inner value]
+        }
+    }
+    incr position
+    return $group
+}
+
+proc tidal::liberty::unquote {token} {
+    if {[string index $token 0] eq "\""} {
+        return [string range $token 1 end-1]
+    }
+    return $token
+}
+
+# the groups of one type directly inside a group
+proc tidal::liberty::groups {group type} {
+    return [lmap inner [dict get $group groups] {
+        if {[dict get $inner type] ne $type} continue
+        set inner
+    }]
+}
+
+# a simple attribute that must be there once
+proc tidal::liberty::attribute {group name where} {
+    set found {}
+    foreach {key value} [dict get $group attributes] {
+        if {$key eq $name} {
+            lappend found $value
+        }
+    }
+    if {[llength $found] != 1} {
+        tidal::fail "$where has [expr {[llength $found] ? "[llength $found] entries of" : "no"}] $name"
+    }
+    return [lindex $found 0]
 }

@@ -2,15 +2,17 @@ namespace eval tidal {
     variable root ""
     variable kit ihp-sg13g2
     variable status 0
-    # name {arguments proc options usage}; options map to 1 when they take a value
+    # name {arguments proc options usage}: arguments are cells, none, words
+    # (read by the command itself) or later; options map to 1 when they take a value
     variable commands {
         build    {cells tidal::build::main    {} "CELL ...   netlist and draw into build/"}
         views    {cells tidal::views::main    {} "CELL ...   copy the built LEF, Liberty and Verilog into views/"}
         check    {cells tidal::check::main    {} "CELL ...   signoff extract and the drawn checks"}
-        cells    {none  tidal::list_cells     {} "          list the drawn cells"}
+        cells    {none  tidal::list_cells     {-neighbours 0} "[-neighbours]  list the drawn cells, or their nearest kit cells"}
         template {none  tidal::template::main {-write 0} "[-write]  print the row template read from the kit"}
         char     {cells tidal::char::main     {-corner 1 -worker 0 -record 1} "-corner tt,ss CELL ...   Liberty and Verilog into build/"}
-        leak     {later {} {} "-temp 27,125 CELL | -check LIB   leakage by state"}
+        leak     {words tidal::leak::main     {-corner 1 -temp 1 -check 1 -figure 0 -netlist 1 -header 1 -dir 1 -devices 0}
+                  "-temp 27,125 CELL | -check LIB | -devices   leakage by state"}
         erclock  {later {} {} "-freq 200e6 tidal_erff_2   power-clock bench"}
         block    {later {} {} "the OpenROAD block"}
     }
@@ -169,7 +171,18 @@ proc tidal::cell_arguments {options arguments} {
     return $cells
 }
 
-proc tidal::list_cells {} {
+proc tidal::list_cells {args} {
+    if {$args eq "-neighbours"} {
+        set kits {}
+        foreach cell [drawn_cells] {
+            set kit [dict get [library::cell $cell] kit]
+            if {$kit ni $kits} {
+                lappend kits $kit
+            }
+        }
+        puts [join $kits \n]
+        return
+    }
     puts [join [drawn_cells] \n]
 }
 

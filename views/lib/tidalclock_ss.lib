@@ -64,6 +64,31 @@ library (tidalclock_ss) {
   }
   cell (tidal_dlhq_ll_1) {
     area : 29.0304;
+    cell_leakage_power : 332.317;
+    leakage_power () {
+      value : 315.6;
+      when : "!D&!GATE&!Q";
+    }
+    leakage_power () {
+      value : 347.2;
+      when : "!D&!GATE&Q";
+    }
+    leakage_power () {
+      value : 277.7;
+      when : "!D&GATE&!Q";
+    }
+    leakage_power () {
+      value : 326.3;
+      when : "D&!GATE&!Q";
+    }
+    leakage_power () {
+      value : 309.1;
+      when : "D&!GATE&Q";
+    }
+    leakage_power () {
+      value : 418;
+      when : "D&GATE&Q";
+    }
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";

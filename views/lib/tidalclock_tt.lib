@@ -64,6 +64,31 @@ library (tidalclock_tt) {
   }
   cell (tidal_dlhq_ll_1) {
     area : 29.0304;
+    cell_leakage_power : 71.1833;
+    leakage_power () {
+      value : 84.49;
+      when : "!D&!GATE&!Q";
+    }
+    leakage_power () {
+      value : 64.92;
+      when : "!D&!GATE&Q";
+    }
+    leakage_power () {
+      value : 109;
+      when : "!D&GATE&!Q";
+    }
+    leakage_power () {
+      value : 66.47;
+      when : "D&!GATE&!Q";
+    }
+    leakage_power () {
+      value : 42.67;
+      when : "D&!GATE&Q";
+    }
+    leakage_power () {
+      value : 59.55;
+      when : "D&GATE&Q";
+    }
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";

@@ -1,0 +1,3 @@
+* corner tt as signoff writes it, less the models
+.temp 25
+.param vdd=1.2

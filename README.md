@@ -46,9 +46,12 @@ Every command runs from the project root and writes under build/, except `views`
 | `tclsh tidal.tcl check CELL` | `signoff extract` for the cell, then the drawn checks of signoff/central.toml; prints the cell's items and exits with the sign-off's status |
 | `tclsh tidal.tcl char -corner tt,ss CELL` | characterises the netlist that `signoff extract` wrote to build/extracted, in one ngspice session per cell and corner, and writes the Liberty to build/lib and the Verilog to build/verilog |
 | `tclsh tidal.tcl views CELL` | copies the cell's LEF and Verilog and the Liberty files from build/ into views/ |
-| `tclsh tidal.tcl cells` | lists the drawn cells |
+| `tclsh tidal.tcl leak -temp 27,125 CELL` | leakage of the cell and of its nearest kit cell in every stored and input state, each state a DC operating point of the extracted netlists, at tt and ss (`-corner`) and at each temperature asked for; prints a table with the worst-state ratio and writes it to build/leak/CELL |
+| `tclsh tidal.tcl leak -check LIB` | reruns every leakage_power entry of a Liberty file in its own ngspice run, at the file's corner and temperature, and fails when any entry is more than 10 % from its rerun; with `-figure` it prints worst_error_pct and leaves the verdict to the sign-off's row leakage_recheck |
+| `tclsh tidal.tcl leak -devices` | the device study of doc/leakage_study.rst: off current and gate current of sg13_lv_nmos and sg13_lv_pmos against length at tt, ss and ff, 27 C and 125 C |
+| `tclsh tidal.tcl cells [-neighbours]` | lists the drawn cells, or their nearest kit cells |
 | `tclsh tidal.tcl template [-write]` | prints the row template read from sg13g2_inv_1, sg13g2_fill_1 and sg13g2_dlhq_1; -write rewrites magic/row.tcl |
-| `tclsh tidal.tcl leak`, `erclock`, `block` | not built yet; they stop with a message |
+| `tclsh tidal.tcl erclock`, `block` | not built yet; they stop with a message |
 
 CELL may be `all`, the drawn cells, which are the cells of the library that have a layout script. A cell that is not in the library, an unknown option, an unset PDK_ROOT or a kit other than ihp-sg13g2 (`-kit NAME` before the command) stops a command with a message and exit status 1. `build` removes the cell's old outputs first, so a failed build leaves none of them.
 
@@ -60,12 +63,13 @@ The committed views are changed only by `make views` (or `tclsh tidal.tcl views`
 
 stops with one line when PDK_ROOT is unset or holds no ihp-sg13g2, and otherwise runs these stages in order, stopping at the first that fails:
 
-1. the tcltest suite in tests/,
+1. the tcltest suite in tests/, less the files named sim_*.test,
 2. `tclsh tidal.tcl build` for every drawn cell,
-3. `signoff extract signoff/central.toml` for the same cells,
-4. `tclsh tidal.tcl char -corner tt,ss` for the same cells,
-5. `signoff run signoff/central.toml`, whole,
-6. `signoff run signoff/tidalclock.toml`, whole.
+3. `signoff extract signoff/central.toml` for the same cells and their nearest kit cells,
+4. the simulation tests, tests/sim_*.test, which run ngspice and `signoff sim` on the extracted netlists,
+5. `tclsh tidal.tcl char -corner tt,ss` for the drawn cells,
+6. `signoff run signoff/central.toml`, whole,
+7. `signoff run signoff/tidalclock.toml`, whole.
 
 Each stage prints its time. `make` alone builds the cells, and every target takes its cells from `tclsh tidal.tcl cells`. CI runs .ci/run, which installs what is missing, calls `make test` and prints signoff/pending.
 
@@ -79,6 +83,7 @@ Each stage prints its time. `make` alone builds the cells, and every target take
 | views/lef/ | LEF from `build`, committed by `views` |
 | views/lib/ | Liberty for tt and ss from `char`, committed by `views` |
 | views/verilog/ | Verilog models from `char`, committed by `views` |
+| benches/ | the sign-off's own SPICE benches, such as compare_dlhq_ll_1 |
 | signoff/ | configurations, locked limits and the pending list |
 | tests/ | tcltest files, inputs written for them in tests/cases, planted faults in tests/faults |
 | doc/ | design review, cell notes |
