@@ -52,7 +52,7 @@ GATE is buffered by two inverters into gb and g. The input clocked inverter driv
      - 0.40 x 0.13
      - 0.39 x 0.13
 
-The cell was sized against all six of its states (GATE high with either D, and GATE low with either D and either stored value) at tt 1.2 V and ss 1.08 V, each at 27 C and 125 C, and against the kit latch's worst state at each point. The study was run outside the library. The library's own ``leak`` command and the compare_dlhq_ll_1 bench, which will give the figures on the extracted netlist, are on signoff/pending, so no leakage or delay figure is quoted here.
+The cell was sized against all six of its states (GATE high with either D, and GATE low with either D and either stored value) at tt 1.2 V and ss 1.08 V, each at 27 C and 125 C, and against the kit latch's worst state at each point. That sizing study was run outside the library on the schematic netlist. The figures on the extracted netlist are in the section Leakage below.
 
 At ss 1.08 V and 27 C the kit latch leaks about 34 pW in its worst state, and most of what this cell leaks there is gate tunnelling through devices that are on. Gate area therefore costs leakage at that corner, while off current dominates at 125 C. The binding point is ss 1.08 V and 27 C with GATE high and D low. This sets the choices that depart from a long pMOS and a stacked nMOS in every static inverter:
 
@@ -63,6 +63,89 @@ At ss 1.08 V and 27 C the kit latch leaks about 34 pW in its worst state, and mo
 The GATE to gb pMOS is on no arc to Q, since the falling GATE edge only closes the latch, so it is drawn at L = 0.30 um like the other off-path pMOS. Every other static inverter has a stacked nMOS pull-down. In the clocked inverters, a stack whose clock device is on leaves its data device alone against the full supply. These cases and their open questions are rows 10 to 18 of the design review.
 
 The output stage is weaker than that of sg13g2_dlhq_1 (pMOS 0.39 um against 1.12 um), so the delay ratio grows with the load. The load and slew of compare_dlhq_ll_1, and the max_capacitance of the Liberty, must account for it.
+
+Leakage
+-------
+
+``tclsh tidal.tcl leak -temp 27,125 tidal_dlhq_ll_1`` solves every state of the cell and of sg13g2_dlhq_1 as a DC operating point of their extracted netlists, in one deck for each corner and temperature (doc/characterisation.rst, section Leakage). The table gives the leakage in pW of each state at the four points, from that command at commit c82ce51.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - tt 27 C
+     - tt 27 C, kit
+     - tt 125 C
+     - tt 125 C, kit
+     - ss 27 C
+     - ss 27 C, kit
+     - ss 125 C
+     - ss 125 C, kit
+   * - !D&!GATE&!Q
+     - 89.16
+     - 341.4
+     - 2736
+     - 12250
+     - 9.163
+     - 28.38
+     - 315.6
+     - 1628
+   * - !D&!GATE&Q
+     - 68.34
+     - 324.3
+     - 2227
+     - 11790
+     - 8.48
+     - 27.59
+     - 347.2
+     - 1370
+   * - !D&GATE&!Q
+     - 113.1
+     - 371
+     - 2270
+     - 13360
+     - 13.34
+     - 30.66
+     - 277.7
+     - 1836
+   * - D&!GATE&!Q
+     - 71.25
+     - 410.1
+     - 2957
+     - 16060
+     - 5.213
+     - 31.73
+     - 326.3
+     - 2103
+   * - D&!GATE&Q
+     - 45.69
+     - 336.6
+     - 2041
+     - 12530
+     - 4.216
+     - 28.45
+     - 309.1
+     - 1544
+   * - D&GATE&Q
+     - 62.21
+     - 354.5
+     - 1931
+     - 12990
+     - 6.967
+     - 30.77
+     - 418
+     - 1593
+   * - worst-state ratio
+     - 0.276
+     -
+     - 0.184
+     -
+     - 0.420
+     -
+     - 0.199
+     -
+
+The worst-state ratio is the cell's worst state over the kit latch's worst state, which is D&!GATE&!Q at every point. The binding point is ss 1.08 V and 27 C, where the cell's worst state is GATE high with D low. The Liberty's leakage_power entries come from the same method at the Liberty's own temperatures (25 C at tt and 125 C at ss).
 
 Timing
 ------

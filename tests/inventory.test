@@ -91,6 +91,15 @@ test toml-7 {a line that is neither a table, a key nor a comment stops the reade
     toml_case toml_stray.toml
 } -match glob -result {fails: */toml_stray.toml:2: cannot read 'cells'}
 
+test inventory-faults-1 {every planted fault's patch applies to the tree as it stands} -body {
+    set found {}
+    foreach patch [lsort [glob [file join $root tests faults *.patch]]] {
+        lassign [tool patch -p1 --dry-run --forward --batch -d $root -i $patch] status output
+        lappend found [file rootname [file tail $patch]] $status
+    }
+    set found
+} -result {leakage_halved 0 stack_min_length 0}
+
 test toml-6 {a missing file stops the reader} -body {
     toml_case toml_absent.toml
 } -match glob -result {fails: *toml_absent.toml is missing}

@@ -110,6 +110,38 @@ test leak-18 {a header at another temperature than the Liberty fails} -body {
     fails {tidal::leak::recheck [case_file leak_no_when.lib] 0 [case_file leak_cell.spice] $hot $dir}
 } -match glob -result {fails: */header.spice is at 125 C and 1.2 V, */leak_no_when.lib at 25 C and 1.2 V}
 
+test leak-20 {a state left out or given twice fails before any run} -body {
+    list [recheck_case leak_state_missing.lib] [recheck_case leak_state_twice.lib]
+} -match glob -result {{fails: tidal_dlhq_ll_1 in */leak_state_missing.lib has no entry for the state D&!GATE&Q} {fails: tidal_dlhq_ll_1 in */leak_state_twice.lib has two entries for the state D&GATE&Q}}
+
+test leak-21 {a Liberty cell that the netlist lacks fails, never skips} -body {
+    recheck_case leak_two_cells.lib
+} -result {fails: tidal_icg_ll_2 has no recipe (cells/tidal_icg_ll_2/tidal_icg_ll_2.char.tcl)}
+
+# the power of a copy against a hand calculation: resistors of 1, 2 and
+# 4 TOhm from D, GATE and VDD to VSS draw V^2/R each at 1.2 V
+
+test leak-22 {the power drawn from VDD and from each input, on resistors} -body {
+    set dir [makeDirectory leak_resistors]
+    set netlist [case_file leak_resistors.spice]
+    set ports [tidal::leak::ports $netlist tidal_dlhq_ll_1]
+    set copies {}
+    foreach {name when} {high D&GATE&Q low !D&!GATE&Q} {
+        set state [tidal::leak::parse_when $recipe $when]
+        lappend copies [tidal::leak::instance $name tidal_dlhq_ll_1 $ports $recipe $state {} 1.2]
+    }
+    set found [tidal::leak::solve $dir resistors [tidal::spice::header [tidal::spice::corner tt] 25] [list $netlist] $copies 1.2]
+    list [expr {abs([dict get $found high] / 2.52 - 1) < 0.005}] [expr {abs([dict get $found low] / 0.36 - 1) < 0.005}]
+} -result {1 1}
+
+test leak-23 {a copy whose output leaves its level has lost its state} -body {
+    set dir [makeDirectory leak_lost]
+    set netlist [case_file leak_resistors.spice]
+    set state [tidal::leak::parse_when $recipe !D&!GATE&!Q]
+    set copy [tidal::leak::instance lost tidal_dlhq_ll_1 [tidal::leak::ports $netlist tidal_dlhq_ll_1] $recipe $state {} 1.2]
+    fails {tidal::leak::solve $dir resistors [tidal::spice::header [tidal::spice::corner tt] 25] [list $netlist] [list $copy] 1.2}
+} -match glob -result {fails: lost lost its state: q is at 1.2* V (see */leak.sp)}
+
 # the command's words
 
 test leak-19 {options that belong to -check, and a cell with -check, fail} -body {

@@ -451,6 +451,7 @@ proc tidal::leak::recheck {library figure netlist header dir} {
 
     # every entry is read before the first run
     set reruns {}
+    set means {}
     set cells [tidal::liberty::groups $top cell]
     if {[llength $cells] == 0} {
         tidal::fail "$library has no cell"
@@ -468,15 +469,35 @@ proc tidal::leak::recheck {library figure netlist header dir} {
             tidal::fail "$cell in $library has no leakage_power entry"
         }
         set number 0
+        set seen {}
+        set total 0.0
         foreach entry $entries {
             incr number
             set where "$cell leakage_power $number in $library"
             set when [tidal::liberty::attribute $entry when $where]
             set value [tidal::liberty::attribute $entry value $where]
             tidal::liberty::numeric $where $value
-            set copy [instance e $cell $ports $recipe [parse_when $recipe $when] [dict get $recipe leakage nodes] $vdd]
+            set state [parse_when $recipe $when]
+            set name [when $recipe $state]
+            if {$name in $seen} {
+                tidal::fail "$cell in $library has two entries for the state $name"
+            }
+            lappend seen $name
+            set total [expr {$total + $value * $scale}]
+            set copy [instance e $cell $ports $recipe $state [dict get $recipe leakage nodes] $vdd]
             lappend reruns [list $cell $when [expr {$value * $scale}] $copy $file ${cell}_$number]
         }
+        foreach state [states $recipe] {
+            if {[when $recipe $state] ni $seen} {
+                tidal::fail "$cell in $library has no entry for the state [when $recipe $state]"
+            }
+        }
+
+        # the cell's own figure is the mean of its states
+        set stated [tidal::liberty::attribute $group cell_leakage_power "$cell in $library"]
+        tidal::liberty::numeric "$cell cell_leakage_power" $stated
+        set mean [expr {$total / [llength $entries]}]
+        lappend means [list $cell mean [expr {$stated * $scale}] $mean [error_pct [expr {$stated * $scale}] $mean]]
     }
 
     # each entry in a run of its own
@@ -489,7 +510,9 @@ proc tidal::leak::recheck {library figure netlist header dir} {
         set watts [dict get $found e]
         lappend rows [list $cell $when $stated $watts [error_pct $stated $watts]]
     }
+    lappend rows {*}$means
 
+    # the mean row sets cell_leakage_power against the mean of the entries
     puts [format "%-16s %-16s %12s %12s %8s" cell when "Liberty pW" "rerun pW" "error %"]
     foreach row $rows {
         puts [format "%-16s %-16s %12.4g %12.4g %8.2f" {*}$row]
