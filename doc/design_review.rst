@@ -36,7 +36,7 @@ Three reviewers worked through the architecture before any cell was drawn and fo
      - Leakage read 100 ns after a write sequence is the single-device value, about four times too high, because the middle node of an off stack settles over microseconds.
      - high
      - Leakage is solved as a DC operating point with the state set by ``.nodeset``, gmin 1e-15 S and abstol 1e-16 A, and one state of each cell is also run as a long transient.
-     - Not built yet: ``leak``, the leakcheck bench and leakage_halved are on signoff/pending.
+     - tests/sim_leak.test, sim-leak-1 to sim-leak-4: a hold state with both inputs low at tt and 27 C and a transparent state with both inputs high at ss and 27 C, of tidal_dlhq_ll_1 and of sg13g2_dlhq_1, written by the inputs and held to 10 ms with Gear integration. The current moves by less than 1 % from 1 ms to 10 ms, and the operating point is within 2 % of it. The leakcheck bench holds leakage_recheck (0.007 % at tt and 0.016 % at ss in the CI run of 437b8a7), and it catches leakage_halved.
    * - 6
      - The characterisation of the whole library on two cores exceeded the hour given to CI, and the central cells were judged only at the end.
      - high
@@ -46,7 +46,7 @@ Three reviewers worked through the architecture before any cell was drawn and fo
      - sg13g2_lgcp_1 leaks most with CLK, GATE and GCLK high, where the output nMOS and the NAND2's CLK pMOS are off. A clock gate treated for standby alone misses the leakage limit.
      - medium
      - Every cell is sized against its worst state. The clock gate's output nMOS is a stack of two at twice the width.
-     - Not built yet for tidal_icg_ll_2. The sizes of tidal_dlhq_ll_1 come from a study of all six of its states at tt and ss, 27 C and 125 C, run outside the library; the library's own ``leak`` command and compare_dlhq_ll_1 bench are on signoff/pending.
+     - Not built yet for tidal_icg_ll_2. For tidal_dlhq_ll_1, compare_dlhq_ll_1 sets the cell's worst state against the kit latch's: 0.276, 0.184, 0.420 and 0.199 at tt 27 C, tt 125 C, ss 27 C and ss 125 C in the CI run of 437b8a7 (doc/datasheet.rst).
    * - 8
      - The planted faults patch scripts and schematics, but sign-off judges build/gds and build/cdl, which nothing rebuilt in the copy. stack_min_length had no target, since the latch's long pMOS were single.
      - medium
@@ -61,7 +61,7 @@ Three reviewers worked through the architecture before any cell was drawn and fo
      - The output pMOS of tidal_dlhq_ll_1 is off in the cell's binding state (ss, 27 C, GATE high, D low) and is single at L = 0.13 um, where the device rules ask for a stack at twice the width.
      - high
      - Kept single and short: a stack at twice the width adds gate area on s, which the reviewer's estimate puts past the delay limit once the input clocked inverter is widened to recover it. The choice is recorded in the cell notes.
-     - Open: compare_dlhq_ll_1 on the extracted netlist, on signoff/pending, gives the figures that decide it.
+     - compare_dlhq_ll_1 in the CI run of 437b8a7: leak_ratio is at most 0.420, and delay_ratio is 2.63 to 2.71 with GATE to Q rise at 0.3 pF the worst, so the output stage misses the delay limit. Resizing it is open, with dlhq_ll_1_delay on signoff/pending.
    * - 11
      - The GATE to gb pMOS drives no arc to Q, since the falling GATE edge only closes the latch, so the clock-path reason for L = 0.13 um does not hold for it.
      - high
@@ -71,37 +71,37 @@ Three reviewers worked through the architecture before any cell was drawn and fo
      - The gb to g pMOS is off in the opaque states, which are the worst at 125 C, and only L = 0.30 um was tried against L = 0.13 um, not a stack at twice the width.
      - medium
      - The stack is to be tried with the compare bench, together with row 10.
-     - Open: compare_dlhq_ll_1 and ``leak`` are on signoff/pending.
+     - Open: the stack has not been tried. The per-state table of ``leak`` that is to judge it is in doc/tidal_dlhq_ll_1.rst, section Leakage.
    * - 13
      - The output pull-up is a third of the kit latch's. Estimated from the kit's Liberty slope, the GATE to Q rise ratio passes 2.0 above about 30 fF at ss, and Q's slew reaches the largest Liberty slew at about 0.14 pF.
      - medium
      - The compare bench states its load and slew, and the Liberty's max_capacitance is set from the slew limit, not copied from the kit.
-     - ``char`` sets max_capacitance from the slew tables (0.223 pF at tt, 0.141 pF at ss, and 0.141 pF in both Liberty files); char-maxcap-1 to char-maxcap-5 in tests/char.test. compare_dlhq_ll_1 is on signoff/pending.
+     - ``char`` sets max_capacitance from the slew tables (0.223 pF at tt, 0.141 pF at ss, and 0.141 pF in both Liberty files); char-maxcap-1 to char-maxcap-5 in tests/char.test. compare_dlhq_ll_1 measures a GATE to Q rise ratio of 2.6 to 2.7 at 0.3 pF, and dlhq_ll_1_delay is on signoff/pending.
    * - 14
      - The plan's breakdown of the binding state named the output nMOS's gate current as off current and left out the GATE to gb pMOS, which is off there.
      - medium
      - The cell notes quote no breakdown. ``leak`` prints the totals of every state.
-     - Open: ``leak`` is on signoff/pending.
+     - ``leak`` prints the total of every state (doc/tidal_dlhq_ll_1.rst, section Leakage).
    * - 15
      - The plan said that the states with Q high are not near the worst, with no numbers. At ss and 125 C the worst state of the cell has Q high, with the output nMOS off.
      - low
      - The cell notes name the binding point (ss, 27 C), where the Q-high states are well below the worst, and state that the output nMOS is off in the worst state at ss and 125 C.
-     - Open: ``leak`` gives the per-state table.
+     - ``tclsh tidal.tcl leak -temp 27,125 tidal_dlhq_ll_1`` at commit c82ce51: at ss and 125 C the worst state is D&GATE&Q (418 pW), with Q high. At ss and 27 C the Q-high states draw 4.2 to 8.5 pW against 13.34 pW in the worst state.
    * - 16
      - In a clocked inverter whose clock device is on, the data device is off alone, so the stack does not cut that path.
      - low
      - Accepted, since the clocked inverters are two-device stacks by design, and recorded in the cell notes.
-     - The per-state leakage of ``leak``, on signoff/pending.
+     - The per-state table of ``leak`` in doc/tidal_dlhq_ll_1.rst, section Leakage.
    * - 17
      - The wiring capacitance in the sizing study was an estimate, and the worst delay ratio left a margin of about 0.2 under the limit.
      - low
      - The widths of the input clocked inverter stay parameters of the layout script, so they can follow the bench.
-     - Open: compare_dlhq_ll_1 on the extracted netlist.
+     - compare_dlhq_ll_1 on the extracted netlist gives a delay ratio of 2.63 to 2.71, past the limit, so the margin did not hold. dlhq_ll_1_delay is on signoff/pending.
    * - 18
      - A DC operating point of a bistable cell lands in either stored state unless it is forced, in this cell and in the kit latch alike.
      - low
      - ``.nodeset`` on the storage nets of both cells, as the leakage method requires, and a check of Q in each state.
-     - Open: ``leak`` is on signoff/pending.
+     - The nodesets of ``leak``, of ``char``'s leakage and of compare_dlhq_ll_1, each of which fails when a copy's Q leaves its level (leak-23 in tests/leak.test, compare-14 in tests/sim_compare.test). compare-22 holds the bench's states to those of ``leak`` within 1 %.
 
 Review of the characteriser
 ---------------------------
@@ -196,12 +196,12 @@ The architecture's own review (Design review of the architecture, sections Secon
      - A delay ratio taken at one heavy load hides a cell whose internal delay is twice the kit's.
      - medium
      - compare_CELL measures every arc at the first, middle and last input slew and load of the kit neighbour's tables and reports the largest ratio over the nine points, as the locked delay rows now state.
-     - Not built yet: compare_dlhq_ll_1 and the other compare benches are on signoff/pending with the nine points in their reasons. The committed Liberty shows the case for this latch in the other direction: its GATE to Q rise is 2.0 times the kit's at 0.174 ns and 0.039 pF at tt (doc/tidal_dlhq_ll_1.rst), and its weak output stage makes the heavy loads the worst.
+     - compare_dlhq_ll_1 reports the largest ratio over the nine points (2.63 to 2.71, at 0.0186 ns and 0.3 pF). compare-12 and compare-13 in tests/sim_compare.test run the bench's own control block on stand-in cells with the worst ratio at the heaviest and at the lightest load. The other compare benches come with their cells.
    * - 32
      - Output stages at the kit's strength, made low-leakage by stacking, miss the leakage limit at ss and 27 C, where gate current of on devices dominates.
      - high
      - Output stages are sized by the delay limit at the nine points and by the slew index. A stack is used only where its gate current costs less than the off current it saves, and the leakage is compared with the kit's worst state at each of the four points.
-     - Not built yet: ``leak`` and compare_dlhq_ll_1 are on signoff/pending.
+     - compare_dlhq_ll_1 at the four points: leak_ratio at most 0.420 (ss 27 C) and delay_ratio 2.63 to 2.71. The output stage of tidal_dlhq_ll_1 is still to be resized against both, with dlhq_ll_1_delay on signoff/pending.
    * - 33
      - Recovery judged by the stored value and glitch alone accepts a storage node that resolves late, so Q rises after an unbounded time.
      - medium
@@ -227,3 +227,68 @@ The architecture's own review (Design review of the architecture, sections Secon
      - high
      - The NOR has L = 0.13 um pull-ups and switches near 0.45 to 0.5 V.
      - Not built yet: tidal_erff_2, its logic check and the erclock frequency sweep are on signoff/pending.
+
+Review of the leakage work
+--------------------------
+
+The leakage method as built departs from the architecture in three places: ``char`` takes the Liberty's leakage from an operating-point run of its own beside the transient session, ``leak -check`` has a ``-figure`` form for the sign-off's bench, and CI has a stage of simulation tests between extraction and characterisation. The plan as built was given with the requirements and the architecture to one more reviewer, who worked the cases below by reading and hand calculation. Rows 38 to 47 are that reviewer's cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - The Liberty of a corner holds every cell of the library, while the leakcheck bench gives the recheck a netlist of the cells that it names. A recheck that skipped a cell missing from the netlist would pass a halved entry of that cell.
+     - high
+     - The recheck fails, never skips, on a cell of the Liberty that has no recipe or no subcircuit in the netlist. The bench names every cell of the Liberty, and its cell list grows with the library.
+     - leak-21 in tests/leak.test (a Liberty of the latch and tidal_icg_ll_2 fails). Each cell drawn later must be added to the leakcheck bench of both configurations, or the bench stops.
+   * - 39
+     - compare_dlhq_ll_1 is a deck apart from ``leak``. If the operating point lost the nodesets, two hold-state copies would land in one state and the worst state would go unseen.
+     - high
+     - The deck checks each copy's Q and prints an error that voids the run when a state is lost. Its delay copies also start from a set state, because the operating point otherwise fell back to gmin stepping, which drops every nodeset.
+     - compare-14 in tests/sim_compare.test (stand-ins that lose their state void the run), and compare-22 (every state of both cells within 1 % of ``leak`` at tt and 25 C).
+   * - 40
+     - The sign-off's own leakage items could run at a gmin that adds about 1 pA per junction and fail a correct Liberty at tt.
+     - medium
+     - None needed. The sign-off compares each state at its configured gmin and at 1e-15 S.
+     - The arcs check of ``signoff run signoff/central.toml`` in the CI run of 437b8a7: 44 of 44 items passed at tt and ss, including the leakage items and the mean.
+   * - 41
+     - An error in the inputs' share of the power (a source left out, a sign slip) would be shared by ``leak``, ``char``, the recheck and the bench, and the kit Liberty test is too loose to see it.
+     - medium
+     - A hand calculation on resistors, and the long transient in a state with both inputs high. A check that the currents of every source sum to zero was not added.
+     - leak-22 in tests/leak.test (1, 2 and 4 TOhm from D, GATE and VDD to VSS give 2.52 pW with the inputs high and 0.36 pW with them low, within 0.5 %); sim-leak-3 and sim-leak-4 in tests/sim_leak.test (D&GATE&Q at ss and 27 C).
+   * - 42
+     - The recheck reran only the entries that it found, so a Liberty missing a state, or with a wrong cell_leakage_power, passed. A recheck that read the characteriser's logs instead of simulating would also catch a halved entry.
+     - medium
+     - Every state of the recipe must have exactly one entry, and cell_leakage_power is compared with the mean of the entries as one more row of the recheck.
+     - leak-20 (a state left out and a state given twice fail); sim-leak-9 (a halved cell_leakage_power fails as the mean row); sim-leak-10 (the latch with every device twice as wide fails the recheck of the committed Liberty).
+   * - 43
+     - A loose tolerance on the kit latch's delays against its Liberty would pass a bench with rise and fall swapped, since the two edges differ by little at light loads.
+     - medium
+     - Every point is held to 20 %, and the 0.3 pF points, where the kit's rise is 17 to 23 % above its fall, to 8 %. The ramps' 20 % to 80 % time is the table's slew.
+     - compare-20 and compare-21 in tests/sim_compare.test: doubled and halved delays miss all 36 points, and swapped edges miss all four arcs.
+   * - 44
+     - The patch of leakage_halved carries the entry's value, so a Liberty characterised again stops the patch from applying, at the end of a CI run.
+     - low
+     - Kept as a patch, as every planted fault is. A unit test applies every patch to the tree as it stands, so a stale patch fails in the first stage and is written again with the new value.
+     - inventory-faults-1 in tests/inventory.test.
+   * - 45
+     - The simulation tests need the extracted netlists, which the unit stage does not have, and a test that skipped without them would pass having judged nothing.
+     - low
+     - The unit stage leaves out tests/sim_*.test, and a later stage runs them after extraction. A missing netlist or a missing signoff fails a test.
+     - The Makefile's unit and simtest targets; in the CI run of 437b8a7 the unit stage ran 218 tests and the simulation stage 32.
+   * - 46
+     - The 11 % and 9 % cases scaled the committed entry, not its rerun, so they passed only while the committed value was within about 0.9 % of the rerun.
+     - low
+     - The cases take the rerun from a first recheck and write 1.11 and 1.09 times it.
+     - sim-leak-7 in tests/sim_leak.test. The simulation stage took 112 s in the CI run of 437b8a7.
+   * - 47
+     - The plan named no datasheet table, no reason for the cells' lengths and no on-device gate current at every corner.
+     - low
+     - doc/datasheet.rst holds the latch beside the kit latch, and doc/leakage_study.rst gives the lengths with their reasons and the on-device gate current per um2 at tt, ss and ff, 27 C and 125 C.
+     - doc/datasheet.rst (the CI run of 437b8a7); doc/leakage_study.rst (``tclsh tidal.tcl leak -devices`` at commit c82ce51).

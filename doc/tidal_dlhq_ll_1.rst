@@ -62,7 +62,7 @@ At ss 1.08 V and 27 C the kit latch leaks about 34 pW in its worst state, and mo
 
 The GATE to gb pMOS is on no arc to Q, since the falling GATE edge only closes the latch, so it is drawn at L = 0.30 um like the other off-path pMOS. Every other static inverter has a stacked nMOS pull-down. In the clocked inverters, a stack whose clock device is on leaves its data device alone against the full supply. These cases and their open questions are rows 10 to 18 of the design review.
 
-The output stage is weaker than that of sg13g2_dlhq_1 (pMOS 0.39 um against 1.12 um), so the delay ratio grows with the load. The load and slew of compare_dlhq_ll_1, and the max_capacitance of the Liberty, must account for it.
+The output stage is weaker than that of sg13g2_dlhq_1 (pMOS 0.39 um against 1.12 um), so the delay ratio grows with the load. compare_dlhq_ll_1 measures it at 1.5 times the kit's GATE to Q rise at 0.001 pF and 2.6 times at 0.3 pF at tt and 27 C (doc/datasheet.rst), past the delay limit of 2.0.
 
 Leakage
 -------

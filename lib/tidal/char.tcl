@@ -528,15 +528,7 @@ proc tidal::char::read_point {text point names} {
         }
         dict set values $name $value
     }
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            tidal::fail "point $point: $name is missing"
-        }
-        set value [dict get $values $name]
-        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-            tidal::fail "point $point: $name is '$value', not a number"
-        }
-    }
+    tidal::spice::numbers $values $names "point $point"
     if {[dict size $values] != [llength $names]} {
         tidal::fail "point $point: the line holds [dict size $values] values, [llength $names] were asked for"
     }

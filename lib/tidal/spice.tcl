@@ -57,6 +57,12 @@ proc tidal::spice::values {output names where} {
             }
         }
     }
+    numbers $values $names $where
+    return $values
+}
+
+# every name has a value, and each is a plain number, not NaN or Inf
+proc tidal::spice::numbers {values names where} {
     foreach name $names {
         if {![dict exists $values $name]} {
             tidal::fail "$where: $name is missing"
@@ -66,5 +72,4 @@ proc tidal::spice::values {output names where} {
             tidal::fail "$where: $name is '$value', not a number"
         }
     }
-    return $values
 }

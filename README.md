@@ -2,7 +2,7 @@
 
 tidalclock is a library of clocking cells for IHP SG13G2 that abut and route with sg13g2_stdcell: low-standby-leakage latches, clock gates and clock muxes, and a double-height energy-recovering flip-flop clocked by a sinusoidal power-clock. Each cell is an xschem schematic on the kit's sg13_lv_nmos and sg13_lv_pmos symbols and a Magic Tcl script that draws its layout on a row template read from the kit's own cells.
 
-The first cell, tidal_dlhq_ll_1, is drawn, passes the drawn checks of the sign-off, and has Liberty and Verilog views that the sign-off's logic, liberty and arcs checks pass at tt and ss (doc/tidal_dlhq_ll_1.rst, doc/characterisation.rst). The cells, figures and faults that are not built yet are listed in signoff/pending.
+The first cell, tidal_dlhq_ll_1, is drawn, passes the drawn checks of the sign-off, and has Liberty and Verilog views that the sign-off's logic, liberty and arcs checks pass at tt and ss (doc/tidal_dlhq_ll_1.rst, doc/characterisation.rst). Its worst-state leakage is at most 0.42 of sg13g2_dlhq_1's, within the specification's 0.5, while its worst arc delay is 2.6 to 2.7 times the kit latch's at 0.3 pF, past the limit of 2.0 (doc/datasheet.rst, doc/leakage_study.rst). The cells, figures and faults that are not built yet or not met are listed in signoff/pending.
 
 ## Set-up
 
