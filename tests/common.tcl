@@ -77,3 +77,23 @@ proc fails {script} {
         return "fails: $message"
     }
 }
+
+# the group of one cell in a parsed Liberty
+proc liberty_cell {top cell where} {
+    foreach group [tidal::liberty::groups $top cell] {
+        if {[lindex [dict get $group args] 0] eq $cell} {
+            return $group
+        }
+    }
+    error "$where has no cell $cell"
+}
+
+# a cell group's leakage entries, when to value in the library's unit
+proc liberty_leakage {group} {
+    set cell [lindex [dict get $group args] 0]
+    set entries [dict create]
+    foreach entry [tidal::liberty::groups $group leakage_power] {
+        dict set entries [tidal::liberty::attribute $entry when $cell] [tidal::liberty::attribute $entry value $cell]
+    }
+    return $entries
+}

@@ -232,21 +232,7 @@ proc kit_cell {} {
     if {[tidal::liberty::attribute $top capacitive_load_unit $file] ne {1 pf}} {
         error "$file has a capacitive_load_unit other than 1 pF"
     }
-    foreach cell [tidal::liberty::groups $top cell] {
-        if {[dict get $cell args] eq "sg13g2_dlhq_1"} {
-            return $cell
-        }
-    }
-    error "$file has no sg13g2_dlhq_1"
-}
-
-proc kit_leakage {cell} {
-    set entries [dict create]
-    foreach entry [tidal::liberty::groups $cell leakage_power] {
-        dict set entries [tidal::liberty::attribute $entry when sg13g2_dlhq_1] \
-            [tidal::liberty::attribute $entry value sg13g2_dlhq_1]
-    }
-    return $entries
+    return [liberty_cell $top sg13g2_dlhq_1 $file]
 }
 
 # a delay table of Q as a list of slews, loads and rows
@@ -304,7 +290,7 @@ proc deck_points {} {
 # The bench reads the kit latch's leakage 8 to 11 % below its Liberty, and a
 # factor of 2 is at least 50 % off, so 20 % is held.
 proc leakage_misses {figures cell} {
-    set stated [kit_leakage $cell]
+    set stated [liberty_leakage $cell]
     set misses {}
     foreach {state when} $::whens {
         set bench [dict get $figures kit_leak_${state}_pw]

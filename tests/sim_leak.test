@@ -6,25 +6,15 @@ set ss [tidal::spice::corner ss]
 set kit_lib [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib]
 
 # Liberty leakage entries of one cell, when to pW
-proc liberty_leakage {file cell} {
+proc leakage_pw {file cell} {
     set top [tidal::liberty::parse [tidal::read_file $file] $file]
     set scale [tidal::leak::unit [tidal::liberty::attribute $top leakage_power_unit $file]]
-    foreach group [tidal::liberty::groups $top cell] {
-        if {[lindex [dict get $group args] 0] eq $cell} {
-            set entries [dict create]
-            foreach entry [tidal::liberty::groups $group leakage_power] {
-                dict set entries [tidal::liberty::attribute $entry when $cell] \
-                    [expr {[tidal::liberty::attribute $entry value $cell] * $scale}]
-            }
-            return $entries
-        }
-    }
-    error "$file has no cell $cell"
+    return [dict map {when value} [liberty_leakage [liberty_cell $top $cell $file]] {expr {$value * $scale}}]
 }
 
 # A state written by the inputs and then held to 10 ms: either GATE closing
 # at 10 ns on D high and D falling at 20 ns (!D&!GATE&Q), or GATE held high
-# and D rising at 10 ns (D&GATE&Q). Returns the power drawn at 100 us and
+# and D rising at 10 ns (D&GATE&Q). Returns the power drawn at 1 ms and
 # at 10 ms, in pW. Gear integration, because the trapezoidal rule rings by
 # microamperes once the steps grow long.
 proc settled_power {dir cell corner when} {
@@ -86,7 +76,7 @@ foreach {number cell nodes corner when} {
 test sim-leak-5 {leak gives the kit latch's Liberty leakage at tt 25 C and ss 125 C within 15 %} -body {
     set found {}
     foreach {corner file} {tt sg13g2_stdcell_typ_1p20V_25C.lib ss sg13g2_stdcell_slow_1p08V_125C.lib} {
-        set stated [liberty_leakage [file join $kit_lib $file] sg13g2_dlhq_1]
+        set stated [leakage_pw [file join $kit_lib $file] sg13g2_dlhq_1]
         set corner [tidal::spice::corner $corner]
         set text [tidal::leak::compare tidal_dlhq_ll_1 $corner [dict get $corner temp]]
         foreach line [lrange [split $text \n] 2 7] {
