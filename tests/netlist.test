@@ -42,4 +42,24 @@ test netlist-check-5 {a missing netlist fails} -body {
     check_case netlist_absent.cdl
 } -match glob -result {fails: xschem wrote no netlist*}
 
+# device lines
+set bare_devices {{R1 devices/res.sym} {MN1 sg13g2_pr/sg13_lv_nmos.sym} {C1 devices/capa.sym}}
+
+proc devices_case {name devices} {
+    try {
+        tidal::build::check_devices tidal_dlhq_ll_1 [case_file $name] $devices
+        return ok
+    } trap TIDAL {message} {
+        return "fails: $message"
+    }
+}
+
+test netlist-devices-1 {bare device lines are read by name, the first of them R1} -body {
+    devices_case netlist_bare_devices.cdl $bare_devices
+} -result ok
+
+test netlist-devices-2 {a device that no line names is reported, and the bare ones are not} -body {
+    devices_case netlist_bare_devices.cdl [linsert $bare_devices 1 {R2 devices/res.sym}]
+} -result {fails: netlist_bare_devices.cdl lacks R2 (devices/res.sym) of the schematic's 4 devices}
+
 cleanupTests
