@@ -362,6 +362,14 @@ test verilog-11 {a delay the cell does not have fails} -body {
     fails {tidal::verilog::specify_value $latch Q D_N cell_rise}
 } -result {fails: tidal_dlhq_ll_1 has no delay from D_N to Q}
 
+test verilog-12 {one load fails, naming the two that the specify delays need, and two loads pass} -body {
+    set results $latch
+    dict set results loads {0.001}
+    set one [fails {tidal::verilog::position $results}]
+    dict set results loads {0.001 0.0234}
+    list $one [tidal::verilog::position $results]
+} -result {{fails: tidal_dlhq_ll_1 has fewer than 2 loads} {2 1}}
+
 # interpolation
 
 set axis {0.0186 0.3294 2.5074}
