@@ -366,6 +366,15 @@ test char-recipe-6 {six slews fail} -body {
     recipe_case recipe_six_slews {0.0186 0.0966 0.174} {0.0186 0.174}
 } -result {fails: the recipe of recipe_six_slews has 6 slews, the tables take 7}
 
+test char-recipe-7 {a search of one step passes and one of no step fails} -body {
+    list [dict get [tidal::char::parse_recipe [recipe_text "most_steps 19" "most_steps 1"] recipe_one_step] search most_steps] \
+        [recipe_case recipe_no_step "most_steps 19" "most_steps 0"]
+} -result {1 {fails: the recipe of recipe_no_step has '0' for search most_steps, which is no count}}
+
+test char-recipe-8 {a search of 2.5 steps fails} -body {
+    recipe_case recipe_half_step "most_steps 19" "most_steps 2.5"
+} -result {fails: the recipe of recipe_half_step has '2.5' for search most_steps, which is no count}
+
 test char-budget-1 {every cell's recipe takes at most 400 transients at one corner} -body {
     set files [glob -nocomplain [file join $root cells * *.char.tcl]]
     set over {}
