@@ -158,6 +158,163 @@ test char-planted-9 {a setup case whose Q falls back by 10.5 % of the swing afte
     planted_verdicts dip_fall_over
 } -result {setup_rise 1 setup_fall 0 hold_rise 1 hold_fall 1}
 
+# table transient on planted waveforms
+set table_plant [tidal::read_file [case_file planted_table.tcl]]
+set table_corner [dict create name tt vdd $vdd]
+
+# Q of the table transient as PWL pairs: Q moves at each event that the
+# planted arcs name, centred on the delay after the input's edge and with
+# the planted slew. After the last event Q drifts to the share last of its
+# level.
+proc planted_table_q {events stop arcs {last 1.0}} {
+    global vdd
+    set level 0
+    set points [list 0.0 $level]
+    for {set k 0} {$k < [llength $events]} {incr k} {
+        set event [lindex $events $k]
+        set new [dict get $event level]
+        if {$new == $level} {
+            continue
+        }
+        set arc [dict get $arcs [expr {$k + 1}]]
+        set centre [expr {[dict get $event time] + [dict get $arc delay_ps] / 1000.0}]
+        set ramp [expr {[dict get $arc slew_ps] / 1000.0 / 0.6}]
+        lappend points [expr {$centre - $ramp / 2}] $level [expr {$centre + $ramp / 2}] $new
+        set level $new
+    }
+    if {$last != 1.0} {
+        set time [expr {[dict get [lindex $events end] time] + 0.5}]
+        set share [expr {$level ? $last : 1.0 - $last}]
+        lappend points $time $level [expr {$time + 1.0}] $share
+        set level $share
+    }
+    lappend points $stop $level
+    return [lmap {time share} $points {
+        list [format %.6e [expr {$time * 1e-9}]] [format %.6g [expr {$share * $vdd}]]
+    }]
+}
+
+# the standing current of VDD and a triangle of the planted charge after each event
+proc planted_supply {events stop} {
+    global table_plant
+    set standing [expr {[dict get $table_plant standing_ua] * 1e-6}]
+    set start [expr {[dict get $table_plant supply start_ps] * 1e-12}]
+    set width [expr {[dict get $table_plant supply width_ps] * 1e-12}]
+    set pairs [list 0 $standing]
+    foreach event $events charge [dict get $table_plant charge_fc] {
+        set begin [expr {[dict get $event time] * 1e-9 + $start}]
+        set peak [expr {$standing + 2 * $charge * 1e-15 / $width}]
+        lappend pairs [format %.6e $begin] $standing [format %.6e [expr {$begin + $width / 2}]] [format %.6e $peak] \
+            [format %.6e [expr {$begin + $width}]] $standing
+    }
+    lappend pairs [format %.6e [expr {$stop * 1e-9}]] $standing
+    return $pairs
+}
+
+# One point of the table transient on planted waveforms. Returns what
+# table_values makes of its values, added to found.
+proc planted_table {name slew arcs {last 1.0} {found {tables {} energy {} capacitance {}}}} {
+    global recipe vdd table_plant table_corner
+    set load [dict get $table_plant load]
+    set body {"vd d 0 pwl(0 0 1 0)" "vgate gate 0 pwl(0 0 1 0)" "vq q 0 pwl(0 0 1 0)" "cq q 0 {load}"
+        "ivdd vdd 0 pwl(0 0 1 0)"}
+    dict for {pin farads} [dict get $table_plant capacitance_ff] {
+        set node [string tolower $pin]
+        lappend body "c$node $node 0 ${farads}f"
+    }
+    set dir [tidal::workdir tests char $name]
+    set deck [planted_deck $dir $body]
+    set plan [tidal::char::latch::table_measures $recipe $table_corner $slew $load]
+    set events [dict get $plan events]
+    set stop [dict get $plan stop]
+    set sources [tidal::char::sources $recipe [dict get $plan edges] $stop $vdd {D 0 GATE 1}]
+    dict set sources vq [concat {*}[planted_table_q $events $stop $arcs $last]]
+    dict set sources ivdd [planted_supply $events $stop]
+    set session [tidal::char::open_session $dir $deck]
+    try {
+        set values [tidal::char::transient session planted/$name $sources $load [expr {$stop * 1e-9}] \
+            [dict get $plan measures]]
+    } finally {
+        tidal::char::close_session session
+    }
+    return [tidal::char::latch::table_values $recipe $table_corner $slew $load $events \
+        [dict get $plan windows] $values planted/$name $found]
+}
+
+# the tables of each related pin at one point, in ns
+proc arc_tables {found slew} {
+    set load [dict get $::table_plant load]
+    set listed {}
+    foreach pin {D GATE} {
+        foreach table {cell_rise rise_transition cell_fall fall_transition} {
+            lappend listed $pin $table [format %.4f [dict get $found tables $pin $table $slew $load]]
+        }
+    }
+    return $listed
+}
+
+# each energy entry with the values of its events, in fJ
+proc energies {found} {
+    set listed {}
+    foreach key [lsort [dict keys [dict get $found energy]]] {
+        lappend listed [lrange $key 0 2] [lmap value [dict get $found energy $key] {format %.2f [expr {$value * 1000}]}]
+    }
+    return $listed
+}
+
+test char-table-1 {each arc's delay and slew go to its related pin} -body {
+    set found [planted_table table_arcs 0.0186 [dict get $table_plant arcs]]
+    arc_tables $found 0.0186
+} -result {D cell_rise 0.1200 D rise_transition 0.0420 D cell_fall 0.1100 D fall_transition 0.0360 GATE cell_rise 0.2000 GATE rise_transition 0.0480 GATE cell_fall 0.2100 GATE fall_transition 0.0540}
+
+test char-table-2 {the slower of two events that make the same arc is kept, whichever comes first} -body {
+    set arcs [dict get $table_plant arcs]
+    dict set arcs 1 [dict get $table_plant arcs 11]
+    dict set arcs 11 [dict get $table_plant arcs 1]
+    lrange [arc_tables [planted_table table_first_slower 0.0186 $arcs] 0.0186] 0 5
+} -result {D cell_rise 0.1200 D rise_transition 0.0420}
+
+test char-table-3 {each event's energy goes to its pin and state, an arc's less the load's CV2 where Q rises} -body {
+    energies [planted_table table_energy 0.0186 [dict get $table_plant arcs]]
+} -result {{D !GATE fall} 19.20 {D !GATE rise} 15.60 {D fall 0.0186} 13.20 {D rise 0.0186} {10.56 22.56} {GATE !D&!Q fall} {14.40 21.60} {GATE !D&!Q rise} 22.80 {GATE D&Q fall} {18.00 25.20} {GATE D&Q rise} 26.40 {GATE fall 0.0186} 20.40 {GATE rise 0.0186} 15.36}
+
+test char-table-4 {the last event's window runs from its edge to the stop less the ramps, and holds its charge} -body {
+    set plan [tidal::char::latch::table_measures $recipe $table_corner 0.0186 [dict get $table_plant load]]
+    set last [lindex [dict get $plan events] end]
+    lassign [lindex [dict get $plan windows] end] from to
+    set found [planted_table table_last 0.0186 [dict get $table_plant arcs]]
+    list [llength [dict get $plan windows]] [format %.4f [expr {$from * 1e9 - [dict get $last time]}]] \
+        [format %.4f [expr {[dict get $plan stop] - $to * 1e9}]] [format %.4f [expr {[dict get $plan stop] - [dict get $last time]}]] \
+        [format %.2f [expr {[lindex [dict get $found energy [list GATE D&Q rise 0.0186 [dict get $table_plant load]]] 0] * 1000}]]
+} -result {13 -0.0255 0.0355 2.1110 26.40}
+
+test char-table-5 {Q 0.6 % short of its level after the last event fails, 0.4 % short passes} -body {
+    set arcs [dict get $table_plant arcs]
+    list [outcome {planted_table table_short 0.0186 $arcs 0.994}] \
+        [lindex [outcome {planted_table table_near 0.0186 $arcs 0.996}] 0]
+} -result {{fails: point planted/table_short: Q is at 1.19 V after event 13, short of its level; the recipe's settle time is too short or the cell is wrong} ok:}
+
+test char-table-6 {the results take each arc's tables and energies from its related pin, and the pin capacitance from the second slew} -body {
+    set arcs [dict get $table_plant arcs]
+    set small [dict replace $recipe slews {0.0186 0.0966} loads [dict get $table_plant load]]
+    set found [planted_table table_small_1 0.0186 $arcs]
+    set found [planted_table table_small_2 0.0966 $arcs 1.0 $found]
+    set results [tidal::char::latch::table_results $small {} $found]
+    set listed {}
+    foreach arc [dict get $results timing] {
+        lappend listed [dict get $arc related] [lmap row [dict get $arc tables cell_rise] {format %.4f [lindex $row 0]}]
+    }
+    foreach entry [dict get $results power] {
+        lappend listed [dict get $entry pin] [dict get $entry when] \
+            [lmap row [dict get $entry tables rise_power] {format %.2f [expr {[lindex $row 0] * 1000}]}]
+    }
+    # the charge of a planted capacitor reads up to 2 % high at the second slew
+    dict for {pin farads} [dict get $table_plant capacitance_ff] {
+        lappend listed $pin [expr {abs([dict get $results pins $pin capacitance] * 1000 - $farads) <= 0.03 * $farads}]
+    }
+    set listed
+} -result {D {0.1200 0.1200} GATE {0.2000 0.2000} Q {} {16.56 16.56} Q {} {15.36 15.36} D !GATE {15.60 15.60} GATE !D&!Q {22.80 22.80} GATE D&Q {26.40 26.40} D 1 GATE 1}
+
 # reader
 set point constraint/tt/D=0.0186/GATE=0.3294/1
 set names {setup_rise_end setup_rise_delay hold_rise_end hold_rise_peak}

@@ -40,90 +40,121 @@ proc tidal::char::latch::table_sequence {recipe slew load} {
     return [list $events $time]
 }
 
+# The measures of one table point: the events with their times, the stop
+# time, the input edges, and the window of each event, {from to} in s.
+proc tidal::char::latch::table_measures {recipe corner slew load} {
+    lassign [tidal::char::latch_names $recipe] data clock output
+    set vdd [dict get $corner vdd]
+    set q [string tolower $output]
+    lassign [table_sequence $recipe $slew $load] events stop
+    set ramp [expr {$slew / $tidal::char::ramp_share}]
+    set measures {}
+    set edges {}
+    set windows {}
+    for {set k 0} {$k < [llength $events]} {incr k} {
+        set event [lindex $events $k]
+        set time [dict get $event time]
+        set next [expr {$k + 1 < [llength $events] ? [dict get [lindex $events $k+1] time] : $stop}]
+        set from [expr {($time - $ramp / 2 - 0.01) * 1e-9}]
+        set to [expr {($next - $ramp / 2 - 0.02) * 1e-9}]
+        lappend windows [list $from $to]
+        set pin [string tolower [dict get $event pin]]
+        lappend edges [list $time [dict get $event pin] $slew]
+        lappend measures [tidal::char::measure_at end$k v($q) $to]
+        lappend measures [tidal::char::measure_integral supply$k i(vvdd) $from $to]
+        lappend measures [tidal::char::measure_at standing$k i(vvdd) $to]
+        lappend measures [tidal::char::measure_integral charge$k i(v$pin) $from $to]
+        if {[string match arc_* [dict get $event purpose]]} {
+            lappend measures [tidal::char::measure_delay delay$k $pin [dict get $event edge] $q [dict get $event level] $from $vdd]
+            lappend measures [tidal::char::measure_slew slew$k $q [dict get $event level] $from $vdd]
+        }
+    }
+    return [dict create events $events stop $stop edges $edges measures $measures windows $windows]
+}
+
+# What the values of one table point give, added to found: each arc's delay
+# and slew under its related pin, each event's energy, and each input edge's
+# charge over the swing.
+proc tidal::char::latch::table_values {recipe corner slew load events windows values point found} {
+    lassign [tidal::char::latch_names $recipe] data clock output
+    set vdd [dict get $corner vdd]
+    set tables [dict get $found tables]
+    set energy [dict get $found energy]
+    set capacitance [dict get $found capacitance]
+    for {set k 0} {$k < [llength $events]} {incr k} {
+        set event [lindex $events $k]
+        set purpose [dict get $event purpose]
+        set direction [expr {[dict get $event edge] ? "rise" : "fall"}]
+        set level [dict get $event level]
+
+        # every event must have settled before the next one
+        if {[tidal::char::share [dict get $values end$k] $level $vdd] < 0.995} {
+            tidal::fail "point $point: $output is at [format %.3g [dict get $values end$k]] V after event [expr {$k + 1}], short of its level; the recipe's settle time is too short or the cell is wrong"
+        }
+
+        lassign [lindex $windows $k] from to
+        set drawn [expr {[dict get $values supply$k] - [dict get $values standing$k] * ($to - $from)}]
+        set joules [expr {-$vdd * $drawn}]
+        set farads [expr {abs([dict get $values charge$k]) / $vdd}]
+        dict lappend capacitance [list $slew $load [dict get $event pin] $direction] [expr {$farads * 1e12}]
+        switch -glob $purpose {
+            arc_* {
+                set related [expr {$purpose eq "arc_d" ? $data : $clock}]
+                set out [expr {$level ? "rise" : "fall"}]
+                # the slower of the events that make the same arc
+                foreach {table key} [list cell_$out delay$k ${out}_transition slew$k] {
+                    set value [expr {[dict get $values $key] * 1e9}]
+                    if {[dict exists $tables $related $table $slew $load]} {
+                        set value [expr {max($value, [dict get $tables $related $table $slew $load])}]
+                    }
+                    dict set tables $related $table $slew $load $value
+                }
+                # the load's own CV2 is drawn from VDD on a rising output
+                set internal [expr {$level ? $joules - $load * 1e-12 * $vdd * $vdd : $joules}]
+                dict lappend energy [list $related $out $slew $load] [expr {$internal * 1e12}]
+            }
+            quiet_d {
+                dict lappend energy [list $data "!$clock" $direction $slew $load] [expr {$joules * 1e12}]
+            }
+            gate_s0 {
+                dict lappend energy [list $clock "!$data&!$output" $direction $slew $load] [expr {$joules * 1e12}]
+            }
+            gate_s1 {
+                dict lappend energy [list $clock "$data&$output" $direction $slew $load] [expr {$joules * 1e12}]
+            }
+        }
+    }
+    return [dict create tables $tables energy $energy capacitance $capacitance]
+}
+
 proc tidal::char::latch_tables {sessionName recipe corner results} {
     upvar 1 $sessionName session
     lassign [latch_names $recipe] data clock output
     set vdd [dict get $corner vdd]
-    set slews [dict get $recipe slews]
-    set loads [dict get $recipe loads]
-    set q [string tolower $output]
-
-    set tables [dict create]
-    set energy [dict create]
-    set capacitance [dict create]
-    foreach slew $slews {
-        foreach load $loads {
-            lassign [latch::table_sequence $recipe $slew $load] events stop
-            set ramp [expr {$slew / $tidal::char::ramp_share}]
-            set measures {}
-            set edges {}
-            set windows {}
-            for {set k 0} {$k < [llength $events]} {incr k} {
-                set event [lindex $events $k]
-                set time [dict get $event time]
-                set next [expr {$k + 1 < [llength $events] ? [dict get [lindex $events $k+1] time] : $stop}]
-                set from [expr {($time - $ramp / 2 - 0.01) * 1e-9}]
-                set to [expr {($next - $ramp / 2 - 0.02) * 1e-9}]
-                lappend windows [expr {$to - $from}]
-                set pin [string tolower [dict get $event pin]]
-                lappend edges [list $time [dict get $event pin] $slew]
-                lappend measures [measure_at end$k v($q) $to]
-                lappend measures [measure_integral supply$k i(vvdd) $from $to]
-                lappend measures [measure_at standing$k i(vvdd) $to]
-                lappend measures [measure_integral charge$k i(v$pin) $from $to]
-                if {[string match arc_* [dict get $event purpose]]} {
-                    lappend measures [measure_delay delay$k $pin [dict get $event edge] $q [dict get $event level] $from $vdd]
-                    lappend measures [measure_slew slew$k $q [dict get $event level] $from $vdd]
-                }
-            }
-            set sources [sources $recipe $edges $stop $vdd [dict create $data 0 $clock 1]]
+    set found [dict create tables {} energy {} capacitance {}]
+    foreach slew [dict get $recipe slews] {
+        foreach load [dict get $recipe loads] {
+            set plan [latch::table_measures $recipe $corner $slew $load]
+            set stop [dict get $plan stop]
+            set sources [sources $recipe [dict get $plan edges] $stop $vdd [dict create $data 0 $clock 1]]
             set point "table/[dict get $corner name]/slew=$slew/load=$load"
-            set values [transient session $point $sources $load [expr {$stop * 1e-9}] $measures]
-
-            for {set k 0} {$k < [llength $events]} {incr k} {
-                set event [lindex $events $k]
-                set purpose [dict get $event purpose]
-                set direction [expr {[dict get $event edge] ? "rise" : "fall"}]
-                set level [dict get $event level]
-
-                # every event must have settled before the next one
-                if {[share [dict get $values end$k] $level $vdd] < 0.995} {
-                    tidal::fail "point $point: $output is at [format %.3g [dict get $values end$k]] V after event [expr {$k + 1}], short of its level; the recipe's settle time is too short or the cell is wrong"
-                }
-
-                set drawn [expr {[dict get $values supply$k] - [dict get $values standing$k] * [lindex $windows $k]}]
-                set joules [expr {-$vdd * $drawn}]
-                set farads [expr {abs([dict get $values charge$k]) / $vdd}]
-                dict lappend capacitance [list $slew $load [dict get $event pin] $direction] [expr {$farads * 1e12}]
-                switch -glob $purpose {
-                    arc_* {
-                        set related [expr {$purpose eq "arc_d" ? $data : $clock}]
-                        set out [expr {$level ? "rise" : "fall"}]
-                        # the slower of the events that make the same arc
-                        foreach {table key} [list cell_$out delay$k ${out}_transition slew$k] {
-                            set value [expr {[dict get $values $key] * 1e9}]
-                            if {[dict exists $tables $related $table $slew $load]} {
-                                set value [expr {max($value, [dict get $tables $related $table $slew $load])}]
-                            }
-                            dict set tables $related $table $slew $load $value
-                        }
-                        # the load's own CV2 is drawn from VDD on a rising output
-                        set internal [expr {$level ? $joules - $load * 1e-12 * $vdd * $vdd : $joules}]
-                        dict lappend energy [list $related $out $slew $load] [expr {$internal * 1e12}]
-                    }
-                    quiet_d {
-                        dict lappend energy [list $data "!$clock" $direction $slew $load] [expr {$joules * 1e12}]
-                    }
-                    gate_s0 {
-                        dict lappend energy [list $clock "!$data&!$output" $direction $slew $load] [expr {$joules * 1e12}]
-                    }
-                    gate_s1 {
-                        dict lappend energy [list $clock "$data&$output" $direction $slew $load] [expr {$joules * 1e12}]
-                    }
-                }
-            }
+            set values [transient session $point $sources $load [expr {$stop * 1e-9}] [dict get $plan measures]]
+            set found [latch::table_values $recipe $corner $slew $load [dict get $plan events] \
+                [dict get $plan windows] $values $point $found]
         }
     }
+    return [latch::table_results $recipe $results $found]
+}
+
+# The timing, power and pin entries of the results from what the table
+# points found.
+proc tidal::char::latch::table_results {recipe results found} {
+    lassign [tidal::char::latch_names $recipe] data clock output
+    set slews [dict get $recipe slews]
+    set loads [dict get $recipe loads]
+    set tables [dict get $found tables]
+    set energy [dict get $found energy]
+    set capacitance [dict get $found capacitance]
 
     # tables in the results' form: rows by slew, columns by load
     set first_load [lindex $loads 0]
@@ -156,7 +187,7 @@ proc tidal::char::latch_tables {sessionName recipe corner results} {
             foreach slew $slews {
                 set row {}
                 foreach load $loads {
-                    lappend row [mean [dict get $energy [list $related $out $slew $load]]]
+                    lappend row [tidal::char::mean [dict get $energy [list $related $out $slew $load]]]
                 }
                 lappend rows $row
             }
@@ -169,7 +200,7 @@ proc tidal::char::latch_tables {sessionName recipe corner results} {
         foreach direction {rise fall} {
             set row {}
             foreach slew $slews {
-                lappend row [mean [dict get $energy [list $pin $when $direction $slew $first_load]]]
+                lappend row [tidal::char::mean [dict get $energy [list $pin $when $direction $slew $first_load]]]
             }
             dict set entry tables ${direction}_power $row
         }
@@ -181,15 +212,15 @@ proc tidal::char::latch_tables {sessionName recipe corner results} {
     set pins [dict create]
     foreach {pin direction} [dict get $recipe pins] {
         if {$direction eq "input"} {
-            set rise [mean [dict get $capacitance [list [lindex $slews 1] $first_load $pin rise]]]
-            set fall [mean [dict get $capacitance [list [lindex $slews 1] $first_load $pin fall]]]
+            set rise [tidal::char::mean [dict get $capacitance [list [lindex $slews 1] $first_load $pin rise]]]
+            set fall [tidal::char::mean [dict get $capacitance [list [lindex $slews 1] $first_load $pin fall]]]
             dict set pins $pin [dict create direction input capacitance [expr {($rise + $fall) / 2}] \
                 rise_capacitance $rise fall_capacitance $fall max_transition [lindex $slews end]]
             if {$pin eq $clock} {
                 dict set pins $pin clock true
             }
         } else {
-            set most [max_capacitance $timing $loads [lindex $slews end] [dict get $recipe max_capacitance]]
+            set most [tidal::char::max_capacitance $timing $loads [lindex $slews end] [dict get $recipe max_capacitance]]
             dict set pins $pin [dict create direction output function IQ max_capacitance $most]
         }
     }
