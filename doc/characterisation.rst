@@ -26,7 +26,7 @@ Tables
      - one transient for each point, which makes every arc's rising and falling output
    * - internal power
      - the same points, and the 7 slews for an input's own power
-     - energy from VDD over each event's window, less the standing current, and less the load's CV2 on a rising output
+     - energy from VDD over each event's window, less the standing current, and less the load's CV2 on a rising output, with D's own power while GATE is low from transients of its own, below
    * - pin capacitance
      - slew 0.0966 ns, load 0.001 pF
      - charge over swing, rising and falling apart, the mean over the events of the table transient
@@ -45,6 +45,10 @@ Tables
 
 Each event of a table transient must have settled to within 0.5 % of the swing before the next one. The recipe's settle time (a fixed time and a time per pF of load) sets the gaps, and a point that does not settle stops ``char``.
 
+D's power while GATE is low is measured in one transient for each slew and edge, at the first load. Each starts from the DC operating point of the open latch with D at its old level; GATE then falls, and D moves one gap later. The entry is small because each edge of D couples about 3 fJ into VDD and the opposite edge takes it back. The nets inside the input stage float once GATE is low, so in the table transient they keep what the earlier events left, which moved the tt entry by about a fifth; the operating point sets them instead. At ngspice's default step each edge's charge was off by 0.2 to 0.3 fJ, so these transients take steps of at most 1/50 of the input ramp. Q must still be within 0.5 % of the stored level at the end.
+
+At the first slew the rise plus fall of D with GATE low is 0.279 fJ at tt and 0.2215 fJ at ss, where the sign-off's arcs check simulates 0.2797 fJ and 0.2218 fJ. The D edges of the table transient gave 0.1221 fJ and 0.08715 fJ. tests/sim_char.test holds char's transients and the committed entries at tt and ss to within 5 % of a run from the same operating point in steps of 1/200 of the ramp, whose charge is summed over every step.
+
 Leakage
 -------
 
@@ -62,9 +66,9 @@ One transient holds four cycles, one for each search (setup and hold, D rising a
 Budget
 ------
 
-The cost is counted in transients. A recipe's budget is its table points and, for each constraint point and the pulse search, one reference transient and the recipe's most_steps. It must stay at most 400 for each cell and corner, which a unit test holds, and ``char`` stops when a run takes more than its recipe allows.
+The cost is counted in transients. A recipe's budget is its table points, two transients at each slew for D with GATE low and, for each constraint point and the pulse search, one reference transient and the recipe's most_steps. It must stay at most 400 for each cell and corner, which a unit test holds, and ``char`` stops when a run takes more than its recipe allows.
 
-The run of ``tclsh tidal.tcl char -corner tt,ss tidal_dlhq_ll_1`` that made the committed Liberty took 241 transients in 253 s at tt and 246 transients in 256 s at ss, against a budget of 338.
+The run of ``tclsh tidal.tcl char -corner tt,ss tidal_dlhq_ll_1`` that made the committed Liberty took 255 transients in 338 s at tt and 260 transients in 329 s at ss, against a budget of 352.
 
 Recipe
 ------

@@ -274,9 +274,9 @@ test char-table-2 {the slower of two events that make the same arc is kept, whic
     lrange [arc_tables [planted_table table_first_slower 0.0186 $arcs] 0.0186] 0 5
 } -result {D cell_rise 0.1200 D rise_transition 0.0420}
 
-test char-table-3 {each event's energy goes to its pin and state, an arc's less the load's CV2 where Q rises} -body {
+test char-table-3 {each event's energy goes to its pin and state, an arc's less the load's CV2 where Q rises, and D's with GATE low is not taken} -body {
     energies [planted_table table_energy 0.0186 [dict get $table_plant arcs]]
-} -result {{D !GATE fall} 19.20 {D !GATE rise} 15.60 {D fall 0.0186} 13.20 {D rise 0.0186} {10.56 22.56} {GATE !D&!Q fall} {14.40 21.60} {GATE !D&!Q rise} 22.80 {GATE D&Q fall} {18.00 25.20} {GATE D&Q rise} 26.40 {GATE fall 0.0186} 20.40 {GATE rise 0.0186} 15.36}
+} -result {{D fall 0.0186} 13.20 {D rise 0.0186} {10.56 22.56} {GATE !D&!Q fall} {14.40 21.60} {GATE !D&!Q rise} 22.80 {GATE D&Q fall} {18.00 25.20} {GATE D&Q rise} 26.40 {GATE fall 0.0186} 20.40 {GATE rise 0.0186} 15.36}
 
 test char-table-4 {the last event's window runs from its edge to the stop less the ramps, and holds its charge} -body {
     set plan [tidal::char::latch::table_measures $recipe $table_corner 0.0186 [dict get $table_plant load]]
@@ -299,6 +299,13 @@ test char-table-6 {the results take each arc's tables and energies from its rela
     set small [dict replace $recipe slews {0.0186 0.0966} loads [dict get $table_plant load]]
     set found [planted_table table_small_1 0.0186 $arcs]
     set found [planted_table table_small_2 0.0966 $arcs 1.0 $found]
+    # D with GATE low as planted values: 3 fJ rising, 3.6 fJ falling
+    foreach slew {0.0186 0.0966} {
+        foreach level {0 1} supply {-2.5e-15 -3e-15} {
+            set found [tidal::char::latch::quiet_values $small $table_corner $slew [dict get $table_plant load] $level \
+                {1e-9 3e-9} [dict create end [expr {$level * $vdd}] supply $supply standing 0] planted $found]
+        }
+    }
     set results [tidal::char::latch::table_results $small {} $found]
     set listed {}
     foreach arc [dict get $results timing] {
@@ -313,7 +320,77 @@ test char-table-6 {the results take each arc's tables and energies from its rela
         lappend listed $pin [expr {abs([dict get $results pins $pin capacitance] * 1000 - $farads) <= 0.03 * $farads}]
     }
     set listed
-} -result {D {0.1200 0.1200} GATE {0.2000 0.2000} Q {} {16.56 16.56} Q {} {15.36 15.36} D !GATE {15.60 15.60} GATE !D&!Q {22.80 22.80} GATE D&Q {26.40 26.40} D 1 GATE 1}
+} -result {D {0.1200 0.1200} GATE {0.2000 0.2000} Q {} {16.56 16.56} Q {} {15.36 15.36} D !GATE {3.00 3.00} GATE !D&!Q {22.80 22.80} GATE D&Q {26.40 26.40} D 1 GATE 1}
+
+# D with GATE low on planted waveforms
+set quiet_plant {charge_fc {0 2.5 1 3.5} start_ps 300 width_ps 400}
+
+# One edge of D with GATE low, on a planted Q that drifts to share of its
+# level after D's edge and a planted charge from VDD. Returns what
+# quiet_values makes of its values.
+proc planted_quiet {name level {share 1.0}} {
+    global recipe vdd table_plant table_corner quiet_plant
+    set load [dict get $table_plant load]
+    set plan [tidal::char::latch::quiet_measures $recipe $table_corner 0.0186 $load $level]
+    set stop [dict get $plan stop]
+    set edge [lindex [dict get $plan edges] end 0]
+    set held [expr {($level ? $share : 1.0 - $share) * $vdd}]
+    set times [lmap time [list $edge [expr {$edge + 0.5}] [expr {$edge + 1.5}] $stop] {format %.6e [expr {$time * 1e-9}]}]
+    set q [list 0 [expr {$level * $vdd}] [lindex $times 1] [expr {$level * $vdd}] [lindex $times 2] $held [lindex $times 3] $held]
+
+    set standing [expr {[dict get $table_plant standing_ua] * 1e-6}]
+    set begin [expr {$edge * 1e-9 + [dict get $quiet_plant start_ps] * 1e-12}]
+    set width [expr {[dict get $quiet_plant width_ps] * 1e-12}]
+    set peak [expr {$standing + 2 * [dict get $quiet_plant charge_fc $level] * 1e-15 / $width}]
+    set supply [list 0 $standing [format %.6e $begin] $standing [format %.6e [expr {$begin + $width / 2}]] $peak \
+        [format %.6e [expr {$begin + $width}]] $standing [lindex $times 3] $standing]
+
+    set dir [tidal::workdir tests char $name]
+    set deck [planted_deck $dir {"vd d 0 pwl(0 0 1 0)" "vgate gate 0 pwl(0 0 1 0)" "vq q 0 pwl(0 0 1 0)" "cq q 0 {load}"
+        "ivdd vdd 0 pwl(0 0 1 0)"}]
+    set sources [tidal::char::sources $recipe [dict get $plan edges] $stop $vdd [dict get $plan initial]]
+    dict set sources vq $q
+    dict set sources ivdd $supply
+    set session [tidal::char::open_session $dir $deck]
+    try {
+        set values [tidal::char::transient session planted/$name $sources $load [expr {$stop * 1e-9}] \
+            [dict get $plan measures] {} [dict get $plan largest]]
+    } finally {
+        tidal::char::close_session session
+    }
+    return [tidal::char::latch::quiet_values $recipe $table_corner 0.0186 $load $level [dict get $plan window] \
+        $values planted/$name {tables {} energy {} capacitance {}}]
+}
+
+test char-quiet-1 {each edge of D with GATE low starts from the open latch at the old level, GATE falling first, in steps of 1/50 of the ramp} -body {
+    set listed {}
+    foreach level {0 1} {
+        set plan [tidal::char::latch::quiet_measures $recipe $table_corner 0.0186 0.001 $level]
+        lassign [dict get $plan edges] close edge
+        lassign [dict get $plan window] from to
+        lappend listed [dict get $plan initial] [lindex $close 1] [lindex $edge 1] \
+            [format %.4f [expr {[lindex $edge 0] - [lindex $close 0]}]] [format %.4f [expr {$from * 1e9 - [lindex $edge 0]}]] \
+            [format %.4f [expr {[dict get $plan stop] - $to * 1e9}]] [dict get $plan largest]
+    }
+    set listed
+} -result {{D 0 GATE 1} GATE D 2.1110 -0.0255 0.0355 6.2e-13 {D 1 GATE 1} GATE D 2.1110 -0.0255 0.0355 6.2e-13}
+
+test char-quiet-2 {a planted charge after each edge of D is its energy with GATE low, rising from D low and falling from D high} -body {
+    set energy {}
+    foreach level {0 1} {
+        set found [planted_quiet quiet_$level $level]
+        dict for {key values} [dict get $found energy] {
+            lappend energy $key [lmap value $values {format %.2f [expr {$value * 1000}]}]
+        }
+    }
+    set commands [tidal::read_file [file join $root build tests char quiet_1 commands.txt]]
+    list $energy [regexp -all -line {^tran \S+ \S+ 0 6\.2e-13$} $commands]
+} -result {{{D !GATE rise 0.0186 0.001} 3.00 {D !GATE fall 0.0186 0.001} 4.20} 1}
+
+test char-quiet-3 {Q 0.6 % off its level after D moved with GATE low fails at either level, 0.4 % off passes} -body {
+    list [outcome {planted_quiet quiet_high_off 1 0.994}] [lindex [outcome {planted_quiet quiet_high_near 1 0.996}] 0] \
+        [outcome {planted_quiet quiet_low_off 0 0.994}]
+} -result {{fails: point planted/quiet_high_off: Q is at 1.19 V after D moved with GATE low, off its stored level} ok: {fails: point planted/quiet_low_off: Q is at 0.0072 V after D moved with GATE low, off its stored level}}
 
 # reader
 set point constraint/tt/D=0.0186/GATE=0.3294/1
@@ -524,12 +601,12 @@ test char-recipe-6 {six slews fail} -body {
 } -result {fails: the recipe of recipe_six_slews has 6 slews, the tables take 7}
 
 test char-recipe-7 {a search of one step passes and one of no step fails} -body {
-    list [dict get [tidal::char::parse_recipe [recipe_text "most_steps 19" "most_steps 1"] recipe_one_step] search most_steps] \
-        [recipe_case recipe_no_step "most_steps 19" "most_steps 0"]
+    list [dict get [tidal::char::parse_recipe [recipe_text "most_steps 18" "most_steps 1"] recipe_one_step] search most_steps] \
+        [recipe_case recipe_no_step "most_steps 18" "most_steps 0"]
 } -result {1 {fails: the recipe of recipe_no_step has '0' for search most_steps, which is no count}}
 
 test char-recipe-8 {a search of 2.5 steps fails} -body {
-    recipe_case recipe_half_step "most_steps 19" "most_steps 2.5"
+    recipe_case recipe_half_step "most_steps 18" "most_steps 2.5"
 } -result {fails: the recipe of recipe_half_step has '2.5' for search most_steps, which is no count}
 
 test char-budget-1 {every cell's recipe takes at most 400 transients at one corner} -body {
@@ -547,13 +624,13 @@ test char-budget-1 {every cell's recipe takes at most 400 transients at one corn
 
 test char-budget-2 {a recipe one search step past the budget is over it, one step short is not} -body {
     set counts {}
-    foreach {name steps} {recipe_over_budget 20 recipe_within_budget 19} {
-        set case [tidal::char::parse_recipe [recipe_text "most_steps 19" "most_steps $steps"] $name]
+    foreach {name steps} {recipe_over_budget 19 recipe_within_budget 18} {
+        set case [tidal::char::parse_recipe [recipe_text "most_steps 18" "most_steps $steps"] $name]
         set count [tidal::char::transient_budget $case]
         lappend counts $count [expr {$count > $tidal::char::budget}]
     }
     list $tidal::char::budget $counts
-} -result {400 {406 1 389 0}}
+} -result {400 {403 1 386 0}}
 
 # input waveforms
 proc crossing {pairs volts} {

@@ -255,13 +255,15 @@ proc tidal::char::parse_recipe {text cell} {
 }
 
 # The most transients that a recipe can take at one corner: every table
-# point, and for each constraint and pulse point its reference run and the
-# longest search that the recipe allows.
+# point, two edges of D with GATE low at each slew, and for each constraint
+# and pulse point its reference run and the longest search that the recipe
+# allows.
 proc tidal::char::transient_budget {recipe} {
     set steps [dict get $recipe search most_steps]
     set tables [expr {[llength [dict get $recipe slews]] * [llength [dict get $recipe loads]]}]
+    set quiet [expr {2 * [llength [dict get $recipe slews]]}]
     set constraint_points [expr {[llength [dict get $recipe constraint_slews]] ** 2}]
-    return [expr {$tables + $constraint_points * (1 + $steps) + (1 + $steps)}]
+    return [expr {$tables + $quiet + $constraint_points * (1 + $steps) + (1 + $steps)}]
 }
 
 proc tidal::char::netlist {cell} {
@@ -448,15 +450,20 @@ proc tidal::char::close_session {sessionName} {
 
 # Runs one transient with the given sources and load, and the measurements
 # (a list of {name command}), and returns the point's values. Errors of the
-# solver stop char; the reader judges the values.
-proc tidal::char::transient {sessionName point sources load stop measures {optional {}}} {
+# solver stop char; the reader judges the values. largest, when given, is
+# the longest step in s.
+proc tidal::char::transient {sessionName point sources load stop measures {optional {}} {largest {}}} {
     upvar 1 $sessionName session
     set commands [list "alterparam load=${load}p" reset]
     dict for {source pairs} $sources {
         lappend commands "alter @$source\[pwl\] = \[ [join $pairs] \]"
     }
     set step [expr {$stop / 200.0}]
-    lappend commands "tran [format %.4g $step] [format %.6e $stop]"
+    if {$largest eq ""} {
+        lappend commands "tran [format %.4g $step] [format %.6e $stop]"
+    } else {
+        lappend commands "tran [format %.4g $step] [format %.6e $stop] 0 $largest"
+    }
     foreach name $optional {
         lappend commands "let $name = -1"
     }

@@ -16,6 +16,11 @@ namespace eval tidal::char::latch {
         GATE fall gate_s1   1
         GATE rise gate_s1   1
     }
+    # D's energy while GATE is low is the small difference of the charge
+    # that its edge couples into VDD and takes back, which ngspice's default
+    # step loses, so those transients take at least this many steps over each
+    # input ramp
+    variable quiet_steps 50
 }
 
 proc tidal::char::latch_names {recipe} {
@@ -113,9 +118,6 @@ proc tidal::char::latch::table_values {recipe corner slew load events windows va
                 set internal [expr {$level ? $joules - $load * 1e-12 * $vdd * $vdd : $joules}]
                 dict lappend energy [list $related $out $slew $load] [expr {$internal * 1e12}]
             }
-            quiet_d {
-                dict lappend energy [list $data "!$clock" $direction $slew $load] [expr {$joules * 1e12}]
-            }
             gate_s0 {
                 dict lappend energy [list $clock "!$data&!$output" $direction $slew $load] [expr {$joules * 1e12}]
             }
@@ -143,7 +145,63 @@ proc tidal::char::latch_tables {sessionName recipe corner results} {
                 [dict get $plan windows] $values $point $found]
         }
     }
+
+    # D with GATE low, one transient for each edge
+    set load [lindex [dict get $recipe loads] 0]
+    foreach slew [dict get $recipe slews] {
+        foreach level {0 1} {
+            set plan [latch::quiet_measures $recipe $corner $slew $load $level]
+            set stop [dict get $plan stop]
+            set sources [sources $recipe [dict get $plan edges] $stop $vdd [dict get $plan initial]]
+            set point "quiet/[dict get $corner name]/slew=$slew/$data=[expr {$level ? "fall" : "rise"}]"
+            set values [transient session $point $sources $load [expr {$stop * 1e-9}] [dict get $plan measures] {} \
+                [dict get $plan largest]]
+            set found [latch::quiet_values $recipe $corner $slew $load $level [dict get $plan window] $values $point $found]
+        }
+    }
     return [latch::table_results $recipe $results $found]
+}
+
+# D moves while GATE is low, from the DC operating point of the open latch
+# at the old level: GATE falls, then D moves. The nets inside the input
+# stage float once GATE is low, so they must start from that state and not
+# from whatever the edges of the table transient left on them. Returns the
+# edges, the initial levels, the stop time, the window of D's edge {from to}
+# in s, its measures and the largest step in s.
+proc tidal::char::latch::quiet_measures {recipe corner slew load level} {
+    variable quiet_steps
+    lassign [tidal::char::latch_names $recipe] data clock output
+    set q [string tolower $output]
+    set ramp [expr {$slew / $tidal::char::ramp_share}]
+    set gap [tidal::char::spacing $recipe $slew $load]
+    set close [expr {$ramp / 2 + 0.5}]
+    set edge [expr {$close + $gap}]
+    set stop [expr {$edge + $gap}]
+    set from [expr {($edge - $ramp / 2 - 0.01) * 1e-9}]
+    set to [expr {($stop - $ramp / 2 - 0.02) * 1e-9}]
+    set measures [list [tidal::char::measure_at end v($q) $to] \
+        [tidal::char::measure_integral supply i(vvdd) $from $to] \
+        [tidal::char::measure_at standing i(vvdd) $to]]
+    return [dict create edges [list [list $close $clock $slew] [list $edge $data $slew]] \
+        initial [dict create $data $level $clock 1] stop $stop window [list $from $to] measures $measures \
+        largest [format %.4g [expr {$ramp * 1e-9 / $quiet_steps}]]]
+}
+
+# D's energy with GATE low from one quiet transient, added to found. Q must
+# still hold the level that the latch closed on.
+proc tidal::char::latch::quiet_values {recipe corner slew load level window values point found} {
+    lassign [tidal::char::latch_names $recipe] data clock output
+    set vdd [dict get $corner vdd]
+    if {[tidal::char::share [dict get $values end] $level $vdd] < 0.995} {
+        tidal::fail "point $point: $output is at [format %.3g [dict get $values end]] V after $data moved with $clock low, off its stored level"
+    }
+    lassign $window from to
+    set joules [expr {-$vdd * ([dict get $values supply] - [dict get $values standing] * ($to - $from))}]
+    set direction [expr {$level ? "fall" : "rise"}]
+    set energy [dict get $found energy]
+    dict lappend energy [list $data "!$clock" $direction $slew $load] [expr {$joules * 1e12}]
+    dict set found energy $energy
+    return $found
 }
 
 # The timing, power and pin entries of the results from what the table

@@ -14,5 +14,5 @@ constraint_slews {0.0186 0.51636 1.263 2.5074}
 pulse_slews {0.0186 2.5074}
 max_capacitance 0.3
 settle {base_ns 2 per_pf_ns 40}
-search {resolution_ps 0.2 fraction 0.05 first_step_ps 20 most_steps 19 pushout 0.10 glitch 0.10 guess_ps 50}
+search {resolution_ps 0.2 fraction 0.05 first_step_ps 20 most_steps 18 pushout 0.10 glitch 0.10 guess_ps 50}
 leakage {nodes {s !Q sb Q} kit_nodes {qint Q qint_b !Q}}

@@ -157,11 +157,11 @@ library (tidalclock_ss) {
         when : "!GATE";
         rise_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.00245791, -0.00224756, -0.00222579, -0.00221628, -0.00221506, -0.00221359, -0.00221962");
+          values ("-0.0021918, -0.00219521, -0.00219848, -0.00220163, -0.00221566, -0.00221688, -0.0022187");
         }
         fall_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00254506, 0.00240828, 0.00239229, 0.00238534, 0.00238262, 0.00238518, 0.00238974");
+          values ("0.00241331, 0.00241102, 0.00241057, 0.00240988, 0.00241015, 0.00241425, 0.00241393");
         }
       }
     }

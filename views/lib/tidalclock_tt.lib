@@ -157,11 +157,11 @@ library (tidalclock_tt) {
         when : "!GATE";
         rise_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.00316659, -0.00293101, -0.00290447, -0.00289373, -0.00289344, -0.00289763, -0.00290013");
+          values ("-0.00286599, -0.00286786, -0.00286977, -0.00287473, -0.00289299, -0.00289064, -0.00289861");
         }
         fall_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00328867, 0.00312314, 0.00310418, 0.00309531, 0.00309363, 0.00309491, 0.0030983");
+          values ("0.00314501, 0.00314231, 0.00314026, 0.00314091, 0.0031429, 0.00314314, 0.00314823");
         }
       }
     }
