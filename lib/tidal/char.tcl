@@ -10,6 +10,7 @@ namespace eval tidal::char {
     }
     # the kit's input ramp is straight and its slew runs from 20 % to 80 %
     variable ramp_share 0.6
+    variable transient_options ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-11 vntol=1e-6"
 }
 
 # tclsh tidal.tcl char -corner tt,ss CELL ...
@@ -366,7 +367,7 @@ proc tidal::char::deck {cell recipe corner netlist} {
             lappend lines "cload_$node $node 0 {load}"
         }
     }
-    lappend lines ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-11 vntol=1e-6"
+    lappend lines $tidal::char::transient_options
     lappend lines .end
     return "[join $lines \n]\n"
 }

@@ -13,6 +13,8 @@ namespace eval tidal {
         char     {cells tidal::char::main     {-corner 1 -worker 0 -record 1} "-corner tt,ss CELL ...   Liberty and Verilog into build/"}
         leak     {words tidal::leak::main     {-corner 1 -temp 1 -check 1 -figure 0 -netlist 1 -header 1 -dir 1 -devices 0}
                   "-temp 27,125 CELL | -check LIB | -devices   leakage by state"}
+        hold     {words tidal::hold::main     {-corner 1 -temp 1 -figure 0 -netlist 1 -header 1 -dir 1}
+                  "-temp 27,125 CELL | -figure -netlist FILE -header FILE -dir DIR CELL   hold against the kit cell"}
         erclock  {later {} {} "-freq 200e6 tidal_erff_2   power-clock bench"}
         block    {later {} {} "the OpenROAD block"}
     }
