@@ -49,6 +49,7 @@ Every command runs from the project root and writes under build/, except `views`
 | `tclsh tidal.tcl leak -temp 27,125 CELL` | leakage of the cell and of its nearest kit cell in every stored and input state, each state a DC operating point of the extracted netlists, at tt and ss (`-corner`) and at each temperature asked for; prints a table with the worst-state ratio and writes it to build/leak/CELL |
 | `tclsh tidal.tcl leak -check LIB` | reruns every leakage_power entry of a Liberty file in its own ngspice run, at the file's corner and temperature, and fails when any entry is more than 10 % from its rerun; with `-figure` it prints worst_error_pct and leaves the verdict to the sign-off's row leakage_recheck |
 | `tclsh tidal.tcl leak -devices` | the device study of doc/leakage_study.rst: off current and gate current of sg13_lv_nmos and sg13_lv_pmos against length at tt, ss and ff, 27 C and 125 C |
+| `tclsh tidal.tcl hold -temp 27,125 CELL` | hold of a latch and of its nearest kit cell, both searched in the same transients, at the four pairs of the first and last constraint slew and for both D edges, at tt and ss (`-corner`) and each temperature asked for; prints both holds of each case, the cell's less the kit cell's, and the largest of these, which is negative when the cell's hold is earlier in every case, and writes the table to build/hold/CELL. With `-figure -netlist FILE -header FILE -dir DIR` it runs once at the header's temperature and supply and prints hold_excess_ns and each case's holds for the sign-off's bench hold_dlhq_ll_1 |
 | `tclsh tidal.tcl cells [-neighbours]` | lists the drawn cells, or their nearest kit cells |
 | `tclsh tidal.tcl template [-write]` | prints the row template read from sg13g2_inv_1, sg13g2_fill_1 and sg13g2_dlhq_1; -write rewrites magic/row.tcl |
 | `tclsh tidal.tcl erclock`, `block` | not built yet; they stop with a message |
