@@ -59,8 +59,10 @@ proc tidal::hold::main {args} {
         }
         file mkdir $dir
         set netlist [file normalize $netlist]
-        puts [bench [lindex $cells 0] ".include \"[file normalize $header]\"" [list $netlist] \
+        set text [bench [lindex $cells 0] ".include \"[file normalize $header]\"" [list $netlist] \
             [list $netlist $netlist] $vdd "$vdd V, $temp C" $dir $figure]
+        tidal::write_file [file join $dir table.txt] "$text\n"
+        puts $text
         return
     }
 
