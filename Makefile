@@ -18,7 +18,7 @@ define timed
 	echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all cells extract char views unit simtest signoff test $(CONFIGS)
+.PHONY: all cells extract char views unit simtest signoff test study $(CONFIGS)
 
 all: cells
 
@@ -52,3 +52,21 @@ signoff: $(CONFIGS)
 # sign-off runs, central first
 test: unit
 	$(MAKE) --no-print-directory simtest signoff
+
+# the sizing study of doc/leakage_study.rst: the compare and hold benches on
+# each candidate's schematic netlist and on the chosen schematic, beside the
+# kit latch's schematic, each in a copy of the project under build/study
+STUDY := $(sort $(basename $(notdir $(wildcard cells/tidal_dlhq_ll_1/study/*.cdl)))) chosen
+
+study: cells
+	@for name in $(STUDY); do \
+	    dir=build/study/$$name; rm -rf $$dir; mkdir -p $$dir/build/cdl; \
+	    cp -r benches cells lib signoff views tidal.tcl $$dir; \
+	    if [ $$name = chosen ]; then source=build/cdl/tidal_dlhq_ll_1.cdl; \
+	    else source=cells/tidal_dlhq_ll_1/study/$$name.cdl; fi; \
+	    cp $$source $$dir/build/cdl/tidal_dlhq_ll_1.cdl; \
+	    echo "study $$name"; \
+	    (cd $$dir && signoff sim signoff/central.toml compare_dlhq_ll_1 hold_dlhq_ll_1 --schematic -j 4) \
+	        > build/study/$$name.txt 2>&1 || { cat build/study/$$name.txt; exit 1; }; \
+	    grep '^row ' build/study/$$name.txt; \
+	done

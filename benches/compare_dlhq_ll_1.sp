@@ -16,74 +16,86 @@ vleak_vdd_d0_g0_q0 vdd_d0_g0_q0 0 {vdd}
 vleak_d_d0_g0_q0 d_d0_g0_q0 0 0
 vleak_gate_d0_g0_q0 gate_d0_g0_q0 0 0
 xleak_d0_g0_q0 d_d0_g0_q0 gate_d0_g0_q0 q_d0_g0_q0 vdd_d0_g0_q0 0 tidal_dlhq_ll_1
-.nodeset v(xleak_d0_g0_q0.s)={vdd} v(xleak_d0_g0_q0.sb)=0
+.nodeset v(xleak_d0_g0_q0.s)={vdd} v(xleak_d0_g0_q0.sb)=0 v(q_d0_g0_q0)=0
++ v(xleak_d0_g0_q0.dn)={vdd} v(xleak_d0_g0_q0.gb)={vdd} v(xleak_d0_g0_q0.g)=0
 
 vleak_vdd_d0_g0_q1 vdd_d0_g0_q1 0 {vdd}
 vleak_d_d0_g0_q1 d_d0_g0_q1 0 0
 vleak_gate_d0_g0_q1 gate_d0_g0_q1 0 0
 xleak_d0_g0_q1 d_d0_g0_q1 gate_d0_g0_q1 q_d0_g0_q1 vdd_d0_g0_q1 0 tidal_dlhq_ll_1
-.nodeset v(xleak_d0_g0_q1.s)=0 v(xleak_d0_g0_q1.sb)={vdd}
+.nodeset v(xleak_d0_g0_q1.s)=0 v(xleak_d0_g0_q1.sb)={vdd} v(q_d0_g0_q1)={vdd}
++ v(xleak_d0_g0_q1.dn)={vdd} v(xleak_d0_g0_q1.gb)={vdd} v(xleak_d0_g0_q1.g)=0
 
 vleak_vdd_d0_g1_q0 vdd_d0_g1_q0 0 {vdd}
 vleak_d_d0_g1_q0 d_d0_g1_q0 0 0
 vleak_gate_d0_g1_q0 gate_d0_g1_q0 0 {vdd}
 xleak_d0_g1_q0 d_d0_g1_q0 gate_d0_g1_q0 q_d0_g1_q0 vdd_d0_g1_q0 0 tidal_dlhq_ll_1
-.nodeset v(xleak_d0_g1_q0.s)={vdd} v(xleak_d0_g1_q0.sb)=0
+.nodeset v(xleak_d0_g1_q0.s)={vdd} v(xleak_d0_g1_q0.sb)=0 v(q_d0_g1_q0)=0
++ v(xleak_d0_g1_q0.dn)={vdd} v(xleak_d0_g1_q0.gb)=0 v(xleak_d0_g1_q0.g)={vdd}
 
 vleak_vdd_d1_g0_q0 vdd_d1_g0_q0 0 {vdd}
 vleak_d_d1_g0_q0 d_d1_g0_q0 0 {vdd}
 vleak_gate_d1_g0_q0 gate_d1_g0_q0 0 0
 xleak_d1_g0_q0 d_d1_g0_q0 gate_d1_g0_q0 q_d1_g0_q0 vdd_d1_g0_q0 0 tidal_dlhq_ll_1
-.nodeset v(xleak_d1_g0_q0.s)={vdd} v(xleak_d1_g0_q0.sb)=0
+.nodeset v(xleak_d1_g0_q0.s)={vdd} v(xleak_d1_g0_q0.sb)=0 v(q_d1_g0_q0)=0
++ v(xleak_d1_g0_q0.dn)=0 v(xleak_d1_g0_q0.gb)={vdd} v(xleak_d1_g0_q0.g)=0
 
 vleak_vdd_d1_g0_q1 vdd_d1_g0_q1 0 {vdd}
 vleak_d_d1_g0_q1 d_d1_g0_q1 0 {vdd}
 vleak_gate_d1_g0_q1 gate_d1_g0_q1 0 0
 xleak_d1_g0_q1 d_d1_g0_q1 gate_d1_g0_q1 q_d1_g0_q1 vdd_d1_g0_q1 0 tidal_dlhq_ll_1
-.nodeset v(xleak_d1_g0_q1.s)=0 v(xleak_d1_g0_q1.sb)={vdd}
+.nodeset v(xleak_d1_g0_q1.s)=0 v(xleak_d1_g0_q1.sb)={vdd} v(q_d1_g0_q1)={vdd}
++ v(xleak_d1_g0_q1.dn)=0 v(xleak_d1_g0_q1.gb)={vdd} v(xleak_d1_g0_q1.g)=0
 
 vleak_vdd_d1_g1_q1 vdd_d1_g1_q1 0 {vdd}
 vleak_d_d1_g1_q1 d_d1_g1_q1 0 {vdd}
 vleak_gate_d1_g1_q1 gate_d1_g1_q1 0 {vdd}
 xleak_d1_g1_q1 d_d1_g1_q1 gate_d1_g1_q1 q_d1_g1_q1 vdd_d1_g1_q1 0 tidal_dlhq_ll_1
-.nodeset v(xleak_d1_g1_q1.s)=0 v(xleak_d1_g1_q1.sb)={vdd}
+.nodeset v(xleak_d1_g1_q1.s)=0 v(xleak_d1_g1_q1.sb)={vdd} v(q_d1_g1_q1)={vdd}
++ v(xleak_d1_g1_q1.dn)=0 v(xleak_d1_g1_q1.gb)=0 v(xleak_d1_g1_q1.g)={vdd}
 
 * kit leakage copies
 vkit_vdd_d0_g0_q0 kit_vdd_d0_g0_q0 0 {vdd}
 vkit_d_d0_g0_q0 kit_d_d0_g0_q0 0 0
 vkit_gate_d0_g0_q0 kit_gate_d0_g0_q0 0 0
 xkit_d0_g0_q0 kit_q_d0_g0_q0 kit_d_d0_g0_q0 kit_gate_d0_g0_q0 kit_vdd_d0_g0_q0 0 sg13g2_dlhq_1
-.nodeset v(xkit_d0_g0_q0.qint)=0 v(xkit_d0_g0_q0.qint_b)={vdd}
+.nodeset v(xkit_d0_g0_q0.qint)=0 v(xkit_d0_g0_q0.qint_b)={vdd} v(kit_q_d0_g0_q0)=0
++ v(xkit_d0_g0_q0.db)={vdd} v(xkit_d0_g0_q0.gate_b)={vdd} v(xkit_d0_g0_q0.gate_bb)=0
 
 vkit_vdd_d0_g0_q1 kit_vdd_d0_g0_q1 0 {vdd}
 vkit_d_d0_g0_q1 kit_d_d0_g0_q1 0 0
 vkit_gate_d0_g0_q1 kit_gate_d0_g0_q1 0 0
 xkit_d0_g0_q1 kit_q_d0_g0_q1 kit_d_d0_g0_q1 kit_gate_d0_g0_q1 kit_vdd_d0_g0_q1 0 sg13g2_dlhq_1
-.nodeset v(xkit_d0_g0_q1.qint)={vdd} v(xkit_d0_g0_q1.qint_b)=0
+.nodeset v(xkit_d0_g0_q1.qint)={vdd} v(xkit_d0_g0_q1.qint_b)=0 v(kit_q_d0_g0_q1)={vdd}
++ v(xkit_d0_g0_q1.db)={vdd} v(xkit_d0_g0_q1.gate_b)={vdd} v(xkit_d0_g0_q1.gate_bb)=0
 
 vkit_vdd_d0_g1_q0 kit_vdd_d0_g1_q0 0 {vdd}
 vkit_d_d0_g1_q0 kit_d_d0_g1_q0 0 0
 vkit_gate_d0_g1_q0 kit_gate_d0_g1_q0 0 {vdd}
 xkit_d0_g1_q0 kit_q_d0_g1_q0 kit_d_d0_g1_q0 kit_gate_d0_g1_q0 kit_vdd_d0_g1_q0 0 sg13g2_dlhq_1
-.nodeset v(xkit_d0_g1_q0.qint)=0 v(xkit_d0_g1_q0.qint_b)={vdd}
+.nodeset v(xkit_d0_g1_q0.qint)=0 v(xkit_d0_g1_q0.qint_b)={vdd} v(kit_q_d0_g1_q0)=0
++ v(xkit_d0_g1_q0.db)={vdd} v(xkit_d0_g1_q0.gate_b)=0 v(xkit_d0_g1_q0.gate_bb)={vdd}
 
 vkit_vdd_d1_g0_q0 kit_vdd_d1_g0_q0 0 {vdd}
 vkit_d_d1_g0_q0 kit_d_d1_g0_q0 0 {vdd}
 vkit_gate_d1_g0_q0 kit_gate_d1_g0_q0 0 0
 xkit_d1_g0_q0 kit_q_d1_g0_q0 kit_d_d1_g0_q0 kit_gate_d1_g0_q0 kit_vdd_d1_g0_q0 0 sg13g2_dlhq_1
-.nodeset v(xkit_d1_g0_q0.qint)=0 v(xkit_d1_g0_q0.qint_b)={vdd}
+.nodeset v(xkit_d1_g0_q0.qint)=0 v(xkit_d1_g0_q0.qint_b)={vdd} v(kit_q_d1_g0_q0)=0
++ v(xkit_d1_g0_q0.db)=0 v(xkit_d1_g0_q0.gate_b)={vdd} v(xkit_d1_g0_q0.gate_bb)=0
 
 vkit_vdd_d1_g0_q1 kit_vdd_d1_g0_q1 0 {vdd}
 vkit_d_d1_g0_q1 kit_d_d1_g0_q1 0 {vdd}
 vkit_gate_d1_g0_q1 kit_gate_d1_g0_q1 0 0
 xkit_d1_g0_q1 kit_q_d1_g0_q1 kit_d_d1_g0_q1 kit_gate_d1_g0_q1 kit_vdd_d1_g0_q1 0 sg13g2_dlhq_1
-.nodeset v(xkit_d1_g0_q1.qint)={vdd} v(xkit_d1_g0_q1.qint_b)=0
+.nodeset v(xkit_d1_g0_q1.qint)={vdd} v(xkit_d1_g0_q1.qint_b)=0 v(kit_q_d1_g0_q1)={vdd}
++ v(xkit_d1_g0_q1.db)=0 v(xkit_d1_g0_q1.gate_b)={vdd} v(xkit_d1_g0_q1.gate_bb)=0
 
 vkit_vdd_d1_g1_q1 kit_vdd_d1_g1_q1 0 {vdd}
 vkit_d_d1_g1_q1 kit_d_d1_g1_q1 0 {vdd}
 vkit_gate_d1_g1_q1 kit_gate_d1_g1_q1 0 {vdd}
 xkit_d1_g1_q1 kit_q_d1_g1_q1 kit_d_d1_g1_q1 kit_gate_d1_g1_q1 kit_vdd_d1_g1_q1 0 sg13g2_dlhq_1
-.nodeset v(xkit_d1_g1_q1.qint)={vdd} v(xkit_d1_g1_q1.qint_b)=0
+.nodeset v(xkit_d1_g1_q1.qint)={vdd} v(xkit_d1_g1_q1.qint_b)=0 v(kit_q_d1_g1_q1)={vdd}
++ v(xkit_d1_g1_q1.db)=0 v(xkit_d1_g1_q1.gate_b)=0 v(xkit_d1_g1_q1.gate_bb)={vdd}
 
 * delay copies, one source pair per slew shared by both cells
 * D rises and falls with GATE high, then GATE rises into Q = 1 and into Q = 0
@@ -141,17 +153,28 @@ ckit_s3_l1 kit_q_s3_l1 0 {load_1}
 ckit_s3_l2 kit_q_s3_l2 0 {load_2}
 ckit_s3_l3 kit_q_s3_l3 0 {load_3}
 
-* The delay copies are set to their first state as well. Without it the operating point
-* falls back to gmin stepping, which drops every .nodeset.
-.nodeset v(xdelay_s1_l1.s)={vdd} v(xdelay_s1_l1.sb)=0 v(xkit_s1_l1.qint)=0 v(xkit_s1_l1.qint_b)={vdd}
-.nodeset v(xdelay_s1_l2.s)={vdd} v(xdelay_s1_l2.sb)=0 v(xkit_s1_l2.qint)=0 v(xkit_s1_l2.qint_b)={vdd}
-.nodeset v(xdelay_s1_l3.s)={vdd} v(xdelay_s1_l3.sb)=0 v(xkit_s1_l3.qint)=0 v(xkit_s1_l3.qint_b)={vdd}
-.nodeset v(xdelay_s2_l1.s)={vdd} v(xdelay_s2_l1.sb)=0 v(xkit_s2_l1.qint)=0 v(xkit_s2_l1.qint_b)={vdd}
-.nodeset v(xdelay_s2_l2.s)={vdd} v(xdelay_s2_l2.sb)=0 v(xkit_s2_l2.qint)=0 v(xkit_s2_l2.qint_b)={vdd}
-.nodeset v(xdelay_s2_l3.s)={vdd} v(xdelay_s2_l3.sb)=0 v(xkit_s2_l3.qint)=0 v(xkit_s2_l3.qint_b)={vdd}
-.nodeset v(xdelay_s3_l1.s)={vdd} v(xdelay_s3_l1.sb)=0 v(xkit_s3_l1.qint)=0 v(xkit_s3_l1.qint_b)={vdd}
-.nodeset v(xdelay_s3_l2.s)={vdd} v(xdelay_s3_l2.sb)=0 v(xkit_s3_l2.qint)=0 v(xkit_s3_l2.qint_b)={vdd}
-.nodeset v(xdelay_s3_l3.s)={vdd} v(xdelay_s3_l3.sb)=0 v(xkit_s3_l3.qint)=0 v(xkit_s3_l3.qint_b)={vdd}
+* The delay copies are set to their first state as well, and every copy's nets that
+* have a logic level are named, not only the storage nets. Without them the operating
+* point falls back to gmin stepping, which drops every .nodeset, and copies holding
+* Q = 1 lose their state.
+.nodeset v(xdelay_s1_l1.s)={vdd} v(xdelay_s1_l1.sb)=0 v(q_s1_l1)=0 v(xdelay_s1_l1.dn)={vdd} v(xdelay_s1_l1.gb)=0 v(xdelay_s1_l1.g)={vdd}
+.nodeset v(xkit_s1_l1.qint)=0 v(xkit_s1_l1.qint_b)={vdd} v(kit_q_s1_l1)=0 v(xkit_s1_l1.db)={vdd} v(xkit_s1_l1.gate_b)=0 v(xkit_s1_l1.gate_bb)={vdd}
+.nodeset v(xdelay_s1_l2.s)={vdd} v(xdelay_s1_l2.sb)=0 v(q_s1_l2)=0 v(xdelay_s1_l2.dn)={vdd} v(xdelay_s1_l2.gb)=0 v(xdelay_s1_l2.g)={vdd}
+.nodeset v(xkit_s1_l2.qint)=0 v(xkit_s1_l2.qint_b)={vdd} v(kit_q_s1_l2)=0 v(xkit_s1_l2.db)={vdd} v(xkit_s1_l2.gate_b)=0 v(xkit_s1_l2.gate_bb)={vdd}
+.nodeset v(xdelay_s1_l3.s)={vdd} v(xdelay_s1_l3.sb)=0 v(q_s1_l3)=0 v(xdelay_s1_l3.dn)={vdd} v(xdelay_s1_l3.gb)=0 v(xdelay_s1_l3.g)={vdd}
+.nodeset v(xkit_s1_l3.qint)=0 v(xkit_s1_l3.qint_b)={vdd} v(kit_q_s1_l3)=0 v(xkit_s1_l3.db)={vdd} v(xkit_s1_l3.gate_b)=0 v(xkit_s1_l3.gate_bb)={vdd}
+.nodeset v(xdelay_s2_l1.s)={vdd} v(xdelay_s2_l1.sb)=0 v(q_s2_l1)=0 v(xdelay_s2_l1.dn)={vdd} v(xdelay_s2_l1.gb)=0 v(xdelay_s2_l1.g)={vdd}
+.nodeset v(xkit_s2_l1.qint)=0 v(xkit_s2_l1.qint_b)={vdd} v(kit_q_s2_l1)=0 v(xkit_s2_l1.db)={vdd} v(xkit_s2_l1.gate_b)=0 v(xkit_s2_l1.gate_bb)={vdd}
+.nodeset v(xdelay_s2_l2.s)={vdd} v(xdelay_s2_l2.sb)=0 v(q_s2_l2)=0 v(xdelay_s2_l2.dn)={vdd} v(xdelay_s2_l2.gb)=0 v(xdelay_s2_l2.g)={vdd}
+.nodeset v(xkit_s2_l2.qint)=0 v(xkit_s2_l2.qint_b)={vdd} v(kit_q_s2_l2)=0 v(xkit_s2_l2.db)={vdd} v(xkit_s2_l2.gate_b)=0 v(xkit_s2_l2.gate_bb)={vdd}
+.nodeset v(xdelay_s2_l3.s)={vdd} v(xdelay_s2_l3.sb)=0 v(q_s2_l3)=0 v(xdelay_s2_l3.dn)={vdd} v(xdelay_s2_l3.gb)=0 v(xdelay_s2_l3.g)={vdd}
+.nodeset v(xkit_s2_l3.qint)=0 v(xkit_s2_l3.qint_b)={vdd} v(kit_q_s2_l3)=0 v(xkit_s2_l3.db)={vdd} v(xkit_s2_l3.gate_b)=0 v(xkit_s2_l3.gate_bb)={vdd}
+.nodeset v(xdelay_s3_l1.s)={vdd} v(xdelay_s3_l1.sb)=0 v(q_s3_l1)=0 v(xdelay_s3_l1.dn)={vdd} v(xdelay_s3_l1.gb)=0 v(xdelay_s3_l1.g)={vdd}
+.nodeset v(xkit_s3_l1.qint)=0 v(xkit_s3_l1.qint_b)={vdd} v(kit_q_s3_l1)=0 v(xkit_s3_l1.db)={vdd} v(xkit_s3_l1.gate_b)=0 v(xkit_s3_l1.gate_bb)={vdd}
+.nodeset v(xdelay_s3_l2.s)={vdd} v(xdelay_s3_l2.sb)=0 v(q_s3_l2)=0 v(xdelay_s3_l2.dn)={vdd} v(xdelay_s3_l2.gb)=0 v(xdelay_s3_l2.g)={vdd}
+.nodeset v(xkit_s3_l2.qint)=0 v(xkit_s3_l2.qint_b)={vdd} v(kit_q_s3_l2)=0 v(xkit_s3_l2.db)={vdd} v(xkit_s3_l2.gate_b)=0 v(xkit_s3_l2.gate_bb)={vdd}
+.nodeset v(xdelay_s3_l3.s)={vdd} v(xdelay_s3_l3.sb)=0 v(q_s3_l3)=0 v(xdelay_s3_l3.dn)={vdd} v(xdelay_s3_l3.gb)=0 v(xdelay_s3_l3.g)={vdd}
+.nodeset v(xkit_s3_l3.qint)=0 v(xkit_s3_l3.qint_b)={vdd} v(kit_q_s3_l3)=0 v(xkit_s3_l3.db)={vdd} v(xkit_s3_l3.gate_b)=0 v(xkit_s3_l3.gate_bb)={vdd}
 
 .control
 * the default gmin of 1e-12 S adds about 1 pA per junction

@@ -48,7 +48,7 @@ test build-4 {a misspelt device symbol fails the build with its name} -body {
     set copy [project_copy build4]
     edit_file [file join $copy cells $cell $cell.sch] sg13_lv_nmos.sym sg13_lv_nmoz.sym
     build_in $copy $cell
-} -cleanup {file delete -force $copy} -result [list 1 "tidal: $cell.sch: the symbol sg13g2_pr/sg13_lv_nmoz.sym of MN1A is not in the kit's or xschem's libraries"]
+} -cleanup {file delete -force $copy} -result [list 1 "tidal: $cell.sch: the symbol sg13g2_pr/sg13_lv_nmoz.sym of MN1 is not in the kit's or xschem's libraries"]
 
 test build-5 {a garbled schematic is named before xschem runs} -body {
     set copy [project_copy build5]
@@ -67,15 +67,15 @@ test build-7 {a netlist short of a device names it} -body {
     build_in $copy $cell
     set devices [tidal::build::devices [file join $root cells $cell $cell.sch]]
     tidal::build::check_devices $cell [file join $copy build cdl $cell.cdl] [linsert $devices end {MX9 sg13g2_pr/sg13_lv_nmos.sym}]
-} -cleanup {file delete -force $copy} -returnCodes error -result "$cell.cdl lacks MX9 (sg13g2_pr/sg13_lv_nmos.sym) of the schematic's 20 devices"
+} -cleanup {file delete -force $copy} -returnCodes error -result "$cell.cdl lacks MX9 (sg13g2_pr/sg13_lv_nmos.sym) of the schematic's 21 devices"
 
-test build-8 {every one of the latch's 19 devices is in its netlist} -body {
+test build-8 {every one of the latch's 20 devices is in its netlist} -body {
     set copy [project_copy build8]
     build_in $copy $cell
     set devices [tidal::build::devices [file join $root cells $cell $cell.sch]]
     tidal::build::check_devices $cell [file join $copy build cdl $cell.cdl] $devices
     llength $devices
-} -cleanup {file delete -force $copy} -result 19
+} -cleanup {file delete -force $copy} -result 20
 
 test build-9 {views copies the built LEF over the committed one} -body {
     set copy [project_copy build9]

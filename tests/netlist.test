@@ -20,7 +20,7 @@ test netlist-xschem-1 {xschem writes the .subckt line in the symbol's port order
     tidal::build::netlist tidal_dlhq_ll_1
     set text [tidal::read_file [file join $root build cdl tidal_dlhq_ll_1.cdl]]
     list [regexp -line -inline {^\.subckt .*$} $text] [regexp -all -line {^X} $text]
-} -result {{{.subckt tidal_dlhq_ll_1 D GATE Q VDD VSS}} 19}
+} -result {{{.subckt tidal_dlhq_ll_1 D GATE Q VDD VSS}} 20}
 
 test netlist-check-1 {a netlist with the symbol's order passes} -body {
     check_case netlist_good.cdl

@@ -16,5 +16,6 @@ pulse_slews {0.0186 2.5074}
 max_capacitance 0.3
 settle {base_ns 2 per_pf_ns 80}
 search {resolution_ps 0.2 fraction 0.05 first_step_ps 20 most_steps 16 pushout 0.10 glitch 0.10 guess_ps 50}
-# storage nets as signoff extract keeps them, for the leakage nodesets
-leakage {nodes {s !Q sb Q} kit_nodes {qint Q qint_b !Q}}
+# nets with a level in every state, named as signoff extract keeps them, for the
+# leakage nodesets; the storage nets alone leave the solver to gmin stepping
+leakage {nodes {s !Q sb Q dn !D gb !GATE g GATE} kit_nodes {qint Q qint_b !Q Db !D GATE_B !GATE GATE_BB GATE}}

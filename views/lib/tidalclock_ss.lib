@@ -63,30 +63,30 @@ library (tidalclock_ss) {
     index_1 ("0.0186, 2.5074");
   }
   cell (tidal_dlhq_ll_1) {
-    area : 29.0304;
-    cell_leakage_power : 332.317;
+    area : 34.4736;
+    cell_leakage_power : 747.667;
     leakage_power () {
-      value : 315.6;
+      value : 776;
       when : "!D&!GATE&!Q";
     }
     leakage_power () {
-      value : 347.2;
+      value : 565;
       when : "!D&!GATE&Q";
     }
     leakage_power () {
-      value : 277.7;
+      value : 883.8;
       when : "!D&GATE&!Q";
     }
     leakage_power () {
-      value : 326.3;
+      value : 969.1;
       when : "D&!GATE&!Q";
     }
     leakage_power () {
-      value : 309.1;
+      value : 644.7;
       when : "D&!GATE&Q";
     }
     leakage_power () {
-      value : 418;
+      value : 647.4;
       when : "D&GATE&Q";
     }
     pg_pin (VDD) {
@@ -99,9 +99,9 @@ library (tidalclock_ss) {
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.00259566;
-      rise_capacitance : 0.0026024;
-      fall_capacitance : 0.00258891;
+      capacitance : 0.00223479;
+      rise_capacitance : 0.00225148;
+      fall_capacitance : 0.00221811;
       max_transition : 2.5074;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
@@ -112,20 +112,20 @@ library (tidalclock_ss) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.29, -0.4785, -0.81345, -1.22018", \
-            "-0.111103, -0.296274, -0.640592, -1.06765", \
-            "0.103897, -0.0961027, -0.436103, -0.872205", \
-            "0.386104, 0.176104, -0.173896, -0.632349" \
+            "0.33, 0.2145, 0.166237, 0.141238", \
+            "0.555394, 0.444315, 0.386361, 0.351238", \
+            "0.805322, 0.684523, 0.633184, 0.601525", \
+            "1.14636, 1.04214, 0.947402, 0.902288" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0925, 0.0225, 0.045, 0.1", \
-            "0.23375, 0.11375, 0.06375, 0.03875", \
-            "0.362313, 0.20833, 0.020833, -0.066667", \
-            "0.474041, 0.305833, 0.085833, -0.151667" \
+            "0.185, 0.01375, -0.10625, -0.21625", \
+            "0.377492, 0.197492, 0.0674922, -0.0500078", \
+            "0.528489, 0.343518, 0.206111, 0.0798679", \
+            "0.683035, 0.471058, 0.324868, 0.184868" \
           );
         }
       }
@@ -136,20 +136,20 @@ library (tidalclock_ss) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.38, 0.57, 0.912, 1.3224", \
-            "0.214787, 0.409117, 0.74385, 1.19016", \
-            "0.0308756, 0.230876, 0.600277, 1.02047", \
-            "-0.198668, 0.00133189, 0.37885, 0.841888" \
+            "-0.29, -0.16675, -0.08425, -0.008625", \
+            "-0.50335, -0.40268, -0.322144, -0.238625", \
+            "-0.755024, -0.641771, -0.577594, -0.505394", \
+            "-1.07406, -0.933969, -0.889494, -0.808631" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.021875, 0.158125, 0.368125, 0.625813", \
-            "-0.125601, 0.0143986, 0.230377, 0.485005", \
-            "-0.195601, -0.0381014, 0.161899, 0.421899", \
-            "-0.252356, -0.0823556, 0.137644, 0.379709" \
+            "-0.15, 0.023125, 0.153125, 0.273125", \
+            "-0.333734, -0.163734, -0.0337344, 0.0887656", \
+            "-0.500602, -0.300361, -0.172708, -0.0464575", \
+            "-0.623045, -0.429686, -0.286458, -0.156458" \
           );
         }
       }
@@ -157,20 +157,20 @@ library (tidalclock_ss) {
         when : "!GATE";
         rise_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.0021918, -0.00219521, -0.00219848, -0.00220163, -0.00221566, -0.00221688, -0.0022187");
+          values ("0.000655722, 0.000496876, 0.000422749, 0.000357621, 0.00032885, 0.000389984, 0.000607728");
         }
         fall_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00241331, 0.00241102, 0.00241057, 0.00240988, 0.00241015, 0.00241425, 0.00241393");
+          values ("0.00323266, 0.0031417, 0.00310105, 0.00306985, 0.00307785, 0.00315909, 0.00338515");
         }
       }
     }
     pin (GATE) {
       direction : "input";
       clock : true;
-      capacitance : 0.00250021;
-      rise_capacitance : 0.00250633;
-      fall_capacitance : 0.00249409;
+      capacitance : 0.00162934;
+      rise_capacitance : 0.00163387;
+      fall_capacitance : 0.00162481;
       max_transition : 2.5074;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
@@ -179,36 +179,36 @@ library (tidalclock_ss) {
         timing_type : min_pulse_width;
         rise_constraint (pulse_width) {
           index_1 ("0.0186, 2.5074");
-          values ("0.171, 4.179");
+          values ("0.231, 4.179");
         }
       }
       internal_power () {
         when : "!D&!Q";
         rise_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00354501, 0.0035411, 0.00347868, 0.00338728, 0.00330805, 0.00327878, 0.00337796");
+          values ("0.0036787, 0.003623, 0.00357005, 0.00354769, 0.0035986, 0.00380643, 0.00435062");
         }
         fall_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00536805, 0.00515091, 0.00507083, 0.00500652, 0.00496983, 0.0049829, 0.00511646");
+          values ("0.00470535, 0.00452291, 0.00446608, 0.00443895, 0.00448481, 0.00468386, 0.00520554");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0029895, 0.00299638, 0.00293541, 0.00284896, 0.0027716, 0.00274482, 0.00284158");
+          values ("0.00318844, 0.00313154, 0.00307631, 0.00305834, 0.00310215, 0.00330923, 0.00384915");
         }
         fall_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00516587, 0.00490074, 0.00481299, 0.00475177, 0.00471567, 0.0047317, 0.00487285");
+          values ("0.00536276, 0.0051728, 0.00512353, 0.00509557, 0.00514233, 0.00534182, 0.00586089");
         }
       }
     }
     pin (Q) {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.1411;
+      max_capacitance : 0.3;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       timing () {
@@ -219,52 +219,52 @@ library (tidalclock_ss) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.25413, 0.571486, 0.771012, 1.09263, 1.63065, 2.52584, 4.01689", \
-            "0.280731, 0.598118, 0.797655, 1.11926, 1.65717, 2.55258, 4.0436", \
-            "0.308898, 0.62622, 0.825768, 1.14743, 1.68528, 2.58077, 4.07063", \
-            "0.366913, 0.683958, 0.88352, 1.20528, 1.7433, 2.6384, 4.12903", \
-            "0.477445, 0.796451, 0.995929, 1.31766, 1.85582, 2.75142, 4.24286", \
-            "0.65263, 0.984011, 1.18363, 1.50554, 2.04301, 2.93861, 4.43033", \
-            "0.915704, 1.27439, 1.47555, 1.79762, 2.33464, 3.22905, 4.72089" \
+            "0.499731, 0.638689, 0.719083, 0.850381, 1.06942, 1.43461, 2.04329", \
+            "0.533645, 0.672627, 0.752931, 0.884307, 1.10334, 1.46859, 2.07723", \
+            "0.570384, 0.709346, 0.789737, 0.921039, 1.14007, 1.50536, 2.11388", \
+            "0.646388, 0.785349, 0.865734, 0.997071, 1.21609, 1.58132, 2.18996", \
+            "0.78005, 0.919033, 0.999373, 1.13075, 1.34978, 1.71482, 2.32367", \
+            "0.983126, 1.12212, 1.20249, 1.33367, 1.55291, 1.91782, 2.52614", \
+            "1.29033, 1.42937, 1.50983, 1.64115, 1.86, 2.22464, 2.83327" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0634591, 0.451621, 0.721551, 1.1687, 1.9228, 3.18898, 5.30556", \
-            "0.0634135, 0.451567, 0.721508, 1.16884, 1.92358, 3.19148, 5.30542", \
-            "0.0633274, 0.451597, 0.721332, 1.16874, 1.92445, 3.1906, 5.30102", \
-            "0.0635649, 0.451598, 0.721435, 1.16792, 1.92309, 3.19247, 5.3004", \
-            "0.0682727, 0.451827, 0.721615, 1.16858, 1.92321, 3.19217, 5.30547", \
-            "0.0823082, 0.455649, 0.72321, 1.16928, 1.92533, 3.19117, 5.30446", \
-            "0.106778, 0.467557, 0.730727, 1.17082, 1.92138, 3.18665, 5.30337" \
+            "0.0503156, 0.197446, 0.30703, 0.492282, 0.805709, 1.32921, 2.20189", \
+            "0.0503115, 0.19743, 0.306989, 0.492282, 0.80572, 1.32932, 2.20192", \
+            "0.0503193, 0.197507, 0.307011, 0.492299, 0.805709, 1.32933, 2.20207", \
+            "0.0503224, 0.197527, 0.307027, 0.492119, 0.805688, 1.32932, 2.20179", \
+            "0.0503015, 0.197536, 0.307063, 0.492235, 0.8055, 1.3292, 2.20139", \
+            "0.0503568, 0.19753, 0.306913, 0.492198, 0.805832, 1.32812, 2.20209", \
+            "0.0505121, 0.197557, 0.307094, 0.492429, 0.804948, 1.32853, 2.20113" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.307635, 0.582355, 0.707978, 0.897242, 1.20558, 1.71811, 2.57445", \
-            "0.339341, 0.614137, 0.739806, 0.929126, 1.23752, 1.75103, 2.60522", \
-            "0.363698, 0.638594, 0.764339, 0.953739, 1.2624, 1.77496, 2.63047", \
-            "0.404884, 0.679704, 0.805471, 0.994914, 1.30388, 1.81695, 2.67048", \
-            "0.471078, 0.75253, 0.87848, 1.06793, 1.37688, 1.88948, 2.7439", \
-            "0.557017, 0.864161, 0.994236, 1.18617, 1.49553, 2.0093, 2.86416", \
-            "0.660607, 1.0089, 1.14521, 1.34122, 1.65367, 2.16832, 3.0222" \
+            "0.419038, 0.547485, 0.627414, 0.758687, 0.978956, 1.34395, 1.95422", \
+            "0.450387, 0.578823, 0.658727, 0.790206, 1.01028, 1.37519, 1.98556", \
+            "0.483589, 0.611997, 0.691931, 0.823133, 1.04279, 1.40878, 2.01876", \
+            "0.549535, 0.677976, 0.757844, 0.889402, 1.1092, 1.47441, 2.08405", \
+            "0.65073, 0.779193, 0.859108, 0.990668, 1.21071, 1.5756, 2.18624", \
+            "0.777537, 0.906002, 0.985925, 1.11728, 1.33701, 1.70335, 2.31234", \
+            "0.920361, 1.049, 1.129, 1.26058, 1.48047, 1.84652, 2.45455" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0746587, 0.312542, 0.44226, 0.667976, 1.07167, 1.76101, 2.92114", \
-            "0.074692, 0.312508, 0.442355, 0.668145, 1.07168, 1.76272, 2.92274", \
-            "0.0746043, 0.31249, 0.442319, 0.668029, 1.07173, 1.761, 2.92279", \
-            "0.0746192, 0.312361, 0.44174, 0.66806, 1.0718, 1.76205, 2.9224", \
-            "0.0822318, 0.314004, 0.442436, 0.66761, 1.07186, 1.76101, 2.92205", \
-            "0.096843, 0.332115, 0.456057, 0.676052, 1.07509, 1.76356, 2.92074", \
-            "0.123007, 0.361402, 0.479561, 0.69301, 1.08613, 1.76961, 2.92583" \
+            "0.0376865, 0.181467, 0.286921, 0.463298, 0.759934, 1.2535, 2.07736", \
+            "0.0377048, 0.181482, 0.286812, 0.462983, 0.759964, 1.25356, 2.07742", \
+            "0.037686, 0.181446, 0.286822, 0.463306, 0.759774, 1.25295, 2.07766", \
+            "0.0377141, 0.181403, 0.286817, 0.46335, 0.759266, 1.25348, 2.07523", \
+            "0.0377521, 0.181471, 0.286909, 0.463342, 0.759939, 1.25361, 2.07736", \
+            "0.0378797, 0.181415, 0.286903, 0.463013, 0.758617, 1.25308, 2.07599", \
+            "0.0380978, 0.181358, 0.287011, 0.463298, 0.758971, 1.25332, 2.07414" \
           );
         }
       }
@@ -276,52 +276,52 @@ library (tidalclock_ss) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.404026, 0.720234, 0.919628, 1.24135, 1.77884, 2.67284, 4.1622", \
-            "0.441826, 0.758067, 0.957516, 1.27921, 1.8168, 2.71143, 4.19989", \
-            "0.479352, 0.795655, 0.995075, 1.3168, 1.85359, 2.74889, 4.24048", \
-            "0.55187, 0.868302, 1.06773, 1.38952, 1.92705, 2.82022, 4.31069", \
-            "0.667539, 0.98416, 1.1837, 1.50558, 2.04338, 2.9377, 4.42701", \
-            "0.832176, 1.14895, 1.34854, 1.67054, 2.20803, 3.1032, 4.59339", \
-            "1.05168, 1.36853, 1.56824, 1.89012, 2.42679, 3.32233, 4.81342" \
+            "0.399997, 0.539597, 0.620104, 0.751708, 0.970734, 1.33598, 1.94437", \
+            "0.435715, 0.575311, 0.655795, 0.787317, 1.00643, 1.37128, 1.98004", \
+            "0.471265, 0.61088, 0.691317, 0.822913, 1.04195, 1.40709, 2.01496", \
+            "0.533434, 0.673037, 0.753533, 0.885041, 1.10408, 1.46974, 2.07722", \
+            "0.628626, 0.768215, 0.848629, 0.980148, 1.19927, 1.56429, 2.17323", \
+            "0.765943, 0.905469, 0.985993, 1.11711, 1.33626, 1.70143, 2.31034", \
+            "0.956479, 1.09608, 1.17657, 1.30805, 1.52708, 1.89221, 2.5002" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0633569, 0.451384, 0.721648, 1.16839, 1.92256, 3.19181, 5.30545", \
-            "0.0633079, 0.451597, 0.720853, 1.16754, 1.92214, 3.19282, 5.30487", \
-            "0.0632893, 0.451531, 0.721646, 1.16852, 1.92437, 3.19267, 5.30531", \
-            "0.063293, 0.451456, 0.721433, 1.16755, 1.92295, 3.19025, 5.30575", \
-            "0.0632655, 0.451612, 0.721661, 1.16799, 1.92486, 3.19244, 5.30578", \
-            "0.0634523, 0.451491, 0.721641, 1.16802, 1.92139, 3.19273, 5.30718", \
-            "0.0633524, 0.451487, 0.721587, 1.16572, 1.924, 3.1922, 5.30193" \
+            "0.050268, 0.197515, 0.307066, 0.49226, 0.805704, 1.32907, 2.19882", \
+            "0.050271, 0.197517, 0.307078, 0.492263, 0.805704, 1.32809, 2.19881", \
+            "0.0503238, 0.197508, 0.307091, 0.492235, 0.805714, 1.32674, 2.20075", \
+            "0.0502814, 0.197494, 0.307081, 0.49172, 0.805703, 1.32699, 2.2006", \
+            "0.0503742, 0.197537, 0.306995, 0.492357, 0.805731, 1.3285, 2.20213", \
+            "0.0504059, 0.197554, 0.306464, 0.492335, 0.805283, 1.32802, 2.20189", \
+            "0.0507754, 0.197611, 0.307103, 0.491767, 0.805648, 1.3266, 2.19996" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.345259, 0.620021, 0.745648, 0.934699, 1.24301, 1.7564, 2.60721", \
-            "0.382938, 0.657762, 0.783454, 0.972551, 1.28095, 1.79401, 2.64768", \
-            "0.420303, 0.695145, 0.820851, 1.00986, 1.31832, 1.83074, 2.6858", \
-            "0.490731, 0.765578, 0.891267, 1.08042, 1.38884, 1.902, 2.75641", \
-            "0.603466, 0.878362, 1.00406, 1.19317, 1.50159, 2.01532, 2.86629", \
-            "0.765136, 1.04089, 1.16671, 1.35601, 1.66457, 2.1783, 3.03053", \
-            "0.985335, 1.26355, 1.3894, 1.57859, 1.88697, 2.39867, 3.25379" \
+            "0.404285, 0.53222, 0.611806, 0.743091, 0.962431, 1.32813, 1.9365", \
+            "0.43984, 0.567787, 0.647428, 0.778765, 0.99763, 1.36379, 1.97149", \
+            "0.475688, 0.603649, 0.683256, 0.814489, 1.03387, 1.39907, 2.00747", \
+            "0.539223, 0.667224, 0.746924, 0.878053, 1.09731, 1.46334, 2.07242", \
+            "0.634274, 0.76233, 0.842001, 0.973247, 1.19243, 1.55852, 2.16627", \
+            "0.767649, 0.895678, 0.975377, 1.10639, 1.32577, 1.6918, 2.30149", \
+            "0.944563, 1.07266, 1.15246, 1.28367, 1.50323, 1.86862, 2.47649" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0747141, 0.312884, 0.442686, 0.6682, 1.07189, 1.76232, 2.92189", \
-            "0.0749192, 0.312834, 0.442628, 0.668203, 1.07189, 1.76307, 2.92238", \
-            "0.0747248, 0.312838, 0.442657, 0.66818, 1.07189, 1.76117, 2.92256", \
-            "0.0747394, 0.313001, 0.442761, 0.668205, 1.07189, 1.76307, 2.92249", \
-            "0.0750861, 0.312886, 0.442728, 0.668144, 1.07242, 1.76235, 2.92183", \
-            "0.076289, 0.313233, 0.443102, 0.668622, 1.07196, 1.76305, 2.92122", \
-            "0.0804347, 0.314107, 0.443123, 0.668398, 1.07067, 1.76291, 2.92135" \
+            "0.0378223, 0.181342, 0.28681, 0.463318, 0.758927, 1.25326, 2.07575", \
+            "0.0378176, 0.181558, 0.287003, 0.463092, 0.759561, 1.25408, 2.07656", \
+            "0.0378212, 0.181373, 0.286798, 0.463315, 0.758917, 1.25369, 2.07649", \
+            "0.0378188, 0.181441, 0.286784, 0.463214, 0.759772, 1.25407, 2.0776", \
+            "0.0378207, 0.181398, 0.287009, 0.463109, 0.759367, 1.25371, 2.0766", \
+            "0.0378287, 0.181391, 0.286543, 0.462847, 0.759084, 1.25342, 2.07727", \
+            "0.0378502, 0.181397, 0.286895, 0.463179, 0.759825, 1.25304, 2.07613" \
           );
         }
       }
@@ -331,26 +331,26 @@ library (tidalclock_ss) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00334703, 0.00353513, 0.00338047, 0.00335491, 0.00324843, 0.00308551, 0.00288989", \
-            "0.00341722, 0.00347294, 0.00345798, 0.00344055, 0.00334998, 0.00316392, 0.0029174", \
-            "0.00337773, 0.00343055, 0.00341088, 0.00339986, 0.00329059, 0.0031812, 0.00293416", \
-            "0.00332099, 0.00336338, 0.00335315, 0.00332396, 0.00319455, 0.00308749, 0.00291527", \
-            "0.00329361, 0.00330951, 0.00329746, 0.00327918, 0.00320309, 0.00306726, 0.00272626", \
-            "0.00340824, 0.00338787, 0.00337207, 0.00333589, 0.00329675, 0.0031839, 0.00286773", \
-            "0.00386429, 0.00381102, 0.00379912, 0.00367198, 0.0035983, 0.00345576, 0.00323743" \
+            "0.0079602, 0.00814894, 0.00817708, 0.00816116, 0.00811705, 0.00799219, 0.00788009", \
+            "0.00793551, 0.00813293, 0.00815413, 0.00814467, 0.00809846, 0.00798337, 0.00784377", \
+            "0.00787399, 0.00807426, 0.00809748, 0.00808362, 0.00803937, 0.00792325, 0.0077621", \
+            "0.00781304, 0.0080132, 0.00802793, 0.00802471, 0.00797357, 0.0078581, 0.00772345", \
+            "0.0077848, 0.00798346, 0.00800218, 0.0079953, 0.00794081, 0.00782716, 0.00771371", \
+            "0.00782839, 0.00801691, 0.00803751, 0.00803029, 0.00797859, 0.00789442, 0.00771912", \
+            "0.00802866, 0.00821927, 0.00824066, 0.00824828, 0.00815759, 0.00805286, 0.00786177" \
           );
         }
         fall_power (power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00842056, 0.00854662, 0.00856513, 0.00858216, 0.00859688, 0.00861672, 0.00860656", \
-            "0.00827289, 0.0083964, 0.00841681, 0.00843248, 0.00844824, 0.00846762, 0.00847815", \
-            "0.00825418, 0.00837501, 0.00839582, 0.00841221, 0.00842907, 0.00844586, 0.00845892", \
-            "0.00823374, 0.00834823, 0.00836797, 0.00838669, 0.008405, 0.0084223, 0.00843797", \
-            "0.0082236, 0.00831543, 0.00833787, 0.00835792, 0.00837634, 0.00839378, 0.0084095", \
-            "0.0083051, 0.00834946, 0.00837102, 0.00839192, 0.00840948, 0.00842488, 0.0084393", \
-            "0.00871458, 0.00868092, 0.00869391, 0.00870971, 0.0087244, 0.00873608, 0.00874631" \
+            "0.0112667, 0.0115437, 0.0115892, 0.0116229, 0.0116493, 0.0116751, 0.0116996", \
+            "0.0110883, 0.011366, 0.0114099, 0.0114432, 0.011471, 0.011496, 0.0115205", \
+            "0.0110361, 0.0113133, 0.0113575, 0.0113905, 0.0114184, 0.0114435, 0.0114675", \
+            "0.0109921, 0.0112692, 0.0113129, 0.0113465, 0.0113739, 0.0113992, 0.0114233", \
+            "0.0109748, 0.011249, 0.0112925, 0.0113273, 0.011355, 0.0113803, 0.0114043", \
+            "0.0110315, 0.0113012, 0.0113441, 0.011378, 0.0114067, 0.0114321, 0.0114559", \
+            "0.0112376, 0.0114988, 0.0115417, 0.0115765, 0.0116034, 0.0116278, 0.0116512" \
           );
         }
       }
@@ -360,26 +360,26 @@ library (tidalclock_ss) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00826411, 0.00829472, 0.0082724, 0.00824448, 0.00818224, 0.00805857, 0.0078192", \
-            "0.00825992, 0.00829574, 0.00828488, 0.00825667, 0.00819113, 0.0080423, 0.00782437", \
-            "0.00819351, 0.00822626, 0.00820965, 0.00817482, 0.00813168, 0.00798125, 0.00770717", \
-            "0.00810773, 0.00814736, 0.0081193, 0.0081051, 0.00803294, 0.0079311, 0.00767425", \
-            "0.00804047, 0.00807928, 0.00805743, 0.00802934, 0.00795476, 0.00784027, 0.00760905", \
-            "0.00803031, 0.00806734, 0.00804873, 0.00802298, 0.00794199, 0.00781922, 0.00757935", \
-            "0.00815282, 0.00821036, 0.00819388, 0.00806864, 0.00804182, 0.00792891, 0.00762511" \
+            "0.0105212, 0.0107133, 0.0108205, 0.0107325, 0.0106762, 0.0105935, 0.0104349", \
+            "0.0104565, 0.0106502, 0.0106681, 0.0106579, 0.0106112, 0.0105285, 0.010371", \
+            "0.0103885, 0.0105861, 0.0106006, 0.0105998, 0.0105408, 0.0104624, 0.0102985", \
+            "0.0103399, 0.0105352, 0.0105559, 0.0105493, 0.0104961, 0.0104318, 0.0102518", \
+            "0.0103566, 0.0105482, 0.0105651, 0.0105416, 0.0105179, 0.0104258, 0.0102307", \
+            "0.0105335, 0.0107209, 0.0107329, 0.0107158, 0.010673, 0.0105963, 0.0104208", \
+            "0.0110663, 0.0112414, 0.0112679, 0.0112803, 0.0112198, 0.0110939, 0.0108919" \
           );
         }
         fall_power (power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00864027, 0.0086738, 0.00868767, 0.00868886, 0.00869846, 0.00870777, 0.0087169", \
-            "0.0085415, 0.00866543, 0.0086772, 0.00868795, 0.00869943, 0.00870934, 0.0087203", \
-            "0.00846388, 0.00859667, 0.00860039, 0.00861192, 0.00862316, 0.00863363, 0.00864395", \
-            "0.00835252, 0.00847296, 0.0084868, 0.00849884, 0.00850955, 0.00852057, 0.00853055", \
-            "0.0082494, 0.00836518, 0.00837941, 0.00839211, 0.00840281, 0.00841312, 0.008424", \
-            "0.00820511, 0.00830922, 0.00832443, 0.00833789, 0.00835098, 0.00836017, 0.00836993", \
-            "0.00830058, 0.0083847, 0.00840259, 0.00841635, 0.00842857, 0.00843971, 0.00844887" \
+            "0.0111415, 0.011406, 0.0114386, 0.0114644, 0.0114826, 0.0114994, 0.0115165", \
+            "0.0110803, 0.0113605, 0.0113784, 0.0114032, 0.0114205, 0.0114333, 0.0114435", \
+            "0.0110285, 0.0112919, 0.0113283, 0.0113523, 0.0113695, 0.0113825, 0.0113933", \
+            "0.0110101, 0.0112747, 0.0113124, 0.0113352, 0.0113535, 0.0113671, 0.0113789", \
+            "0.0110662, 0.0113351, 0.0113679, 0.0113927, 0.0114123, 0.0114269, 0.0114384", \
+            "0.0112784, 0.0115431, 0.0115821, 0.0116093, 0.0116263, 0.0116437, 0.0116551", \
+            "0.0118251, 0.0120877, 0.0121296, 0.012152, 0.0121714, 0.0121859, 0.0122026" \
           );
         }
       }

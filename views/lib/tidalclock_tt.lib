@@ -63,30 +63,30 @@ library (tidalclock_tt) {
     index_1 ("0.0186, 2.5074");
   }
   cell (tidal_dlhq_ll_1) {
-    area : 29.0304;
-    cell_leakage_power : 71.1833;
+    area : 34.4736;
+    cell_leakage_power : 146.367;
     leakage_power () {
-      value : 84.49;
+      value : 140.9;
       when : "!D&!GATE&!Q";
     }
     leakage_power () {
-      value : 64.92;
+      value : 143.1;
       when : "!D&!GATE&Q";
     }
     leakage_power () {
-      value : 109;
+      value : 159.9;
       when : "!D&GATE&!Q";
     }
     leakage_power () {
-      value : 66.47;
+      value : 156.4;
       when : "D&!GATE&!Q";
     }
     leakage_power () {
-      value : 42.67;
+      value : 135.9;
       when : "D&!GATE&Q";
     }
     leakage_power () {
-      value : 59.55;
+      value : 142;
       when : "D&GATE&Q";
     }
     pg_pin (VDD) {
@@ -99,9 +99,9 @@ library (tidalclock_tt) {
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.00270834;
-      rise_capacitance : 0.00270378;
-      fall_capacitance : 0.0027129;
+      capacitance : 0.00233062;
+      rise_capacitance : 0.00234675;
+      fall_capacitance : 0.00231449;
       max_transition : 2.5074;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
@@ -112,20 +112,20 @@ library (tidalclock_tt) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.15, -0.35, -0.595, -0.8925", \
-            "-0.0192184, -0.219639, -0.488086, -0.780937", \
-            "0.120782, -0.0917184, -0.371718, -0.669093", \
-            "0.28624, 0.0662402, -0.220801, -0.535274" \
+            "0.195, 0.12, 0.1, 0.1", \
+            "0.389813, 0.31185, 0.2835, 0.27", \
+            "0.545737, 0.463877, 0.440683, 0.418649", \
+            "0.769652, 0.669263, 0.637393, 0.607041" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.075, 0.04375, 0.06625, 0.11125", \
-            "0.194375, 0.069375, 0.026875, -0.018125", \
-            "0.294375, 0.136148, -0.00385156, -0.103852", \
-            "0.397895, 0.241148, 0.0811484, -0.0963516" \
+            "0.11, -0.016875, -0.091875, -0.161875", \
+            "0.271875, 0.131875, 0.046875, -0.028125", \
+            "0.380625, 0.228375, 0.137025, 0.054525", \
+            "0.466592, 0.311061, 0.214525, 0.124525" \
           );
         }
       }
@@ -136,20 +136,20 @@ library (tidalclock_tt) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.2, 0.4, 0.66, 0.957", \
-            "0.0845016, 0.293919, 0.559845, 0.8613", \
-            "-0.0248734, 0.190127, 0.490127, 0.784203", \
-            "-0.144642, 0.0703577, 0.38818, 0.705782" \
+            "-0.175, -0.0875, -0.03375, 0.015", \
+            "-0.3588, -0.276, -0.23, -0.18", \
+            "-0.52026, -0.442221, -0.397999, -0.348249", \
+            "-0.706458, -0.614311, -0.585058, -0.557198" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.02875, 0.11625, 0.26625, 0.439312", \
-            "-0.109915, 0.0150852, 0.15321, 0.340467", \
-            "-0.169915, -0.0205398, 0.11946, 0.28946", \
-            "-0.234839, -0.0848387, 0.0676613, 0.246041" \
+            "-0.09, 0.0375, 0.1175, 0.1975", \
+            "-0.25, -0.11, -0.03, 0.05", \
+            "-0.35, -0.21, -0.1155, -0.038", \
+            "-0.43865, -0.283, -0.193, -0.108" \
           );
         }
       }
@@ -157,20 +157,20 @@ library (tidalclock_tt) {
         when : "!GATE";
         rise_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.00286599, -0.00286786, -0.00286977, -0.00287473, -0.00289299, -0.00289064, -0.00289861");
+          values ("0.000721146, 0.000482584, 0.00040338, 0.000367464, 0.000428768, 0.000684834, 0.00133983");
         }
         fall_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00314501, 0.00314231, 0.00314026, 0.00314091, 0.0031429, 0.00314314, 0.00314823");
+          values ("0.00407461, 0.00392993, 0.00389212, 0.00389782, 0.00399279, 0.00426986, 0.00491472");
         }
       }
     }
     pin (GATE) {
       direction : "input";
       clock : true;
-      capacitance : 0.00259896;
-      rise_capacitance : 0.00260099;
-      fall_capacitance : 0.00259692;
+      capacitance : 0.00167941;
+      rise_capacitance : 0.00168111;
+      fall_capacitance : 0.00167771;
       max_transition : 2.5074;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
@@ -179,36 +179,36 @@ library (tidalclock_tt) {
         timing_type : min_pulse_width;
         rise_constraint (pulse_width) {
           index_1 ("0.0186, 2.5074");
-          values ("0.116, 4.179");
+          values ("0.141, 4.179");
         }
       }
       internal_power () {
         when : "!D&!Q";
         rise_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00440176, 0.00431925, 0.00421844, 0.00412946, 0.00410066, 0.00424541, 0.00473027");
+          values ("0.00446981, 0.00437162, 0.00435486, 0.00442919, 0.00470254, 0.00541536, 0.00706671");
         }
         fall_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00667814, 0.00636913, 0.0062804, 0.00622945, 0.00625093, 0.00643988, 0.00694238");
+          values ("0.00578084, 0.00554204, 0.00551809, 0.00559139, 0.00586935, 0.00658066, 0.00821778");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00362525, 0.00356384, 0.00346695, 0.00337938, 0.00335433, 0.00349495, 0.00396872");
+          values ("0.00385998, 0.00376097, 0.00374269, 0.00381301, 0.00408622, 0.00479829, 0.00644261");
         }
         fall_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00633845, 0.0060191, 0.00593609, 0.00589107, 0.00592244, 0.00612377, 0.00663956");
+          values ("0.00661322, 0.00637346, 0.00634884, 0.00641929, 0.00669979, 0.00741068, 0.00904619");
         }
       }
     }
     pin (Q) {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.1411;
+      max_capacitance : 0.3;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       timing () {
@@ -219,52 +219,52 @@ library (tidalclock_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.152313, 0.350896, 0.475297, 0.677156, 1.01463, 1.57642, 2.51421", \
-            "0.175782, 0.37432, 0.498749, 0.700844, 1.0382, 1.60019, 2.53771", \
-            "0.200529, 0.398976, 0.523452, 0.725477, 1.06291, 1.62511, 2.56285", \
-            "0.247847, 0.447101, 0.571521, 0.773668, 1.11106, 1.67357, 2.60807", \
-            "0.321188, 0.526213, 0.650661, 0.852804, 1.19045, 1.7524, 2.68758", \
-            "0.425276, 0.643424, 0.768407, 0.970568, 1.30784, 1.8696, 2.80626", \
-            "0.569041, 0.812968, 0.93943, 1.1419, 1.47953, 2.04099, 2.97643" \
+            "0.301389, 0.389768, 0.441138, 0.5251, 0.665004, 0.898145, 1.28696", \
+            "0.334897, 0.423282, 0.474677, 0.558581, 0.69865, 0.93163, 1.32041", \
+            "0.370225, 0.45861, 0.509964, 0.593913, 0.733837, 0.967027, 1.35556", \
+            "0.43157, 0.519975, 0.571289, 0.655259, 0.795286, 1.02829, 1.4171", \
+            "0.522916, 0.611271, 0.662668, 0.74657, 0.886679, 1.11966, 1.50853", \
+            "0.656461, 0.744894, 0.796232, 0.880212, 1.02009, 1.25319, 1.64216", \
+            "0.854187, 0.942732, 0.994154, 1.07804, 1.21813, 1.45114, 1.84018" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0390956, 0.284756, 0.456637, 0.740678, 1.2229, 2.02561, 3.3712", \
-            "0.0390953, 0.284901, 0.456661, 0.741067, 1.22288, 2.02399, 3.37483", \
-            "0.0391052, 0.284931, 0.456653, 0.740696, 1.22167, 2.02902, 3.37112", \
-            "0.0415168, 0.285001, 0.456687, 0.740902, 1.22255, 2.02653, 3.37479", \
-            "0.0483769, 0.286497, 0.456973, 0.740741, 1.22273, 2.02669, 3.37425", \
-            "0.0606385, 0.291895, 0.460034, 0.741368, 1.22284, 2.02889, 3.36972", \
-            "0.0792828, 0.304268, 0.46759, 0.746208, 1.22209, 2.02707, 3.3711" \
+            "0.0309953, 0.126712, 0.197904, 0.318144, 0.521047, 0.859424, 1.42356", \
+            "0.0309892, 0.126722, 0.197918, 0.318151, 0.521047, 0.859568, 1.42322", \
+            "0.0309918, 0.126687, 0.19794, 0.318137, 0.521047, 0.859927, 1.42507", \
+            "0.0309857, 0.126736, 0.197984, 0.31802, 0.521047, 0.859766, 1.42446", \
+            "0.0310329, 0.12665, 0.198038, 0.318016, 0.520921, 0.859768, 1.42383", \
+            "0.0311013, 0.126871, 0.197945, 0.317334, 0.52094, 0.859217, 1.42483", \
+            "0.0313214, 0.126999, 0.197852, 0.318044, 0.521067, 0.85929, 1.42378" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.200251, 0.370858, 0.446332, 0.559115, 0.741745, 1.04448, 1.54726", \
-            "0.227967, 0.398661, 0.474182, 0.587004, 0.769703, 1.07252, 1.57535", \
-            "0.248193, 0.418842, 0.494383, 0.607266, 0.789975, 1.09262, 1.596", \
-            "0.282419, 0.454387, 0.529949, 0.642889, 0.825597, 1.12864, 1.63179", \
-            "0.329727, 0.514254, 0.59132, 0.704911, 0.887634, 1.19068, 1.6938", \
-            "0.397404, 0.600847, 0.681046, 0.7973, 0.982167, 1.2854, 1.78942", \
-            "0.493785, 0.728821, 0.813918, 0.933373, 1.11928, 1.42325, 1.92898" \
+            "0.258111, 0.335928, 0.383472, 0.46169, 0.592128, 0.809947, 1.17194", \
+            "0.289151, 0.366969, 0.414515, 0.492653, 0.623235, 0.840722, 1.20335", \
+            "0.321432, 0.39923, 0.44675, 0.524899, 0.655636, 0.87286, 1.23557", \
+            "0.374583, 0.452378, 0.499923, 0.578055, 0.708833, 0.926404, 1.28872", \
+            "0.444199, 0.522091, 0.569694, 0.647831, 0.778555, 0.995756, 1.35788", \
+            "0.529649, 0.607612, 0.6552, 0.733371, 0.864216, 1.08116, 1.44391", \
+            "0.625805, 0.703887, 0.751474, 0.829752, 0.960422, 1.17803, 1.53977" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.047711, 0.190277, 0.266529, 0.4, 0.638808, 1.04878, 1.73796", \
-            "0.0476159, 0.190314, 0.266464, 0.400017, 0.638801, 1.04877, 1.73796", \
-            "0.0476704, 0.190257, 0.266469, 0.399906, 0.638724, 1.04888, 1.73798", \
-            "0.0504548, 0.190456, 0.266498, 0.400279, 0.638712, 1.04775, 1.738", \
-            "0.0574394, 0.198172, 0.271502, 0.402518, 0.639384, 1.04831, 1.73826", \
-            "0.0691627, 0.211794, 0.283084, 0.411792, 0.645463, 1.0522, 1.73728", \
-            "0.0887466, 0.234415, 0.300726, 0.423556, 0.653621, 1.05785, 1.74198" \
+            "0.022999, 0.109063, 0.171995, 0.277672, 0.454751, 0.751583, 1.24494", \
+            "0.0230001, 0.109068, 0.172005, 0.277627, 0.454922, 0.751159, 1.24506", \
+            "0.0230003, 0.109039, 0.171963, 0.277289, 0.455292, 0.750945, 1.24516", \
+            "0.0230217, 0.109038, 0.171997, 0.277403, 0.455225, 0.751565, 1.24521", \
+            "0.0231052, 0.108962, 0.172023, 0.277358, 0.455424, 0.750678, 1.24373", \
+            "0.0232218, 0.109129, 0.172037, 0.277607, 0.454537, 0.750808, 1.2439", \
+            "0.0234696, 0.109191, 0.171969, 0.277524, 0.455102, 0.751249, 1.24283" \
           );
         }
       }
@@ -276,52 +276,52 @@ library (tidalclock_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.240185, 0.438184, 0.562567, 0.764644, 1.10188, 1.66447, 2.60165", \
-            "0.276547, 0.474553, 0.598987, 0.801034, 1.13826, 1.70027, 2.63629", \
-            "0.311206, 0.509245, 0.633646, 0.835749, 1.17286, 1.73519, 2.67072", \
-            "0.366885, 0.565003, 0.689433, 0.891535, 1.22894, 1.79049, 2.72648", \
-            "0.445219, 0.643394, 0.767912, 0.970057, 1.3077, 1.87008, 2.80738", \
-            "0.547258, 0.745508, 0.870047, 1.07184, 1.40968, 1.97087, 2.90851", \
-            "0.663874, 0.862076, 0.986502, 1.1885, 1.52655, 2.08727, 3.0247" \
+            "0.242856, 0.331625, 0.38308, 0.46711, 0.607035, 0.840384, 1.22916", \
+            "0.276725, 0.365477, 0.416932, 0.500754, 0.64101, 0.87423, 1.2629", \
+            "0.305719, 0.394466, 0.445932, 0.529807, 0.669888, 0.903394, 1.292", \
+            "0.350109, 0.438858, 0.490328, 0.574179, 0.714239, 0.947493, 1.33639", \
+            "0.413618, 0.502371, 0.553762, 0.637682, 0.77791, 1.01131, 1.39993", \
+            "0.500791, 0.589582, 0.641018, 0.724905, 0.865148, 1.09811, 1.48756", \
+            "0.615304, 0.704308, 0.755701, 0.839845, 0.979909, 1.21313, 1.60242" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0390158, 0.28454, 0.45665, 0.740873, 1.22102, 2.02794, 3.36981", \
-            "0.0390041, 0.284801, 0.456439, 0.741195, 1.22103, 2.02417, 3.37453", \
-            "0.0389967, 0.284786, 0.456552, 0.739863, 1.22112, 2.02564, 3.37437", \
-            "0.0390796, 0.284884, 0.45666, 0.739811, 1.22092, 2.02995, 3.3745", \
-            "0.0390201, 0.284737, 0.456616, 0.741204, 1.22239, 2.02798, 3.37122", \
-            "0.0390152, 0.284657, 0.455281, 0.739449, 1.22142, 2.0301, 3.36391", \
-            "0.038841, 0.284773, 0.45664, 0.739173, 1.22008, 2.02658, 3.36787" \
+            "0.0309911, 0.126886, 0.197946, 0.318153, 0.520375, 0.858412, 1.42562", \
+            "0.0309939, 0.126889, 0.197946, 0.317767, 0.520144, 0.858409, 1.42539", \
+            "0.0309797, 0.126692, 0.197945, 0.31786, 0.520404, 0.859175, 1.42318", \
+            "0.0309833, 0.126631, 0.19795, 0.317801, 0.520632, 0.859581, 1.42419", \
+            "0.0310381, 0.126895, 0.197579, 0.317417, 0.520007, 0.860122, 1.4224", \
+            "0.0311945, 0.126946, 0.197635, 0.317439, 0.520279, 0.859793, 1.42355", \
+            "0.0316735, 0.12682, 0.198035, 0.318008, 0.520883, 0.860012, 1.42561" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.219297, 0.390042, 0.465538, 0.578265, 0.76071, 1.06278, 1.56626", \
-            "0.255418, 0.426169, 0.501684, 0.614395, 0.79692, 1.09966, 1.60251", \
-            "0.289108, 0.459862, 0.535382, 0.648113, 0.830649, 1.13276, 1.63628", \
-            "0.343871, 0.514564, 0.590085, 0.702863, 0.88539, 1.18806, 1.69183", \
-            "0.421968, 0.593151, 0.668734, 0.781578, 0.964093, 1.26645, 1.77017", \
-            "0.527015, 0.698724, 0.774322, 0.887087, 1.06952, 1.37248, 1.87565", \
-            "0.653872, 0.829091, 0.904671, 1.01753, 1.19995, 1.50298, 2.00624" \
+            "0.244902, 0.322512, 0.369923, 0.447984, 0.578557, 0.7954, 1.15763", \
+            "0.278863, 0.356472, 0.403902, 0.481958, 0.61237, 0.829589, 1.19121", \
+            "0.308466, 0.386094, 0.433557, 0.511557, 0.642071, 0.859393, 1.22096", \
+            "0.35266, 0.430288, 0.477774, 0.55573, 0.686268, 0.903765, 1.26582", \
+            "0.414343, 0.491975, 0.539412, 0.617422, 0.747984, 0.965271, 1.32677", \
+            "0.495071, 0.572727, 0.620193, 0.698267, 0.828891, 1.04584, 1.40766", \
+            "0.595816, 0.673485, 0.72101, 0.798948, 0.929423, 1.14718, 1.50862" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0477896, 0.190506, 0.266624, 0.400108, 0.638781, 1.04898, 1.73795", \
-            "0.0478641, 0.190495, 0.26665, 0.400207, 0.63878, 1.04848, 1.7375", \
-            "0.0478431, 0.190484, 0.266646, 0.400214, 0.638801, 1.04898, 1.73753", \
-            "0.0479235, 0.190468, 0.266999, 0.400152, 0.638741, 1.04943, 1.73721", \
-            "0.0483097, 0.190662, 0.266939, 0.400189, 0.639074, 1.04895, 1.73765", \
-            "0.0498167, 0.1908, 0.267006, 0.399819, 0.638222, 1.04862, 1.73811", \
-            "0.054657, 0.192164, 0.267577, 0.400583, 0.638602, 1.04848, 1.73454" \
+            "0.0230599, 0.108983, 0.172081, 0.277634, 0.45529, 0.750596, 1.24439", \
+            "0.0230371, 0.108979, 0.172091, 0.277636, 0.454871, 0.75075, 1.24356", \
+            "0.0230647, 0.109041, 0.171995, 0.277623, 0.455102, 0.751244, 1.24375", \
+            "0.0230673, 0.108991, 0.171995, 0.277459, 0.454979, 0.751548, 1.24491", \
+            "0.0230551, 0.108958, 0.172079, 0.277579, 0.454967, 0.750901, 1.24359", \
+            "0.023066, 0.108983, 0.17209, 0.277633, 0.45458, 0.751021, 1.24343", \
+            "0.0230986, 0.108991, 0.172005, 0.27758, 0.45497, 0.751501, 1.24294" \
           );
         }
       }
@@ -331,26 +331,26 @@ library (tidalclock_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00395992, 0.00400786, 0.00395552, 0.00390722, 0.00372664, 0.00345097, 0.00295125", \
-            "0.00407385, 0.00407765, 0.00404393, 0.00395371, 0.00381891, 0.00352994, 0.00299904", \
-            "0.0039937, 0.00401767, 0.0039892, 0.00391314, 0.00377737, 0.00347901, 0.0029954", \
-            "0.00397639, 0.00396641, 0.00393579, 0.00386136, 0.00367987, 0.00344319, 0.00298187", \
-            "0.00413123, 0.00407459, 0.00404361, 0.00397494, 0.00380476, 0.00354777, 0.00304498", \
-            "0.00471745, 0.00460748, 0.00455162, 0.00440277, 0.00427006, 0.00400235, 0.00354134", \
-            "0.00621598, 0.00594775, 0.0059397, 0.00589838, 0.00564911, 0.00512881, 0.00478347" \
+            "0.00981332, 0.0100321, 0.0100523, 0.0100444, 0.0099759, 0.00982896, 0.00961497", \
+            "0.0097493, 0.00996976, 0.00999565, 0.0099835, 0.00990556, 0.00977066, 0.0095525", \
+            "0.00968007, 0.00990259, 0.00992333, 0.00991538, 0.00984543, 0.00970456, 0.00948043", \
+            "0.00964481, 0.00986761, 0.00988839, 0.00987458, 0.00981515, 0.00967738, 0.00946349", \
+            "0.00969646, 0.00990819, 0.00993156, 0.00991501, 0.00984705, 0.00970401, 0.00943683", \
+            "0.00994193, 0.0101673, 0.0101941, 0.0101614, 0.0100526, 0.00986834, 0.00968715", \
+            "0.0105989, 0.0108021, 0.0108271, 0.0108227, 0.0107974, 0.0106778, 0.0102311" \
           );
         }
         fall_power (power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0107026, 0.0108342, 0.0108526, 0.0108723, 0.0108893, 0.0108913, 0.0109044", \
-            "0.0105311, 0.0106489, 0.0106694, 0.0106871, 0.0107043, 0.0107194, 0.0107307", \
-            "0.0104996, 0.0106127, 0.0106124, 0.0106519, 0.0106699, 0.0106863, 0.0106997", \
-            "0.0104878, 0.010573, 0.010596, 0.0106171, 0.0106359, 0.0106539, 0.0106687", \
-            "0.0105857, 0.010615, 0.0106373, 0.0106584, 0.0106775, 0.0106945, 0.0107092", \
-            "0.011096, 0.0110204, 0.011036, 0.0110519, 0.0110695, 0.0110841, 0.0110952", \
-            "0.0126026, 0.0123565, 0.0123532, 0.0123601, 0.0123706, 0.0123824, 0.0123925" \
+            "0.0140093, 0.014346, 0.0143989, 0.0144411, 0.0144704, 0.0144891, 0.0145119", \
+            "0.0137576, 0.0140985, 0.0141474, 0.0141847, 0.014214, 0.0142383, 0.0142621", \
+            "0.0137011, 0.0140413, 0.014091, 0.0141276, 0.0141565, 0.0141818, 0.0142052", \
+            "0.0136784, 0.0140168, 0.0140662, 0.0141044, 0.0141336, 0.0141586, 0.0141818", \
+            "0.0137424, 0.0140777, 0.0141276, 0.0141648, 0.0141952, 0.0142204, 0.014244", \
+            "0.0139919, 0.0143203, 0.014372, 0.0144099, 0.0144392, 0.0144651, 0.0144895", \
+            "0.014638, 0.0149551, 0.0150067, 0.0150461, 0.0150759, 0.0151011, 0.0151244" \
           );
         }
       }
@@ -360,26 +360,26 @@ library (tidalclock_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0101315, 0.010146, 0.0101072, 0.0100601, 0.00989669, 0.00959536, 0.00915006", \
-            "0.0100612, 0.0100784, 0.0100539, 0.00996708, 0.00982685, 0.00954099, 0.00902776", \
-            "0.0099673, 0.00998416, 0.00993131, 0.00990035, 0.00972941, 0.00944716, 0.00903583", \
-            "0.00988911, 0.00990015, 0.00986787, 0.00982185, 0.00966542, 0.00938212, 0.00894923", \
-            "0.00988002, 0.00990075, 0.00986531, 0.00978551, 0.00964808, 0.0093395, 0.00883484", \
-            "0.0100433, 0.0101118, 0.0100249, 0.00992833, 0.00979717, 0.00949824, 0.00902877", \
-            "0.0105505, 0.0105758, 0.0105617, 0.0105479, 0.0102783, 0.00990066, 0.00948103" \
+            "0.0129581, 0.0131777, 0.0131978, 0.0131909, 0.0131122, 0.012967, 0.0127794", \
+            "0.0128319, 0.0130507, 0.0130752, 0.0130588, 0.012974, 0.0128457, 0.0126461", \
+            "0.0127895, 0.0130108, 0.0130312, 0.0130165, 0.0129451, 0.0127484, 0.0125945", \
+            "0.0128277, 0.0130469, 0.0130682, 0.0130519, 0.0129832, 0.0128538, 0.0126399", \
+            "0.0130762, 0.01328, 0.0132996, 0.0132915, 0.0132179, 0.0131019, 0.0128605", \
+            "0.0137882, 0.013994, 0.0140348, 0.0140234, 0.0138999, 0.0137672, 0.0135812", \
+            "0.0155188, 0.0156927, 0.0157154, 0.0157202, 0.0156897, 0.0155838, 0.0151869" \
           );
         }
         fall_power (power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0106181, 0.0107315, 0.0107518, 0.0107604, 0.010776, 0.0107798, 0.010792", \
-            "0.0105253, 0.0106467, 0.0106615, 0.010673, 0.0106844, 0.0106944, 0.0107051", \
-            "0.0104018, 0.0105198, 0.0105361, 0.0105482, 0.0105599, 0.0105695, 0.0105794", \
-            "0.0102859, 0.0103993, 0.0104221, 0.0104286, 0.0104468, 0.0104501, 0.0104601", \
-            "0.010243, 0.0103458, 0.0103631, 0.0103767, 0.0103884, 0.0103987, 0.0104079", \
-            "0.0103954, 0.0104716, 0.0104903, 0.0105042, 0.0105179, 0.0105286, 0.010537", \
-            "0.0109495, 0.0109786, 0.0109982, 0.0110144, 0.0110275, 0.0110368, 0.0110452" \
+            "0.0136911, 0.0140177, 0.0140599, 0.014089, 0.0141091, 0.0141283, 0.0141445", \
+            "0.0135894, 0.0139168, 0.0139598, 0.0139895, 0.0140095, 0.0140241, 0.0140359", \
+            "0.013577, 0.0139045, 0.0139477, 0.0139774, 0.0140091, 0.0140138, 0.0140254", \
+            "0.0136526, 0.0139812, 0.0140243, 0.0140539, 0.0140752, 0.0140917, 0.014103", \
+            "0.0139355, 0.0142644, 0.014308, 0.0143385, 0.0143614, 0.0143759, 0.0143907", \
+            "0.0146537, 0.0149824, 0.0150283, 0.0150545, 0.0150795, 0.015096, 0.015108", \
+            "0.0163001, 0.0166233, 0.0166704, 0.0166979, 0.0167197, 0.0167376, 0.0167514" \
           );
         }
       }

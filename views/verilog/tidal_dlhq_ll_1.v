@@ -16,9 +16,9 @@ module tidal_dlhq_ll_1 (D, GATE, Q);
     assign Q = IQ;
 
     specify
-        (D => Q) = (0.398976, 0.418842);
-        (posedge GATE => (Q +: D)) = (0.509245, 0.459862);
-        $setuphold(negedge GATE, D, 0.0933749, 0.227299);
-        $width(posedge GATE, 0.369693);
+        (D => Q) = (0.45861, 0.39923);
+        (posedge GATE => (Q +: D)) = (0.394466, 0.386094);
+        $setuphold(negedge GATE, D, 0.232117, -0.0989281);
+        $width(posedge GATE, 0.393132);
     endspecify
 endmodule
