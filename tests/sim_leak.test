@@ -135,7 +135,8 @@ test sim-leak-8 {with -figure the recheck prints a halved entry's error and leav
 } -result {0 1}
 
 test sim-leak-9 {a halved cell_leakage_power fails as the mean row} -body {
-    set file [edited_library mean {\n\s+cell_leakage_power : ([0-9.eE+-]+);} 35.59]
+    regexp {\n\s+cell_leakage_power : ([0-9.eE+-]+);} [tidal::read_file $::committed] - mean
+    set file [edited_library mean {\n\s+cell_leakage_power : ([0-9.eE+-]+);} [expr {$mean / 2.0}]]
     lassign [tidal_run {} leak -check $file -dir [makeDirectory recheck_run_mean]] status output
     list $status [regexp {tidal_dlhq_ll_1 when mean is 50\.0 % from its rerun} $output]
 } -result {1 1}
