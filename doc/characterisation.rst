@@ -79,7 +79,7 @@ Budget
 
 The cost is counted in transients. A recipe's budget is its table points, two transients at each slew for D with GATE low and, for each constraint point and the pulse search, one reference transient and the recipe's most_steps. It must stay at most 400 for each cell and corner, which a unit test holds, and ``char`` stops when a run takes more than its recipe allows.
 
-The run of ``tclsh tidal.tcl char -corner tt,ss tidal_dlhq_ll_1`` that made the committed Liberty took 255 transients in 338 s at tt and 260 transients in 329 s at ss, against a budget of 352.
+The run of ``tclsh tidal.tcl char -corner tt,ss tidal_dlhq_ll_1`` that made the committed Liberty, at commit a8a664c, took 229 transients in 282 s at tt and 235 transients in 268 s at ss, against a budget of 352.
 
 The hold bench takes one reference transient and at most the recipe's most_steps rounds, 17 transients for tidal_dlhq_ll_1. Each of its transients simulates 16 latches. In ``signoff sim signoff/central.toml hold_dlhq_ll_1 -j 2``, at tt and ss and at 27 C and 125 C with two runs side by side, a run took 12 to 14 transients in 136 to 171 s.
 
@@ -108,7 +108,7 @@ cells/CELL/CELL.char.tcl is a list of keys and values. Lines that start with # a
    * - search
      - resolution_ps, fraction, first_step_ps, most_steps, pushout, glitch, guess_ps
    * - leakage
-     - nodes, the storage nets of the extracted cell and the level each takes (Q or !Q), and kit_nodes, the same for the nearest kit cell
+     - nodes, the nets of the extracted cell that have a level in every state and the level each takes (a pin or its complement, such as !Q or GATE), and kit_nodes, the same for the nearest kit cell. The storage nets alone leave the operating point to gmin stepping, which drops every nodeset
 
 Views
 -----

@@ -41,12 +41,12 @@ Three reviewers worked through the architecture before any cell was drawn and fo
      - The characterisation of the whole library on two cores exceeded the hour given to CI, and the central cells were judged only at the end.
      - high
      - CI signs off the central configuration first and stops on a failure, then the whole library. Characterisation is budgeted in transients per cell and corner.
-     - ``make test`` runs signoff/central.toml before signoff/tidalclock.toml and prints each stage's time. ``char`` prints the transients and seconds of each cell and corner, and tests/char.test fails when a recipe's budget passes 400 transients (tidal_dlhq_ll_1: at most 338, 241 at tt and 246 at ss in the run that made the committed Liberty).
+     - ``make test`` runs signoff/central.toml before signoff/tidalclock.toml and prints each stage's time. ``char`` prints the transients and seconds of each cell and corner, and tests/char.test fails when a recipe's budget passes 400 transients (tidal_dlhq_ll_1: at most 352, 229 at tt and 235 at ss in the run that made the committed Liberty at commit a8a664c).
    * - 7
      - sg13g2_lgcp_1 leaks most with CLK, GATE and GCLK high, where the output nMOS and the NAND2's CLK pMOS are off. A clock gate treated for standby alone misses the leakage limit.
      - medium
      - Every cell is sized against its worst state. The clock gate's output nMOS is a stack of two at twice the width.
-     - Not built yet for tidal_icg_ll_2. For tidal_dlhq_ll_1, compare_dlhq_ll_1 sets the cell's worst state against the kit latch's: 0.276, 0.184, 0.420 and 0.199 at tt 27 C, tt 125 C, ss 27 C and ss 125 C in the CI run of 437b8a7 (doc/datasheet.rst).
+     - Not built yet for tidal_icg_ll_2. For tidal_dlhq_ll_1, compare_dlhq_ll_1 sets the cell's worst state against the kit latch's: 0.417, 0.434, 0.440 and 0.461 at tt 27 C, tt 125 C, ss 27 C and ss 125 C in the CI run of 36871f5 (doc/datasheet.rst).
    * - 8
      - The planted faults patch scripts and schematics, but sign-off judges build/gds and build/cdl, which nothing rebuilt in the copy. stack_min_length had no target, since the latch's long pMOS were single.
      - medium
@@ -60,8 +60,8 @@ Three reviewers worked through the architecture before any cell was drawn and fo
    * - 10
      - The output pMOS of tidal_dlhq_ll_1 is off in the cell's binding state (ss, 27 C, GATE high, D low) and is single at L = 0.13 um, where the device rules ask for a stack at twice the width.
      - high
-     - Kept single and short: a stack at twice the width adds gate area on s, which the reviewer's estimate puts past the delay limit once the input clocked inverter is widened to recover it. The choice is recorded in the cell notes.
-     - compare_dlhq_ll_1 in the CI run of 437b8a7: leak_ratio is at most 0.420, and delay_ratio is 2.63 to 2.71 with GATE to Q rise at 0.3 pF the worst, so the output stage misses the delay limit. Resizing it is open, with dlhq_ll_1_delay on signoff/pending.
+     - Kept single and short, and widened to 0.95 um (nMOS 0.55 um) for the delay limit and the slew index. Since the redesign the output inverter is driven by the forward inverter, not by the storage net, so its gate area no longer loads the input stage. A stacked output stage was not tried in the sizing study (doc/leakage_study.rst, section tidal_dlhq_ll_1).
+     - compare_dlhq_ll_1 in the CI run of 36871f5: leak_ratio is at most 0.461 and delay_ratio at most 1.86 at the four points, with D to Q rise at the lightest load the worst arc, so both locked limits are met.
    * - 11
      - The GATE to gb pMOS drives no arc to Q, since the falling GATE edge only closes the latch, so the clock-path reason for L = 0.13 um does not hold for it.
      - high
@@ -70,13 +70,13 @@ Three reviewers worked through the architecture before any cell was drawn and fo
    * - 12
      - The gb to g pMOS is off in the opaque states, which are the worst at 125 C, and only L = 0.30 um was tried against L = 0.13 um, not a stack at twice the width.
      - medium
-     - The stack is to be tried with the compare bench, together with row 10.
-     - Open: the stack has not been tried. The per-state table of ``leak`` that is to judge it is in doc/tidal_dlhq_ll_1.rst, section Leakage.
+     - The GATE buffer's devices are single and short under the rule for clock-path devices, now with 0.40 um pMOS for the hold. The sizing study tried stacked nMOS in the buffer (candidates long_input and short_input), which cost gate current in every state with the stack on. A stacked gb to g pMOS was not tried.
+     - The sizing study in doc/leakage_study.rst, section tidal_dlhq_ll_1 (``make study``), and the per-state table of ``leak`` in doc/tidal_dlhq_ll_1.rst, section Leakage: the states with GATE low, where the gb to g pMOS is off, are the worst at 125 C (D&!GATE&!Q, 0.434 at tt and 0.461 at ss of the kit's worst state).
    * - 13
      - The output pull-up is a third of the kit latch's. Estimated from the kit's Liberty slope, the GATE to Q rise ratio passes 2.0 above about 30 fF at ss, and Q's slew reaches the largest Liberty slew at about 0.14 pF.
      - medium
      - The compare bench states its load and slew, and the Liberty's max_capacitance is set from the slew limit, not copied from the kit.
-     - ``char`` sets max_capacitance from the slew tables (0.223 pF at tt, 0.141 pF at ss, and 0.141 pF in both Liberty files); char-maxcap-1 to char-maxcap-5 in tests/char.test. compare_dlhq_ll_1 measures a GATE to Q rise ratio of 2.6 to 2.7 at 0.3 pF, and dlhq_ll_1_delay is on signoff/pending.
+     - ``char`` sets max_capacitance from the slew tables; char-maxcap-1 to char-maxcap-5 in tests/char.test. With the 0.95 um pull-up Q's slew stays inside the index up to 0.3 pF at tt and ss, so both Liberty files carry 0.3 pF, as the kit's do (views/lib at commit a8a664c). compare_dlhq_ll_1 measures a GATE to Q rise ratio of 1.24 at 0.3 pF and 0.0186 ns at tt and 27 C in the CI run of 36871f5.
    * - 14
      - The plan's breakdown of the binding state named the output nMOS's gate current as off current and left out the GATE to gb pMOS, which is off there.
      - medium
@@ -96,7 +96,7 @@ Three reviewers worked through the architecture before any cell was drawn and fo
      - The wiring capacitance in the sizing study was an estimate, and the worst delay ratio left a margin of about 0.2 under the limit.
      - low
      - The widths of the input clocked inverter stay parameters of the layout script, so they can follow the bench.
-     - compare_dlhq_ll_1 on the extracted netlist gives a delay ratio of 2.63 to 2.71, past the limit, so the margin did not hold. dlhq_ll_1_delay is on signoff/pending.
+     - The sizing study of the redesign ran on schematic netlists, without wiring. For the chosen sizes it gave a delay ratio of at most 1.67, and compare_dlhq_ll_1 on the extracted netlist gives at most 1.86 in the CI run of 36871f5, so the wiring took about 0.2 of the margin and the limit of 2.0 holds. The sizes stay parameters of the layout script.
    * - 18
      - A DC operating point of a bistable cell lands in either stored state unless it is forced, in this cell and in the kit latch alike.
      - low
@@ -196,12 +196,12 @@ The architecture's own review (Design review of the architecture, sections Secon
      - A delay ratio taken at one heavy load hides a cell whose internal delay is twice the kit's.
      - medium
      - compare_CELL measures every arc at the first, middle and last input slew and load of the kit neighbour's tables and reports the largest ratio over the nine points, as the locked delay rows now state.
-     - compare_dlhq_ll_1 reports the largest ratio over the nine points (2.63 to 2.71, at 0.0186 ns and 0.3 pF). compare-12 and compare-13 in tests/sim_compare.test run the bench's own control block on stand-in cells with the worst ratio at the heaviest and at the lightest load. The other compare benches come with their cells.
+     - compare_dlhq_ll_1 reports the largest ratio over the nine points (1.80 to 1.86, at the lightest load, in the CI run of 36871f5). compare-12 and compare-13 in tests/sim_compare.test run the bench's own control block on stand-in cells with the worst ratio at the heaviest and at the lightest load. The other compare benches come with their cells.
    * - 32
      - Output stages at the kit's strength, made low-leakage by stacking, miss the leakage limit at ss and 27 C, where gate current of on devices dominates.
      - high
      - Output stages are sized by the delay limit at the nine points and by the slew index. A stack is used only where its gate current costs less than the off current it saves, and the leakage is compared with the kit's worst state at each of the four points.
-     - compare_dlhq_ll_1 at the four points: leak_ratio at most 0.420 (ss 27 C) and delay_ratio 2.63 to 2.71. The output stage of tidal_dlhq_ll_1 is still to be resized against both, with dlhq_ll_1_delay on signoff/pending.
+     - compare_dlhq_ll_1 at the four points in the CI run of 36871f5: leak_ratio at most 0.461 (ss 125 C) and delay_ratio at most 1.86 with a single 0.95 um pMOS and 0.55 um nMOS at L = 0.13 um, so both locked limits are met.
    * - 33
      - Recovery judged by the stored value and glitch alone accepts a storage node that resolves late, so Q rises after an unbounded time.
      - medium
@@ -292,3 +292,44 @@ The leakage method as built departs from the architecture in three places: ``cha
      - low
      - doc/datasheet.rst holds the latch beside the kit latch, and doc/leakage_study.rst gives the lengths with their reasons and the on-device gate current per um2 at tt, ss and ff, 27 C and 125 C.
      - doc/datasheet.rst (the CI run of 437b8a7); doc/leakage_study.rst (``tclsh tidal.tcl leak -devices`` at commit c82ce51).
+
+Review of the third turn's changes
+----------------------------------
+
+The architecture's review of its third turn (Design review of the architecture, section Review of the third turn's changes) found five cases in the plan for the latch's hold, the hold bench and the block. Rows 48 to 52 carry them in this library's words, with what covers each here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 48
+     - tidal_dllq_ll_1 comes after the first release, while CI routes the block before the second group is built. A block that maps negative latches to it has no GDS for them, a block test of every row cell fails, or tidalclock.toml signs off cells that were never routed.
+     - high
+     - Two blocks. The central block serves signoff/central.toml after the central cells' char, and the library block serves signoff/tidalclock.toml after the second group's. Each block test takes its cells from the configuration that it serves.
+     - Not built yet: the central block is on signoff/pending as central:routed and tidalclock:routed.
+   * - 49
+     - On two cores char runs at about 0.9 s a transient, not 0.2 s, so the central cells' char, the block and two sign-off runs that repeat each other reach the hour.
+     - high
+     - The budget is planned for two cores from measured figures, the whole CI run is timed on two cores at each landing that adds a cell or a block, hold searches drive both latches in the same transients, and tidalclock.toml drops the central cells once the second group has a cell.
+     - ``char`` prints its transients and seconds (229 at tt and 235 at ss for the latch at commit a8a664c). hold_dlhq_ll_1 steps the searches of both latches and all eight cases together, one transient a round, and prints its count (12 to 14 a run, doc/characterisation.rst, section Hold bench). The two-core timing of the whole CI run comes with the block.
+   * - 50
+     - The kit latch's hold was quoted from the first row of its table only, and a test of the largest excess could pass with the two slew axes swapped, since the diagonal pairs agree either way.
+     - medium
+     - The whole 4 by 4 table of both edges is quoted. The excess came from a rising D, which the first latch shut out with g, two slow inverters after GATE, where the kit latch inverts D first and uses gate_b, one inverter after it. The redesign inverts D first too and speeds up the GATE buffer. The one-point check is made off the diagonal, and the test of the largest excess has tables that differ there.
+     - hold-2 and hold-3 in tests/hold.test (off-diagonal tables, both orders); sim-hold-1 to sim-hold-4 in tests/sim_hold.test (a 5 ps sweep at D 0.0186 ns and GATE 2.5074 ns for both edges, which misses with the edges swapped). The whole tables of both latches are in doc/datasheet.rst.
+   * - 51
+     - A hold search that ends without a bracket voids the whole compare run, so a stretch figure stops the locked leakage and delay rows.
+     - medium
+     - Hold is a bench of its own, hold_dlhq_ll_1, and a search that fails voids hold_excess_ns alone.
+     - hold-11 to hold-14 in tests/hold.test: searches that never pass, always pass or do not converge stop the bench with the case named and no figure. compare_dlhq_ll_1 and hold_dlhq_ll_1 are separate benches in both configurations.
+   * - 52
+     - The platform's clock-gate map gives sg13g2_lgcp_1 only under ``ifdef OPENROAD_CLKGATE``, which nothing defines, and a wire otherwise, so a block whose map was replaced has no clock gate, and neither STA nor LVS sees it.
+     - medium
+     - The library's clock-gate map has no ``ifdef``, the twin defines OPENROAD_CLKGATE through VERILOG_DEFINES, ``make block-twin`` fails unless the counts of kit latches and clock gates equal the block's counts of the library's, and the README says that a lost override removes the gate.
+     - Not built yet: the block, its twin and tidal_icg_ll_2 are on signoff/pending.
+

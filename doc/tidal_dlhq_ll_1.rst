@@ -1,7 +1,7 @@
 tidal_dlhq_ll_1
 ===============
 
-tidal_dlhq_ll_1 is a latch that is transparent while GATE is high and holds Q while GATE is low. It takes the place of sg13g2_dlhq_1 where standby leakage matters.
+tidal_dlhq_ll_1 is a latch that is transparent while GATE is high and holds Q while GATE is low. It takes the place of sg13g2_dlhq_1 where standby leakage matters, with the same pins, function, load range and hold.
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +17,7 @@ tidal_dlhq_ll_1 is a latch that is transparent while GATE is high and holds Q wh
      - Q follows D while GATE is high
    * - Q
      - output
-     - stored value
+     - stored value, up to 0.3 pF
    * - VDD, VSS
      - supply
      - rails on Metal1
@@ -25,7 +25,7 @@ tidal_dlhq_ll_1 is a latch that is transparent while GATE is high and holds Q wh
 Circuit
 -------
 
-GATE is buffered by two inverters into gb and g. The input clocked inverter drives the storage node s with the complement of D while GATE is high. The forward inverter gives sb, and the feedback clocked inverter drives s from sb while GATE is low. The output inverter drives Q from s. The schematic is cells/tidal_dlhq_ll_1/tidal_dlhq_ll_1.sch.
+GATE is buffered by two inverters into gb and g, and D is inverted into dn, as in the kit latch. The input clocked inverter drives the storage net sb from dn while GATE is high. The forward inverter gives s, the feedback clocked inverter drives sb from s while GATE is low, and the output inverter drives Q from s. So sb follows D and s its complement. The schematic is cells/tidal_dlhq_ll_1/tidal_dlhq_ll_1.sch.
 
 .. list-table::
    :header-rows: 1
@@ -34,40 +34,42 @@ GATE is buffered by two inverters into gb and g. The input clocked inverter driv
      - nMOS (W x L, um)
      - pMOS (W x L, um)
    * - GATE to gb
-     - two in series, 0.48 x 0.13
-     - 0.15 x 0.30
-   * - gb to g
-     - two in series, 0.15 x 0.13
-     - 0.23 x 0.13
-   * - input clocked inverter, D to s
-     - D 0.15 x 0.13, g 0.15 x 0.13
-     - D 0.72 x 0.30, gb 0.45 x 0.30
-   * - forward inverter, s to sb
-     - two in series, 0.15 x 0.13
-     - 0.15 x 0.30
-   * - feedback clocked inverter, sb to s
-     - sb 0.15 x 0.13, gb 0.15 x 0.13
-     - sb 0.15 x 0.30, g 0.15 x 0.30
-   * - output inverter, s to Q
+     - 0.30 x 0.13
      - 0.40 x 0.13
-     - 0.39 x 0.13
+   * - gb to g
+     - 0.25 x 0.13
+     - 0.40 x 0.13
+   * - D inverter, D to dn
+     - two in series, 0.20 x 0.13
+     - 0.40 x 0.30
+   * - input clocked inverter, dn to sb
+     - g 0.30 x 0.13, dn 0.30 x 0.13
+     - dn 0.45 x 0.13, gb 0.45 x 0.13
+   * - forward inverter, sb to s
+     - two in series, 0.35 x 0.13
+     - 0.50 x 0.13
+   * - feedback clocked inverter, s to sb
+     - gb 0.15 x 0.13, s 0.15 x 0.13
+     - s 0.15 x 0.30, g 0.15 x 0.30
+   * - output inverter, s to Q
+     - 0.55 x 0.13
+     - 0.95 x 0.13
 
-The cell was sized against all six of its states (GATE high with either D, and GATE low with either D and either stored value) at tt 1.2 V and ss 1.08 V, each at 27 C and 125 C, and against the kit latch's worst state at each point. That sizing study was run outside the library on the schematic netlist. The figures on the extracted netlist are in the section Leakage below.
+A rising D reaches sb through the input stage's pMOS, which gb shuts off one inverter after GATE falls. A falling D reaches sb through its nMOS, which g shuts off one inverter later. Both edges pass the D inverter first, so the latch closes before a late D arrives, as the kit latch does. GATE to Q rise passes gb, sb, s and Q. GATE to Q fall passes gb, g, sb, s and Q. D to Q passes dn, sb, s and Q.
 
-At ss 1.08 V and 27 C the kit latch leaks about 34 pW in its worst state, and most of what this cell leaks there is gate tunnelling through devices that are on. Gate area therefore costs leakage at that corner, while off current dominates at 125 C. The binding point is ss 1.08 V and 27 C with GATE high and D low. This sets the choices that depart from a long pMOS and a stacked nMOS in every static inverter:
+The sizes were chosen by the study in doc/leakage_study.rst, section tidal_dlhq_ll_1, against the worst state of sg13g2_dlhq_1 at tt and ss, 27 C and 125 C. Most of what the latch leaks at ss, 1.08 V and 27 C is gate current of devices that are on, so every on device is paid for in gate area at that point, while off current dominates at 125 C. This sets the departures from a stacked nMOS and a long pMOS in every static inverter:
 
-* The input clocked inverter keeps its pMOS stack at L = 0.30 um. These two devices carry the largest part of the gate current in the binding state and set the Q-falling arcs.
-* The gb to g inverter is on the clock path, and its pMOS keeps L = 0.13 um, as the device rules allow where the delay limit needs it. In the study, a longer one leaked more in the binding state, through its larger gate area, and slowed the GATE arcs.
-* The output inverter is a single nMOS and a pMOS of L = 0.13 um. Its pMOS is off in the binding state and its nMOS is off while Q is high, which includes the worst state at ss 1.08 V and 125 C. In the study, no stacked output stage met the delay limit together with the leakage limit.
+* The input clocked inverter's pMOS stack is at L = 0.13 um. At L = 0.30 um it needs about 0.8 um per device for the D and GATE arcs, and both devices are on while D and GATE are high.
+* The GATE buffer's nMOS are single devices, under the rule for clock-path devices. A stack of two 0.30 um devices draws more gate current in every state with the stack on than it saves while off, and its higher trip point made GATE to Q at the slowest GATE slew the worst arc.
+* The forward inverter drives the output inverter's gates and is on every arc to Q, so its pMOS is at L = 0.13 um. Its nMOS is a stack of two.
+* The output inverter is a single pair at L = 0.13 um. The 0.95 um pMOS keeps Q's rising slew inside the Liberty's slew index at 0.3 pF at ss.
 
-The GATE to gb pMOS is on no arc to Q, since the falling GATE edge only closes the latch, so it is drawn at L = 0.30 um like the other off-path pMOS. Every other static inverter has a stacked nMOS pull-down. In the clocked inverters, a stack whose clock device is on leaves its data device alone against the full supply. These cases and their open questions are rows 10 to 18 of the design review.
-
-The output stage is weaker than that of sg13g2_dlhq_1 (pMOS 0.39 um against 1.12 um), so the delay ratio grows with the load. compare_dlhq_ll_1 measures it at 1.5 times the kit's GATE to Q rise at 0.001 pF and 2.6 times at 0.3 pF at tt and 27 C (doc/datasheet.rst), past the delay limit of 2.0.
+The D inverter keeps a stacked nMOS and a 0.30 um pMOS. The feedback clocked inverter keeps its pMOS stack at L = 0.30 um, and it is the stack of long devices that the planted fault stack_min_length shortens. In a clocked inverter whose clock device is on, the data device is off alone, so the stack does not cut that path.
 
 Leakage
 -------
 
-``tclsh tidal.tcl leak -temp 27,125 tidal_dlhq_ll_1`` solves every state of the cell and of sg13g2_dlhq_1 as a DC operating point of their extracted netlists, in one deck for each corner and temperature (doc/characterisation.rst, section Leakage). The table gives the leakage in pW of each state at the four points, from that command at commit c82ce51.
+``tclsh tidal.tcl leak -temp 27,125 tidal_dlhq_ll_1`` solves every state of the cell and of sg13g2_dlhq_1 as a DC operating point of their extracted netlists, in one deck for each corner and temperature (doc/characterisation.rst, section Leakage). Every net with a level in the state is set by ``.nodeset`` (s, sb, dn, gb, g and Q, and the kit latch's qint, qint_b, Db, GATE_B, GATE_BB and Q), because with the storage nets alone the solver fell back to gmin stepping, which drops every nodeset, and copies holding Q high lost their state. The table gives the leakage in pW of each state at the four points, from that command at commit 36871f5.
 
 .. list-table::
    :header-rows: 1
@@ -82,75 +84,75 @@ Leakage
      - ss 125 C
      - ss 125 C, kit
    * - !D&!GATE&!Q
-     - 89.16
+     - 150.5
      - 341.4
-     - 2736
+     - 5744
      - 12250
-     - 9.163
+     - 12.35
      - 28.38
-     - 315.6
+     - 776.0
      - 1628
    * - !D&!GATE&Q
-     - 68.34
+     - 152.1
      - 324.3
-     - 2227
+     - 5263
      - 11790
-     - 8.48
+     - 13.63
      - 27.59
-     - 347.2
+     - 565.0
      - 1370
    * - !D&GATE&!Q
-     - 113.1
-     - 371
-     - 2270
+     - 170.9
+     - 371.0
+     - 6454
      - 13360
-     - 13.34
+     - 13.61
      - 30.66
-     - 277.7
+     - 883.8
      - 1836
    * - D&!GATE&!Q
-     - 71.25
+     - 168.1
      - 410.1
-     - 2957
+     - 6979
      - 16060
-     - 5.213
+     - 12.74
      - 31.73
-     - 326.3
+     - 969.1
      - 2103
    * - D&!GATE&Q
-     - 45.69
+     - 144.7
      - 336.6
-     - 2041
+     - 5220
      - 12530
-     - 4.216
+     - 13.03
      - 28.45
-     - 309.1
+     - 644.7
      - 1544
    * - D&GATE&Q
-     - 62.21
+     - 150.8
      - 354.5
-     - 1931
+     - 5223
      - 12990
-     - 6.967
+     - 13.96
      - 30.77
-     - 418
+     - 647.4
      - 1593
    * - worst-state ratio
-     - 0.276
+     - 0.417
      -
-     - 0.184
+     - 0.434
      -
-     - 0.420
+     - 0.440
      -
-     - 0.199
+     - 0.461
      -
 
-The worst-state ratio is the cell's worst state over the kit latch's worst state, which is D&!GATE&!Q at every point. The binding point is ss 1.08 V and 27 C, where the cell's worst state is GATE high with D low. The Liberty's leakage_power entries come from the same method at the Liberty's own temperatures (25 C at tt and 125 C at ss).
+The worst-state ratio is the cell's worst state over the kit latch's worst state, which is D&!GATE&!Q at every point. The cell's worst state is !D&GATE&!Q at tt 27 C, D&GATE&Q at ss 27 C and D&!GATE&!Q at 125 C. The binding point is now ss 1.08 V and 125 C, with 0.461 against the limit of 0.5. The Liberty's leakage_power entries come from the same method at the Liberty's own temperatures (25 C at tt and 125 C at ss).
 
 Timing
 ------
 
-The Liberty of both corners comes from ``tclsh tidal.tcl char -corner tt,ss tidal_dlhq_ll_1`` on the extracted netlist (doc/characterisation.rst). At input slew 0.174 ns and a load of 0.039 pF its delays stand beside the kit's Liberty of sg13g2_dlhq_1 as follows.
+The Liberty of both corners comes from ``tclsh tidal.tcl char -corner tt,ss tidal_dlhq_ll_1`` on the extracted netlist (doc/characterisation.rst), committed in views/lib at commit a8a664c. At input slew 0.174 ns and a load of 0.039 pF its delays stand beside the kit's Liberty of sg13g2_dlhq_1 as follows.
 
 .. list-table::
    :header-rows: 1
@@ -161,47 +163,47 @@ The Liberty of both corners comes from ``tclsh tidal.tcl char -corner tt,ss tida
      - ss, this cell (ps)
      - ss, sg13g2_dlhq_1 (ps)
    * - D to Q rise
-     - 523
+     - 510
      - 342
-     - 826
+     - 790
      - 515
    * - D to Q fall
-     - 494
-     - 302
-     - 764
+     - 447
+     - 301
+     - 692
      - 461
    * - GATE to Q rise
-     - 634
+     - 446
      - 316
-     - 995
+     - 691
      - 475
    * - GATE to Q fall
-     - 535
+     - 434
      - 308
-     - 821
+     - 683
      - 472
 
-GATE to Q rise is 2.0 times the kit's figure at tt and 2.1 times at ss at this point, so the latch is at or past the delay limit of the specification before compare_dlhq_ll_1 has measured both cells on extracted netlists. The weak output stage also puts the rising output slew past the 2.5074 ns end of the slew index at 0.223 pF (tt) and 0.141 pF (ss), so both Liberty files carry a max_capacitance of 0.141 pF instead of the kit's 0.3 pF.
-
-GATE reaches the storage loop through two small inverters, so the latch closes well after the 50 % point of the falling GATE edge. The hold time of a rising D is 0.20 ns at the fastest slews at tt and grows to 0.96 ns with a 2.5 ns GATE slew, where the kit's hold times are negative. A rising D may arrive up to 0.15 ns after GATE falls and still be stored. The minimum GATE pulse is 0.116 ns at tt and 0.171 ns at ss at the fastest slew, and the 4.18 ns ramp itself at the slowest.
+Q's slew stays inside the slew index up to 0.3 pF at both corners, so both Liberty files carry a max_capacitance of 0.3 pF, as the kit's do. The hold of D against falling GATE is within 0.035 ns of the kit latch's over the whole 4 by 4 table for a rising D (largest excess 0.035 ns at tt and 0.030 ns at ss, both with the fastest D slew and the slowest GATE slew), and earlier than the kit's everywhere for a falling D (doc/datasheet.rst). The minimum GATE pulse is 0.141 ns at tt and 0.231 ns at ss at the fastest slew, and the 4.18 ns ramp itself at the slowest.
 
 Layout
 ------
 
-The layout script cells/tidal_dlhq_ll_1/tidal_dlhq_ll_1.tcl draws three diffusion islands on the row template:
+The layout script cells/tidal_dlhq_ll_1/tidal_dlhq_ll_1.tcl draws four diffusion islands on the row template:
 
 .. list-table::
    :header-rows: 1
 
    * - Island
      - Columns, left to right
+   * - D inverter
+     - rails, D stack, dn
    * - GATE buffer
-     - gb, GATE stack, rails, gb stack, g
+     - gb, GATE, rails, gb, g
    * - clocked inverters
-     - rails, D, first clock gate, s, second clock gate, sb gate, rails
+     - rails, dn, first clock gate, sb, second clock gate, s, rails
    * - inverters
-     - sb, forward stack, rails, output, Q
+     - s, forward stack, rails, output, Q
 
-The clock gates of the two clocked inverters sit on either side of the shared s contact, each with g on one finger and gb on the other. gb crosses from the upper left finger to the lower right one as a poly Z, and g crosses in Metal1 over it. s leaves over the diffusions to a strap beyond the island and reaches the inverters' gates on a poly bar, and sb returns to its gate on a lower poly bar. Only Metal1 and poly are used, so the cell leaves Metal2 free for the router.
+The clock gates of the two clocked inverters sit on either side of the shared sb contact, each with g on one finger and gb on the other. gb crosses from the upper left finger to the lower right one as a poly Z, and g crosses in Metal1 over it. sb leaves over the diffusions to a strap beyond the island and reaches the forward inverter's gate on a poly bar. s returns to the feedback gate on poly and reaches the output gate on Metal1. The GATE buffer's contact columns close every Metal1 lane between the D inverter and the clocked inverters, so dn crosses the buffer on Metal2 (0.21 um wide, at y = 1.625 to 1.835 um), from a Via1 on its strap to one on the pad of its gate. Every other connection is in Metal1 and poly.
 
-The cell is 16 sites wide, 7.68 by 3.78 um (29.03 um2 in the lvs figure of ``signoff run signoff/central.toml``), against 30.84 um2 for sg13g2_dlhq_1. The pins are Metal1 pads: D and GATE in the gap between the diffusions, Q on its strap at the right edge.
+The cell is 19 sites wide, 9.12 by 3.78 um (34.47 um2 in the lvs figure of ``signoff run signoff/central.toml``), against 30.84 um2 for sg13g2_dlhq_1. The pins are Metal1 pads: D on the D inverter's gate and GATE on the first buffer's, both below the Metal2 of dn, and Q on its strap at the right edge.

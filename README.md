@@ -2,7 +2,7 @@
 
 tidalclock is a library of clocking cells for IHP SG13G2 that abut and route with sg13g2_stdcell: low-standby-leakage latches, clock gates and clock muxes, and a double-height energy-recovering flip-flop clocked by a sinusoidal power-clock. Each cell is an xschem schematic on the kit's sg13_lv_nmos and sg13_lv_pmos symbols and a Magic Tcl script that draws its layout on a row template read from the kit's own cells.
 
-The first cell, tidal_dlhq_ll_1, is drawn, passes the drawn checks of the sign-off, and has Liberty and Verilog views that the sign-off's logic, liberty and arcs checks pass at tt and ss (doc/tidal_dlhq_ll_1.rst, doc/characterisation.rst). Its worst-state leakage is at most 0.42 of sg13g2_dlhq_1's, within the specification's 0.5, while its worst arc delay is 2.6 to 2.7 times the kit latch's at 0.3 pF, past the limit of 2.0 (doc/datasheet.rst, doc/leakage_study.rst). The cells, figures and faults that are not built yet or not met are listed in signoff/pending.
+The first cell, tidal_dlhq_ll_1, is drawn, passes the drawn checks of the sign-off, and has Liberty and Verilog views that the sign-off's logic, liberty and arcs checks pass at tt and ss (doc/tidal_dlhq_ll_1.rst, doc/characterisation.rst). It is a drop-in for sg13g2_dlhq_1: its worst-state leakage is at most 0.46 of the kit latch's and its worst arc delay at most 1.86 times the kit latch's over the nine compare points, within the specification's 0.5 and 2.0, its Liberty allows the kit's 0.3 pF, and its hold is within 0.05 ns of the kit latch's (doc/datasheet.rst, doc/leakage_study.rst). The cells, figures and faults that are not built yet or not met are listed in signoff/pending.
 
 ## Set-up
 
@@ -72,13 +72,13 @@ stops with one line when PDK_ROOT is unset or holds no ihp-sg13g2, and otherwise
 6. `signoff run signoff/central.toml`, whole,
 7. `signoff run signoff/tidalclock.toml`, whole.
 
-Each stage prints its time. `make` alone builds the cells, and every target takes its cells from `tclsh tidal.tcl cells`. CI runs .ci/run, which installs what is missing, calls `make test` and prints signoff/pending.
+Each stage prints its time. `make` alone builds the cells, and every target takes its cells from `tclsh tidal.tcl cells`. CI runs .ci/run, which installs what is missing, calls `make test` and prints signoff/pending. `make study` runs compare_dlhq_ll_1 and hold_dlhq_ll_1 on the schematic netlist of each candidate of the latch's sizing study and of the chosen schematic, in copies of the project under build/study (doc/leakage_study.rst, section tidal_dlhq_ll_1); it takes about half an hour and is not part of the tests.
 
 ## Layout
 
 | path | content |
 |---|---|
-| cells/CELL/ | schematic, symbol and layout script of each cell |
+| cells/CELL/ | schematic, symbol, layout script and recipe of each cell, and for the latch the candidate netlists of its sizing study in study/ |
 | magic/ | the Magic side: row template reader, generated row constants (magic/row.tcl), layout helpers |
 | lib/tidal/ | the Tcl package behind tidal.tcl |
 | views/lef/ | LEF from `build`, committed by `views` |
