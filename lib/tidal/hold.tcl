@@ -8,30 +8,10 @@ namespace eval tidal::hold {
 # tclsh tidal.tcl hold [-corner tt,ss] [-temp 27,125] CELL ...
 # tclsh tidal.tcl hold [-figure] -netlist FILE -header FILE [-dir DIR] CELL
 proc tidal::hold::main {args} {
-    set corners {}
-    set temps {}
-    set figure 0
-    set netlist ""
-    set header ""
-    set dir ""
-    set words {}
-    for {set i 0} {$i < [llength $args]} {incr i} {
-        set word [lindex $args $i]
-        switch -- $word {
-            -corner {set corners [split [lindex $args [incr i]] ,]}
-            -temp {set temps [split [lindex $args [incr i]] ,]}
-            -figure {set figure 1}
-            -netlist {set netlist [lindex $args [incr i]]}
-            -header {set header [lindex $args [incr i]]}
-            -dir {set dir [lindex $args [incr i]]}
-            default {lappend words $word}
-        }
-    }
-    foreach temp $temps {
-        if {![string is double -strict $temp]} {
-            tidal::fail "hold: -temp takes numbers, not '$temp'"
-        }
-    }
+    set options [tidal::read_options hold $args]
+    dict with options {}
+    set corners [split $corner ,]
+    set temps [tidal::temperatures hold $temp]
     if {$netlist eq "" && $header eq "" && ($figure || $dir ne "")} {
         tidal::fail "hold: -figure and -dir go with -netlist and -header"
     }

@@ -10,34 +10,11 @@ namespace eval tidal::leak {
 # tclsh tidal.tcl leak -check LIB [-figure] [-netlist FILE -header FILE] [-dir DIR]
 # tclsh tidal.tcl leak -devices [-corner tt,ss,ff] [-temp 27,125]
 proc tidal::leak::main {args} {
-    set corners {}
-    set temps {}
-    set devices 0
-    set figure 0
-    set library ""
-    set netlist ""
-    set header ""
-    set dir ""
-    set words {}
-    for {set i 0} {$i < [llength $args]} {incr i} {
-        set word [lindex $args $i]
-        switch -- $word {
-            -corner {set corners [split [lindex $args [incr i]] ,]}
-            -temp {set temps [split [lindex $args [incr i]] ,]}
-            -devices {set devices 1}
-            -check {set library [lindex $args [incr i]]}
-            -figure {set figure 1}
-            -netlist {set netlist [lindex $args [incr i]]}
-            -header {set header [lindex $args [incr i]]}
-            -dir {set dir [lindex $args [incr i]]}
-            default {lappend words $word}
-        }
-    }
-    foreach temp $temps {
-        if {![string is double -strict $temp]} {
-            tidal::fail "leak: -temp takes numbers, not '$temp'"
-        }
-    }
+    set options [tidal::read_options leak $args]
+    dict with options {}
+    set corners [split $corner ,]
+    set temps [tidal::temperatures leak $temp]
+    set library $check
     if {$library eq "" && ($figure || $netlist ne "" || $header ne "" || $dir ne "")} {
         tidal::fail "leak: -figure, -netlist, -header and -dir go with -check"
     }

@@ -129,6 +129,40 @@ proc tidal::check_options {command options arguments} {
     }
 }
 
+# The options of a command that reads its own words, as a dict keyed by the
+# option's name without its dash (a flag is 0 or 1, a value "" when not given),
+# and the other words under the key words. check_options has vetted them.
+proc tidal::read_options {command arguments} {
+    variable commands
+    set spec [lindex [dict get $commands $command] 2]
+    set values [dict create words {}]
+    dict for {name takes} $spec {
+        dict set values [string range $name 1 end] [expr {$takes ? "" : 0}]
+    }
+    for {set i 0} {$i < [llength $arguments]} {incr i} {
+        set word [lindex $arguments $i]
+        if {![dict exists $spec $word]} {
+            dict lappend values words $word
+        } elseif {[dict get $spec $word]} {
+            dict set values [string range $word 1 end] [lindex $arguments [incr i]]
+        } else {
+            dict set values [string range $word 1 end] 1
+        }
+    }
+    return $values
+}
+
+# -temp takes a list of numbers
+proc tidal::temperatures {command text} {
+    set temps [split $text ,]
+    foreach temp $temps {
+        if {![string is double -strict $temp]} {
+            fail "$command: -temp takes numbers, not '$temp'"
+        }
+    }
+    return $temps
+}
+
 proc tidal::pdk {args} {
     return [file join $::env(PDK_ROOT) $tidal::kit {*}$args]
 }
