@@ -315,6 +315,25 @@ print delay_ps
 print kit_delay_ps
 echo "worst delay ratio at $worst"
 
+* Q's slew from 20 % to 80 % at the fastest input slew and the heaviest load, on the
+* GATE to Q rise and fall, against the Liberty's slew index that ends at 2.5074 ns
+let low = 0.2 * supply
+let high = 0.8 * supply
+let rise_from = edge_5
+let fall_from = edge_8
+meas tran tidal_rise trig v(q_s1_l3) val=$&low td=$&rise_from rise=1 targ v(q_s1_l3) val=$&high td=$&rise_from rise=1 > /dev/null
+meas tran tidal_fall trig v(q_s1_l3) val=$&high td=$&fall_from fall=1 targ v(q_s1_l3) val=$&low td=$&fall_from fall=1 > /dev/null
+meas tran kit_rise trig v(kit_q_s1_l3) val=$&low td=$&rise_from rise=1 targ v(kit_q_s1_l3) val=$&high td=$&rise_from rise=1 > /dev/null
+meas tran kit_fall trig v(kit_q_s1_l3) val=$&high td=$&fall_from fall=1 targ v(kit_q_s1_l3) val=$&low td=$&fall_from fall=1 > /dev/null
+let q_rise_slew_ps = 1e12 * tidal_rise
+let q_fall_slew_ps = 1e12 * tidal_fall
+let kit_q_rise_slew_ps = 1e12 * kit_rise
+let kit_q_fall_slew_ps = 1e12 * kit_fall
+print q_rise_slew_ps
+print q_fall_slew_ps
+print kit_q_rise_slew_ps
+print kit_q_fall_slew_ps
+
 * every arc and point, ARC_sS_lL_ps and kit_ARC_sS_lL_ps with S and L the slew and load index
 let point = 0
 foreach s 1 2 3

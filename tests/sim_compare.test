@@ -28,7 +28,8 @@ proc points {} {
 }
 
 proc figure_names {} {
-    set names {leak_pw kit_leak_pw leak_ratio delay_ratio delay_ps kit_delay_ps}
+    set names {leak_pw kit_leak_pw leak_ratio delay_ratio delay_ps kit_delay_ps
+        q_rise_slew_ps q_fall_slew_ps kit_q_rise_slew_ps kit_q_fall_slew_ps}
     foreach state $::states {
         lappend names leak_${state}_pw kit_leak_${state}_pw
     }
@@ -391,7 +392,7 @@ set some {leak_pw kit_leak_pw leak_ratio delay_ratio}
 test compare-1 {a whole log gives every figure once, and the worst arc} -body {
     set figures [read_figures $good [figure_names]]
     list [dict size $figures] [dict get $figures leak_ratio] [worst_location $good]
-} -result {90 2.8461682923e-01 gq_rise_s1_l3}
+} -result {94 2.8461682923e-01 gq_rise_s1_l3}
 
 test compare-2 {a missing figure fails} -body {
     read_figures [variant $good "delay_ratio = " "delay_rate = "] $some
@@ -514,6 +515,32 @@ test compare-21 {the delay check misses every point at twice and half the delay,
     list [llength [delay_misses [scaled $figures 2] $cell]] [llength [delay_misses [scaled $figures 0.5] $cell]] \
         [missed_arcs [delay_misses [swapped $figures] $cell]]
 } -result {36 36 {dq_fall dq_rise gq_fall gq_rise}}
+
+# The kit latch's Q slews at 0.0186 ns and 0.3 pF read within 1 % of its
+# tables at tt, where its rise is 35 % slower than its fall, so 10 % is held
+# and a swapped edge misses both.
+proc slew_misses {figures cell} {
+    lassign [deck_points] slews loads
+    set misses {}
+    foreach edge {rise fall} {
+        set table [kit_table $cell GATE rising_edge ${edge}_transition]
+        set stated [expr {1000 * [table_entry $table [lindex $slews 0] [lindex $loads 2]]}]
+        set bench [dict get $figures kit_q_${edge}_slew_ps]
+        if {abs($bench / $stated - 1) > 0.1} {
+            lappend misses [format "%s %.1f %.1f" $edge $bench $stated]
+        }
+    }
+    return $misses
+}
+
+test compare-23 {the kit latch's Q slews at 0.3 pF are within its tables, and not with the edges swapped} -body {
+    set figures [bench_figures]
+    set cell [kit_cell]
+    set swapped [dict merge $figures [dict create kit_q_rise_slew_ps [dict get $figures kit_q_fall_slew_ps] \
+        kit_q_fall_slew_ps [dict get $figures kit_q_rise_slew_ps]]]
+    list [slew_misses $figures $cell] [llength [slew_misses $swapped $cell]] \
+        [llength [slew_misses [scaled $figures 2] $cell]] [llength [slew_misses [scaled $figures 0.5] $cell]]
+} -result {{} 2 2 2}
 
 # the bench against leak, two decks written apart
 
