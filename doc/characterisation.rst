@@ -45,9 +45,9 @@ Tables
 
 Each event of a table transient must have settled to within 0.5 % of the swing before the next one. The recipe's settle time (a fixed time and a time per pF of load) sets the gaps, and a point that does not settle stops ``char``.
 
-D's power while GATE is low is measured in one transient for each slew and edge, at the first load. Each starts from the DC operating point of the open latch with D at its old level; GATE then falls, and D moves one gap later. The entry is small because each edge of D couples about 3 fJ into VDD and the opposite edge takes it back. The nets inside the input stage float once GATE is low, so in the table transient they keep what the earlier events left, which moved the tt entry by about a fifth; the operating point sets them instead. At ngspice's default step each edge's charge was off by 0.2 to 0.3 fJ, so these transients take steps of at most 1/50 of the input ramp. Q must still be within 0.5 % of the stored level at the end.
+D's power while GATE is low is measured in one transient for each slew and edge, at the first load. Each starts from the DC operating point of the open latch with D at its old level; GATE then falls, and D moves one gap later. The nets inside the input stage float once GATE is low, so in the table transient they keep what the earlier events left, and the operating point sets them instead. At ngspice's default step each edge's charge was off by 0.2 to 0.3 fJ, so these transients take steps of at most 1/50 of the input ramp. Q must still be within 0.5 % of the stored level at the end.
 
-At the first slew the rise plus fall of D with GATE low is 0.279 fJ at tt and 0.2215 fJ at ss, where the sign-off's arcs check simulates 0.2797 fJ and 0.2218 fJ. The D edges of the table transient gave 0.1221 fJ and 0.08715 fJ. tests/sim_char.test holds char's transients and the committed entries at tt and ss to within 5 % of a run from the same operating point in steps of 1/200 of the ramp, whose charge is summed over every step.
+At the first slew the rise plus fall of D with GATE low is 4.796 fJ at tt and 3.888 fJ at ss, where the sign-off's arcs check simulates 4.785 fJ and 3.881 fJ (the CI run of 36871f5). Most of it is the D inverter's own switching. The first latch, whose D drove the input stage directly, had an entry of 0.279 fJ at tt against the arcs check's 0.2797 fJ, where the D edges of the table transient had given 0.1221 fJ, because each edge of D coupled about 3 fJ into VDD and the opposite edge took it back. tests/sim_char.test holds char's transients and the committed entries at tt and ss to within 5 % of a run from the same operating point in steps of 1/200 of the ramp, whose charge is summed over every step.
 
 Leakage
 -------
@@ -81,7 +81,7 @@ The cost is counted in transients. A recipe's budget is its table points, two tr
 
 The run of ``tclsh tidal.tcl char -corner tt,ss tidal_dlhq_ll_1`` that made the committed Liberty, at commit a8a664c, took 229 transients in 282 s at tt and 235 transients in 268 s at ss, against a budget of 352.
 
-The hold bench takes one reference transient and at most the recipe's most_steps rounds, 17 transients for tidal_dlhq_ll_1. Each of its transients simulates 16 latches. In ``signoff sim signoff/central.toml hold_dlhq_ll_1 -j 2``, at tt and ss and at 27 C and 125 C with two runs side by side, a run took 12 to 14 transients in 136 to 171 s.
+The hold bench takes one reference transient and at most the recipe's most_steps rounds, 17 transients for tidal_dlhq_ll_1. Each of its transients simulates 16 latches. In ``signoff sim signoff/central.toml hold_dlhq_ll_1 -j 2`` on the first latch, at tt and ss and at 27 C and 125 C with two runs side by side, a run took 12 to 14 transients in 136 to 171 s. In the central sign-off of the CI run of 36871f5 on the redesigned latch a run took 13 or 14 transients in 338 to 393 s, with the other benches and checks sharing the cores.
 
 Recipe
 ------

@@ -36,7 +36,7 @@ Three reviewers worked through the architecture before any cell was drawn and fo
      - Leakage read 100 ns after a write sequence is the single-device value, about four times too high, because the middle node of an off stack settles over microseconds.
      - high
      - Leakage is solved as a DC operating point with the state set by ``.nodeset``, gmin 1e-15 S and abstol 1e-16 A, and one state of each cell is also run as a long transient.
-     - tests/sim_leak.test, sim-leak-1 to sim-leak-4: a hold state with both inputs low at tt and 27 C and a transparent state with both inputs high at ss and 27 C, of tidal_dlhq_ll_1 and of sg13g2_dlhq_1, written by the inputs and held to 10 ms with Gear integration. The current moves by less than 1 % from 1 ms to 10 ms, and the operating point is within 2 % of it. The leakcheck bench holds leakage_recheck (0.007 % at tt and 0.016 % at ss in the CI run of 437b8a7), and it catches leakage_halved.
+     - tests/sim_leak.test, sim-leak-1 to sim-leak-4: a hold state with both inputs low at tt and 27 C and a transparent state with both inputs high at ss and 27 C, of tidal_dlhq_ll_1 and of sg13g2_dlhq_1, written by the inputs and held to 10 ms with Gear integration. The current moves by less than 1 % from 1 ms to 10 ms, and the operating point is within 2 % of it. The leakcheck bench holds leakage_recheck (0.028 % at tt and 0.007 % at ss in the CI run of 36871f5), and it catches leakage_halved.
    * - 6
      - The characterisation of the whole library on two cores exceeded the hour given to CI, and the central cells were judged only at the end.
      - high
@@ -256,7 +256,7 @@ The leakage method as built departs from the architecture in three places: ``cha
      - The sign-off's own leakage items could run at a gmin that adds about 1 pA per junction and fail a correct Liberty at tt.
      - medium
      - None needed. The sign-off compares each state at its configured gmin and at 1e-15 S.
-     - The arcs check of ``signoff run signoff/central.toml`` in the CI run of 437b8a7: 44 of 44 items passed at tt and ss, including the leakage items and the mean.
+     - The arcs check of ``signoff run signoff/central.toml`` in the CI run of 36871f5: 44 of 44 items passed at tt and ss, including the leakage items and the mean.
    * - 41
      - An error in the inputs' share of the power (a source left out, a sign slip) would be shared by ``leak``, ``char``, the recheck and the bench, and the kit Liberty test is too loose to see it.
      - medium
@@ -291,7 +291,7 @@ The leakage method as built departs from the architecture in three places: ``cha
      - The plan named no datasheet table, no reason for the cells' lengths and no on-device gate current at every corner.
      - low
      - doc/datasheet.rst holds the latch beside the kit latch, and doc/leakage_study.rst gives the lengths with their reasons and the on-device gate current per um2 at tt, ss and ff, 27 C and 125 C.
-     - doc/datasheet.rst (the CI run of 437b8a7); doc/leakage_study.rst (``tclsh tidal.tcl leak -devices`` at commit c82ce51).
+     - doc/datasheet.rst (the CI run of 36871f5); doc/leakage_study.rst (``tclsh tidal.tcl leak -devices`` at commit c82ce51).
 
 Review of the third turn's changes
 ----------------------------------
