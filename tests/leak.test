@@ -142,6 +142,14 @@ test leak-23 {a copy whose output leaves its level has lost its state} -body {
     fails {tidal::leak::solve $dir resistors [tidal::spice::header [tidal::spice::corner tt] 25] [list $netlist] [list $copy] 1.2}
 } -match glob -result {fails: lost lost its state: q is at 1.2* V (see */leak.sp)}
 
+test leak-24 {a nodeset on a net that the netlist lacks stops the solve, where ngspice only warns} -body {
+    set dir [makeDirectory leak_missing_net]
+    set netlist [case_file leak_resistors.spice]
+    set state [tidal::leak::parse_when $recipe !D&!GATE&Q]
+    set copy [tidal::leak::instance missing tidal_dlhq_ll_1 [tidal::leak::ports $netlist tidal_dlhq_ll_1] $recipe $state {dn !D} 1.2]
+    fails {tidal::leak::solve $dir resistors [tidal::spice::header [tidal::spice::corner tt] 25] [list $netlist] [list $copy] 1.2}
+} -match glob -result {fails: the nodeset names xmissing.xcell.dn, which the netlist lacks (see */leak.sp)}
+
 # the command's words
 
 test leak-19 {options that belong to -check, and a cell with -check, fail} -body {

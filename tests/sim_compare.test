@@ -542,6 +542,12 @@ test compare-23 {the kit latch's Q slews at 0.3 pF are within its tables, and no
         [llength [slew_misses [scaled $figures 2] $cell]] [llength [slew_misses [scaled $figures 0.5] $cell]]
 } -result {{} 2 2 2}
 
+# ngspice only warns of a nodeset on a net that the netlist lacks, so a net
+# renamed in the schematic would leave its copies to the solver's own choice
+test compare-24 {every nodeset of the bench names a net of the extracted netlists} -body {
+    regexp -all -inline -line {^Warning : Nodeset on non-existent node.*$} [bench_log]
+} -result {}
+
 # the bench against leak, two decks written apart
 
 test compare-22 {every state of both cells in the bench is within 1 % of leak at tt and 25 C} -body {
