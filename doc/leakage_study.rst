@@ -164,10 +164,134 @@ The pMOS off current of one device falls with length at every corner and tempera
 
 The architecture gives the gate current of an on device at ss and 27 C as about 17 to 19 pA per um2. The pMOS table agrees for long devices (19.8 pA per um2 at 0.30 um, 18.5 at 0.50 um) but gives 25.5 pA per um2 at 0.13 um. The nMOS table disagrees. It gives 27.6 pA per um2 at 0.13 um, and the figure grows with length to 72.4 pA per um2 at 0.50 um. The claim that gate current dominates at ss and 27 C holds. An on nMOS of 1 by 0.13 um draws 27.6 pA per um2 on its 0.13 um2 of gate, which is more than the 1.30 pA that the same device leaks when off, and the gate current of the off device is part of the off current there (0.185 of the 1.30 pA of the 0.13 um nMOS).
 
+tidal_dlhq_ll_1
+---------------
+
+The first latch met the leakage limit but not as a drop-in for sg13g2_dlhq_1. In the CI run of d04e992 its delay_ratio was 2.63 to 2.71, with GATE to Q rise at 0.3 pF the worst arc, because its output pMOS was 0.39 um wide against the kit's 1.12 um. Q's rising slew left the slew index above 0.141 pF at ss, so its Liberty allowed half the kit's load. A rising D was shut out by g, two slow inverters after GATE, so hold_dlhq_ll_1 on its extracted netlist gave hold_excess_ns of 0.97, 1.13, 1.32 and 1.35 ns at tt 27 C, tt 125 C, ss 27 C and ss 125 C (``signoff sim signoff/central.toml hold_dlhq_ll_1`` at commit b4a7ad4).
+
+The redesign inverts D first, as the kit latch does, so that gb shuts a rising D out one inverter after GATE and both D edges pass an extra inverter before the storage net. The candidates below share that circuit (doc/tidal_dlhq_ll_1.rst, section Circuit) and differ in the sizes of the input stage, the GATE buffer, the forward inverter, the D inverter and the output stage. Each is a schematic netlist in cells/tidal_dlhq_ll_1/study, and ``make study`` runs compare_dlhq_ll_1 and hold_dlhq_ll_1 on it beside the kit latch's schematic, at tt and ss, 27 C and 125 C. The figures below come from ``make study`` at commit eff91c9, and for wide_inverter from ``make study STUDY=wide_inverter`` at commit b7a8e3d. They carry no wiring, so they read lower delays than the extracted cell.
+
+.. list-table:: Candidates (W/L in um)
+   :header-rows: 1
+
+   * - Candidate
+     - Input stage pMOS
+     - GATE buffer nMOS
+     - Forward pMOS
+     - D inverter
+     - Output pMOS
+   * - long_input
+     - 0.80/0.30
+     - two of 0.30 in series
+     - 0.40/0.13
+     - 0.20 stack, 0.30/0.30
+     - 0.84
+   * - short_input
+     - 0.50/0.13
+     - two of 0.30 in series
+     - 0.40/0.13
+     - 0.20 stack, 0.30/0.30
+     - 0.84
+   * - long_forward
+     - 0.45/0.13
+     - 0.30 and 0.25
+     - 0.35/0.30
+     - 0.20 stack, 0.30/0.30
+     - 0.75
+   * - narrow_output
+     - 0.45/0.13
+     - 0.30 and 0.25
+     - 0.50/0.13
+     - 0.20 stack, 0.30/0.30
+     - 0.75
+   * - wide_output
+     - 0.45/0.13
+     - 0.30 and 0.25
+     - 0.50/0.13
+     - 0.20 stack, 0.30/0.30
+     - 0.95
+   * - chosen
+     - 0.45/0.13
+     - 0.30 and 0.25
+     - 0.50/0.13
+     - 0.20 stack, 0.40/0.30
+     - 0.95
+   * - wide_inverter
+     - 0.45/0.13
+     - 0.30 and 0.25
+     - 0.50/0.13
+     - 0.30 stack, 0.40/0.30
+     - 0.95
+
+.. list-table:: Figures of the candidates' schematic netlists
+   :header-rows: 1
+
+   * - Candidate
+     - leak_ratio, tt 27 C, tt 125 C, ss 27 C, ss 125 C
+     - delay_ratio, same points
+     - worst arc
+     - hold_excess_ns (ns), same points
+     - Q rise slew at 0.3 pF, ss 125 C (ns)
+   * - long_input
+     - 0.432, 0.335, **0.633**, 0.451
+     - **2.47, 2.66, 2.41, 2.53**
+     - D to Q fall, lightest load
+     - -0.05, -0.13, 0.06, -0.04
+     - 2.47
+   * - short_input
+     - 0.392, 0.375, 0.429, 0.401
+     - 1.95, **2.18**, 1.69, 1.86
+     - GATE to Q fall, slowest slew, lightest load
+     - -0.03, -0.035, 0.04, -0.055
+     - 2.47
+   * - long_forward
+     - 0.392, 0.392, 0.404, 0.405
+     - **2.06, 2.18**, 1.96, **2.07**
+     - D to Q fall, fastest slew, lightest load
+     - -0.065, -0.07, -0.07, -0.10
+     - **2.76**
+   * - narrow_output
+     - 0.388, 0.392, 0.425, 0.405
+     - 1.55, 1.74, 1.54, 1.62
+     - D to Q, slowest slew, lightest load
+     - -0.055, -0.06, -0.06, -0.09
+     - **2.76**
+   * - wide_output
+     - 0.410, 0.429, 0.449, 0.446
+     - 1.57, 1.75, 1.55, 1.62
+     - D to Q, lightest load
+     - -0.055, -0.065, -0.06, -0.09
+     - 2.19
+   * - chosen
+     - 0.418, 0.435, 0.454, 0.461
+     - 1.63, 1.64, 1.57, 1.67
+     - D to Q rise, slowest slew, lightest load
+     - -0.051, -0.058, -0.04, -0.07
+     - 2.19
+   * - wide_inverter
+     - 0.429, 0.435, 0.477, 0.461
+     - 1.52, 1.60, 1.51, 1.54
+     - D to Q, lightest load
+     - -0.05, -0.06, -0.05, -0.08
+     - 2.19
+
+Figures in bold miss a locked limit (leak_ratio 0.5, delay_ratio 2.0) or put Q's slew past the end of the slew index (2.5074 ns), so that max_capacitance would fall short of the kit's 0.3 pF. Every candidate's hold is within the stretch row's 0.1 ns of the kit latch's, so the D inverter alone removed the excess of the first latch.
+
+The choice follows from four findings:
+
+* An input stage whose pMOS stack is at L = 0.30 um (long_input) must be about 0.8 um wide for the D and GATE arcs, and both devices are on while D and GATE are high, so together they draw about 9.5 pA of gate current at ss and 27 C (0.48 um2 at 19.8 pA per um2) and misses the leakage limit there (0.633). At L = 0.13 um, 0.45 to 0.50 um devices give the drive at a quarter of the gate area. In D&!GATE&!Q, the worst state at 125 C, dn is low and the short gb pMOS blocks alone, so it costs more off current at 125 C than a long device would. The figures at 125 C stay within the limit, while ss and 27 C decides.
+* A stacked GATE buffer nMOS (short_input) raises the buffer's trip point, so GATE to Q fall at the slowest GATE slew is the worst arc, past the limit at tt 125 C (2.18), and each stack draws gate current in every state with GATE or gb high. Single devices at L = 0.13 um follow the rule for clock-path devices.
+* The forward inverter now drives the output stage. With a 0.35/0.30 um pMOS (long_forward) D to Q fall misses the delay limit at three points, so its pMOS is at L = 0.13 um as part of the output stage.
+* A 0.75 um output pMOS (narrow_output, long_forward) meets the delay limit, but Q's rising slew at 0.3 pF and ss 125 C is 2.76 ns, past the index. At 0.95 um it is 2.19 ns, which leaves room for the wiring of the layout.
+
+The chosen candidate is wide_output with the D inverter's pMOS at 0.40 um in place of 0.30 um. That moves the worst arc from D to Q fall at the slowest slew (1.75 at tt 125 C) to D to Q rise (1.67) for 0.005 to 0.015 more leak_ratio. wide_inverter shows the next step. A D inverter stack of 0.30 um speeds a rising D and brings delay_ratio to 1.60, but in the states with D high it adds gate current, and leak_ratio at ss 27 C rises to 0.477, which would leave no room for the extracted cell. The chosen sizes were kept, and the rising-D setup that the slower D inverter costs is given in doc/datasheet.rst.
+
+On the extracted netlist the chosen cell gives leak_ratio 0.417, 0.434, 0.440 and 0.461, delay_ratio 1.83, 1.84, 1.80 and 1.86, with D to Q rise at the lightest load the worst arc, and hold_excess_ns -0.001, -0.041, 0.048 and -0.012 ns at tt 27 C, tt 125 C, ss 27 C and ss 125 C (the central sign-off of the CI run of 36871f5). Q's rising slew at 0.3 pF and ss 125 C is 2.19 ns, and both Liberty files carry a max_capacitance of 0.3 pF (views/lib at commit a8a664c). The wiring took about 0.2 of the delay ratio's margin, and the binding leakage point is ss 125 C.
+
 Lengths in the cells
 --------------------
 
-The first cell, tidal_dlhq_ll_1, uses the lengths below (tidal_dlhq_ll_1, section Circuit).
+tidal_dlhq_ll_1 uses the lengths below (tidal_dlhq_ll_1, section Circuit).
 
 .. list-table::
    :header-rows: 1
@@ -175,20 +299,18 @@ The first cell, tidal_dlhq_ll_1, uses the lengths below (tidal_dlhq_ll_1, sectio
    * - Devices
      - Length
      - Reason in the tables
-   * - every nMOS, with off-paths as stacks of two (the output nMOS is single)
+   * - every nMOS; the D inverter and the forward inverter pull down through stacks of two, the GATE buffer and the output inverter through single devices, and each clocked inverter through its clock and data devices in series
      - 0.13 um
      - The nMOS off current and the nMOS gate current of an on device are both least at 0.13 um at every point, so a longer nMOS gains in no state.
-   * - pMOS in off-paths (the clocked inverters' stacks, the forward inverter, GATE to gb at 0.15 by 0.30 um)
+   * - the D inverter's pMOS and the feedback clocked inverter's pMOS stack
      - 0.30 um
-     - The pMOS off current at 0.30 um is below that at 0.13 um at every point, and lengths past 0.30 um gain less while the gate area grows.
-   * - gb to g pMOS (clock path) and output pMOS
+     - The pMOS off current at 0.30 um is below that at 0.13 um at every point. In the chosen sizes these devices set no worst arc, so they take the length at little cost in delay.
+   * - the GATE buffer's pMOS, the input clocked inverter's pMOS stack, the forward inverter's pMOS and the output pMOS
      - 0.13 um
-     - These set the delay, and at ss and 27 C a longer pMOS costs more gate current when on than it saves when off.
+     - These set the delay and the hold. At ss and 27 C a longer pMOS of the same drive costs more gate current when on than it saves when off (candidate long_input).
 
-A stack of two 0.13 um nMOS leaks 6.21 pA against 26.4 pA for one device at tt and 27 C, 362 against 1587 pA at tt and 125 C, 0.426 against 1.30 pA at ss and 27 C, and 42.8 against 176 pA at ss and 125 C. No single nMOS of any length comes near the stack, so nMOS off-paths are cut by stacking, never by length. The price is a second gate in the states where the stack is on, at 27.6 pA per um2 at ss and 27 C.
+A stack of two 0.13 um nMOS leaks 6.21 pA against 26.4 pA for one device at tt and 27 C, 362 against 1587 pA at tt and 125 C, 0.426 against 1.30 pA at ss and 27 C, and 42.8 against 176 pA at ss and 125 C. The price is a second gate in the states where the stack is on, at 27.6 pA per um2 at ss and 27 C, which is why the clock-path and output devices stay single.
 
-The off-path pMOS are drawn at 0.30 um. Against 0.13 um they leak 8.04 against 46.3 pA at tt and 27 C, 748 against 2611 pA at tt and 125 C, 1.41 against 2.61 pA at ss and 27 C, and 271 against 390 pA at ss and 125 C. At 0.50 um the off current is 5.15, 527, 1.03 and 221 pA at the same points, while the gate area of the device grows in proportion to its length and the gate current per um2 at ss and 27 C falls only from 19.8 to 18.5 pA. The GATE to gb pMOS is on no arc to Q, so it takes this length at no cost in delay. Note that at ss a stack of two short pMOS leaks less than one long one (0.871 pA for two 0.13 um devices against 1.41 pA for one 0.30 um device at 27 C, 199 against 271 pA at 125 C), while at tt the single 0.30 um device leaks less (8.04 against 12.8 pA at 27 C, 748 against 892 pA at 125 C).
-
-The gb to g pMOS and the output pMOS keep L = 0.13 um for the delay of the GATE and Q arcs. For the same width, a 0.30 um pMOS has more than twice the gate area of a 0.13 um one at 19.8 against 25.5 pA per um2, so at ss and 27 C its extra gate current when on is larger than the off current it saves (1.41 against 2.61 pA per um). At 125 C the balance is reversed, since the off current saved (390 against 271 pA at ss) is far larger than the gate current of an on pMOS of either length (29.0 and 39.1 pA per um2 at 0.30 and 0.13 um).
+The long pMOS are drawn at 0.30 um. Against 0.13 um they leak 8.04 against 46.3 pA at tt and 27 C, 748 against 2611 pA at tt and 125 C, 1.41 against 2.61 pA at ss and 27 C, and 271 against 390 pA at ss and 125 C. At 0.50 um the off current is 5.15, 527, 1.03 and 221 pA at the same points, while the gate area of the device grows in proportion to its length and the gate current per um2 at ss and 27 C falls only from 19.8 to 18.5 pA. Note that at ss a stack of two short pMOS leaks less than one long one (0.871 pA for two 0.13 um devices against 1.41 pA for one 0.30 um device at 27 C, 199 against 271 pA at 125 C), while at tt the single 0.30 um device leaks less (8.04 against 12.8 pA at 27 C, 748 against 892 pA at 125 C).
 
 Every figure here is for a device 1 um wide. The cells use widths down to 0.15 um, where the current per um can differ, so the cell's own leakage is measured on its extracted netlist by ``leak``.
