@@ -257,3 +257,9 @@ The Liberty gives the hold of D against falling GATE over the whole 4 by 4 table
      - -0.156 / -0.012
 
 The largest excess in the Liberty is 0.035 ns at tt and 0.030 ns at ss for a rising D, with the fastest D slew and the slowest GATE slew, and -0.031 ns at tt and -0.036 ns at ss for a falling D. The hold bench's figures are not the Liberty's. It finds both latches' holds by the library's criterion on their extracted netlists, and the kit latch's hold found there differs from the kit's Liberty by up to about 30 ps (0.009 ns against -0.020 ns for a rising D with the fastest D and the slowest GATE slew at tt and 27 C).
+
+Setup
+-----
+
+The D inverter that gives the latch its hold also delays a rising D on its way to the storage net, so the setup window moved later. Over the whole 4 by 4 setup table of the committed Liberty against the kit's, the largest excess is 0.395 ns at tt and 0.591 ns at ss for a rising D, and 0.181 ns at tt and 0.252 ns at ss for a falling D, each with the slowest D slew and the fastest GATE slew. The first latch's Liberty (commit d04e992) had -0.088 and -0.169 ns for a rising D and 0.326 and 0.391 ns for a falling D. The specification has no setup row. A faster D inverter was tried in the sizing study (candidate wide_inverter in doc/leakage_study.rst) and left out for its leakage at ss and 27 C.
+

@@ -333,3 +333,38 @@ The architecture's review of its third turn (Design review of the architecture, 
      - The library's clock-gate map has no ``ifdef``, the twin defines OPENROAD_CLKGATE through VERILOG_DEFINES, ``make block-twin`` fails unless the counts of kit latches and clock gates equal the block's counts of the library's, and the README says that a lost override removes the gate.
      - Not built yet: the block, its twin and tidal_icg_ll_2 are on signoff/pending.
 
+Review of the latch's redesign
+------------------------------
+
+The redesign of tidal_dlhq_ll_1 departs from the architecture's rule of long pMOS in the clocked inverters and moves the planted fault stack_min_length to the feedback stack, so the plan of the change was given with the requirements and the architecture to one fresh reviewer. The reviewer rebuilt the planned schematic, ran decks of its own against the kit latch's netlist and reproduced the study's leakage and delay figures. No locked limit failed on the schematic. Rows 53 to 56 are the reviewer's cases. The reviewer found the closing-edge race, Q's slew at 0.3 pF, the hold at every slew pair and the target of stack_min_length sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 53
+     - Without its nodesets the leakage deck solved every copy with Q high at 0 V, and ngspice reported no error. A nodeset on a net that the netlist lacks is only warned about, so a renamed net would leave its copies to the solver.
+     - medium
+     - The bench and ``leak`` already fail when a copy's Q leaves its level (row 18). ``leak`` now also fails when ngspice warns of a nodeset on a net that the netlist lacks, and a simulation test holds the bench's log free of that warning. The nets dn, gb and g keep the schematic's names in the netlist of ``signoff extract``.
+     - leak-23 and leak-24 in tests/leak.test; compare-14 and compare-24 in tests/sim_compare.test.
+   * - 54
+     - The energy of D with GATE low depends on the level that earlier events left on the input stage's inner net between the dn and gb pMOS, from about 0.07 fJ to -0.12 fJ in the reviewer's runs, where the work order asks for agreement within 5 %.
+     - medium
+     - ``char`` measures D with GATE low in transients of its own that start from the open latch's operating point, as the sign-off's re-simulation does, so no history reaches the entry and no inner net needs a name.
+     - The arcs check of the CI run of 36871f5: 4.796 fJ against 4.785 fJ in the sign-off's re-simulation at tt, 3.888 fJ against 3.881 fJ at ss. char-quiet-1 to char-quiet-3 in tests/char.test and tests/sim_char.test.
+   * - 55
+     - The D inverter that gives the hold delays a rising D, so the setup moves later by about as much as the hold moves earlier, and hold_excess_ns alone rewards the shift. The reviewer bisected a setup 0.40 ns later than the kit's at ss and 125 C.
+     - low
+     - The datasheet gives the setup excess over the kit's Liberty beside the hold. A faster D inverter was tried in the sizing study and left out for its leakage at ss and 27 C. The specification has no setup row, so the shift is recorded, not gated.
+     - doc/datasheet.rst, section Setup (0.395 ns at tt and 0.591 ns at ss for a rising D, from the Liberty at commit a8a664c); candidate wide_inverter in doc/leakage_study.rst (leak_ratio 0.477 at ss and 27 C). Open: no bench holds the setup window.
+   * - 56
+     - The plan gave the short input stage pMOS stack as a stack at 125 C, but in D&!GATE&!Q, the worst state at 125 C, dn is low and the gb pMOS blocks alone, carrying about a fifth of the cell's leakage at tt and 125 C by the reviewer's count.
+     - low
+     - The cell notes and the study state the single-device case and that ss and 27 C decides the choice.
+     - doc/tidal_dlhq_ll_1.rst, section Circuit; doc/leakage_study.rst, section tidal_dlhq_ll_1.
+

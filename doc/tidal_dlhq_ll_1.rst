@@ -59,8 +59,8 @@ A rising D reaches sb through the input stage's pMOS, which gb shuts off one inv
 
 The sizes were chosen by the study in doc/leakage_study.rst, section tidal_dlhq_ll_1, against the worst state of sg13g2_dlhq_1 at tt and ss, 27 C and 125 C. Most of what the latch leaks at ss, 1.08 V and 27 C is gate current of devices that are on, so every on device is paid for in gate area at that point, while off current dominates at 125 C. This sets the departures from a stacked nMOS and a long pMOS in every static inverter:
 
-* The input clocked inverter's pMOS stack is at L = 0.13 um. At L = 0.30 um it needs about 0.8 um per device for the D and GATE arcs, and both devices are on while D and GATE are high.
-* The GATE buffer's nMOS are single devices, under the rule for clock-path devices. A stack of two 0.30 um devices draws more gate current in every state with the stack on than it saves while off, and its higher trip point made GATE to Q at the slowest GATE slew the worst arc.
+* The input clocked inverter's pMOS stack is at L = 0.13 um. At L = 0.30 um it needs about 0.8 um per device for the D and GATE arcs, and both devices are on while D and GATE are high. The short stack costs off current at 125 C, most in D&!GATE&!Q, where dn is low and the gb pMOS blocks alone, but ss and 27 C decides.
+* The GATE buffer's devices are at L = 0.13 um. The GATE to gb pMOS is on no arc to Q, but it shuts a rising D out when GATE falls, so it sets the hold. Its nMOS are single devices, under the rule for clock-path devices. A stack of two 0.30 um devices draws more gate current in every state with the stack on than it saves while off, and its higher trip point made GATE to Q at the slowest GATE slew the worst arc.
 * The forward inverter drives the output inverter's gates and is on every arc to Q, so its pMOS is at L = 0.13 um. Its nMOS is a stack of two.
 * The output inverter is a single pair at L = 0.13 um. The 0.95 um pMOS keeps Q's rising slew inside the Liberty's slew index at 0.3 pF at ss.
 
