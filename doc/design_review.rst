@@ -350,7 +350,7 @@ The redesign of tidal_dlhq_ll_1 departs from the architecture's rule of long pMO
    * - 53
      - Without its nodesets the leakage deck solved every copy with Q high at 0 V, and ngspice reported no error. A nodeset on a net that the netlist lacks is only warned about, so a renamed net would leave its copies to the solver.
      - medium
-     - The bench and ``leak`` already fail when a copy's Q leaves its level (row 18). ``leak`` now also fails when ngspice warns of a nodeset on a net that the netlist lacks, and a simulation test holds the bench's log free of that warning. The nets dn, gb and g keep the schematic's names in the netlist of ``signoff extract``.
+     - The bench and ``leak`` already fail when a copy's Q leaves its level (row 18). ``leak``, like every batch run of ngspice in the library, now also fails when ngspice warns of a nodeset on a net that the netlist lacks, and a simulation test holds the bench's log free of that warning. The nets dn, gb and g keep the schematic's names in the netlist of ``signoff extract``.
      - leak-23 and leak-24 in tests/leak.test; compare-14 and compare-24 in tests/sim_compare.test.
    * - 54
      - The energy of D with GATE low depends on the level that earlier events left on the input stage's inner net between the dn and gb pMOS, from about 0.07 fJ to -0.12 fJ in the reviewer's runs, where the work order asks for agreement within 5 %.

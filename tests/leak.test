@@ -148,7 +148,7 @@ test leak-24 {a nodeset on a net that the netlist lacks stops the solve, where n
     set state [tidal::leak::parse_when $recipe !D&!GATE&Q]
     set copy [tidal::leak::instance missing tidal_dlhq_ll_1 [tidal::leak::ports $netlist tidal_dlhq_ll_1] $recipe $state {dn !D} 1.2]
     fails {tidal::leak::solve $dir resistors [tidal::spice::header [tidal::spice::corner tt] 25] [list $netlist] [list $copy] 1.2}
-} -match glob -result {fails: the nodeset names xmissing.xcell.dn, which the netlist lacks (see */leak.sp)}
+} -match glob -result {fails: the nodeset names xmissing.xcell.dn, which the netlist lacks (see */leak.log)}
 
 # the command's words
 

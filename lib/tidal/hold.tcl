@@ -74,8 +74,7 @@ proc tidal::hold::cases {recipe} {
     foreach edge {rise fall} {
         foreach data_slew $picked d {1 2} {
             foreach clock_slew $picked g {1 2} {
-                # the same window as the characteriser's
-                set far [expr {2.0 + ($data_slew + $clock_slew) / $tidal::char::ramp_share}]
+                set far [tidal::char::latch::far $data_slew $clock_slew]
                 dict set cases ${edge}_d${d}_g$g [dict create edge [expr {$edge eq "rise"}] \
                     data_slew $data_slew clock_slew $clock_slew far $far]
             }

@@ -23,6 +23,11 @@ namespace eval tidal::char::latch {
     variable quiet_steps 50
 }
 
+# how far from the clock edge a constraint search may look, in ns
+proc tidal::char::latch::far {data_slew clock_slew} {
+    return [expr {2.0 + ($data_slew + $clock_slew) / $tidal::char::ramp_share}]
+}
+
 proc tidal::char::latch_names {recipe} {
     return [list [dict get $recipe data] [dict get $recipe clock] [dict get $recipe output]]
 }
@@ -421,7 +426,7 @@ proc tidal::char::latch_constraints {sessionName recipe corner results} {
     foreach pair $order {
         lassign $pair data_slew clock_slew
         set point "constraint/[dict get $corner name]/$data=$data_slew/$clock=$clock_slew"
-        set far [expr {2.0 + ($data_slew + $clock_slew) / $tidal::char::ramp_share}]
+        set far [latch::far $data_slew $clock_slew]
 
         # the reference run: every case far from its limit, which must work
         set offsets [dict create]

@@ -219,10 +219,6 @@ proc tidal::leak::solve {dir title header includes instances vdd} {
     set deck [file join $dir leak.sp]
     tidal::write_file $deck [deck $title $header $includes $instances]
     set output [tidal::spice::batch $dir $deck]
-    # ngspice only warns of a nodeset on a net that the netlist lacks
-    if {[regexp -line {Nodeset on non-existent node - (\S+),} $output - node]} {
-        tidal::fail "the nodeset names $node, which the netlist lacks (see $deck)"
-    }
     set names {}
     foreach instance $instances {
         set name [dict get $instance name]

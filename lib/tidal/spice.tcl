@@ -37,6 +37,10 @@ proc tidal::spice::batch {dir deck} {
     if {[set line [tidal::char::solver_error $output]] ne ""} {
         tidal::fail "ngspice says '$line' (see $log)"
     }
+    # ngspice only warns of a nodeset on a net that the netlist lacks
+    if {[regexp -line {Nodeset on non-existent node - (\S+),} $output - node]} {
+        tidal::fail "the nodeset names $node, which the netlist lacks (see $log)"
+    }
     # the fallback leaves floating nodes where they happen to stop
     if {[string match "*Transient op finished*" $output]} {
         tidal::fail "the operating point converged only through a transient, so a node may be unsettled (see $log)"
