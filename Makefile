@@ -18,7 +18,7 @@ define timed
 	echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all cells extract char views unit simtest signoff test study $(CONFIGS)
+.PHONY: all cells extract char views unit simtest block block-twin signoff test study $(CONFIGS)
 
 all: cells
 
@@ -37,19 +37,28 @@ views:
 	tclsh tidal.tcl views $(CELLS)
 
 unit:
-	$(call timed,tclsh tests/all.tcl -notfile 'sim_*.test',unit tests)
+	$(call timed,tclsh tests/all.tcl -notfile 'sim_*.test routed.test',unit tests)
 
 # tests that simulate the extracted cells
 simtest: extract
 	$(call timed,tclsh tests/all.tcl -file 'sim_*.test',simulation tests)
 
-$(CONFIGS): char
+# the central block through OpenROAD-flow-scripts, then the block test on
+# its routed netlist
+block: char
+	$(call timed,tclsh tidal.tcl block && tclsh tests/all.tcl -file routed.test,block)
+
+# the block's kit twin for doc/block.rst, after `make block`; CI never runs it
+block-twin:
+	$(call timed,tclsh tidal.tcl block -twin,block twin)
+
+$(CONFIGS): block
 	$(call timed,signoff run signoff/$@.toml,$@ sign-off)
 
 signoff: $(CONFIGS)
 
-# unit tests, then build, extract, the simulation tests, char and both
-# sign-off runs, central first
+# unit tests, then build, extract, the simulation tests, char, the block and
+# both sign-off runs, central first
 test: unit
 	$(MAKE) --no-print-directory simtest signoff
 

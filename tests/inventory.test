@@ -67,6 +67,12 @@ test inventory-11 {a library row of an unknown kind is reported} -body {
     tidal::library::unaccounted [configurations] $rows
 } -result {{unknown pending row library:bench:compare_dlhq_ll_1}}
 
+test inventory-12 {a library:block row is left to the block test} -body {
+    set rows [tidal::library::pending [file join $::root signoff pending]]
+    dict set rows library:block:tidal_dlhq_ll_1 "not in the block yet, said wrongly"
+    tidal::library::unaccounted [configurations] $rows
+} -result {}
+
 test toml-1 {the configurations read} -body {
     dict get [tidal::library::configuration [file join $root signoff central.toml]] cells
 } -result tidal_dlhq_ll_1

@@ -256,6 +256,10 @@ proc tidal::library::unaccounted {configurations pending} {
         if {$scope ne "library"} {
             continue
         }
+        # library:block rows are judged by tests/routed.test, which reads the block
+        if {$kind eq "block"} {
+            continue
+        }
         if {$kind ni {cell fault row}} {
             lappend missing "unknown pending row $key"
             continue

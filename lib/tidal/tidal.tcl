@@ -16,7 +16,7 @@ namespace eval tidal {
         hold     {words tidal::hold::main     {-corner 1 -temp 1 -figure 0 -netlist 1 -header 1 -dir 1}
                   "-temp 27,125 CELL | -figure -netlist FILE -header FILE -dir DIR CELL   hold against the kit cell"}
         erclock  {later {} {} "-freq 200e6 tidal_erff_2   power-clock bench"}
-        block    {later {} {} "the OpenROAD block"}
+        block    {words tidal::block::main    {-twin 0} "[-twin]   the central block through OpenROAD-flow-scripts, or its kit twin"}
     }
     # the kit's files that the commands read
     variable kit_files {

@@ -1,0 +1,63 @@
+source [file join [file dirname [info script]] common.tcl]
+
+# The block test: it reads what `tclsh tidal.tcl block` left in
+# build/block/central, so make runs it after the block stage and the unit
+# stage leaves it out.
+
+set work [tidal::path build block central]
+set netlist [file join [tidal::block::results build/block/central] 6_final.v]
+set pending [tidal::library::pending [tidal::path signoff pending]]
+
+# the figures that the block command wrote
+proc figures {} {
+    set file [file join $::work report.txt]
+    if {![file readable $file]} {
+        error "$file is missing: run `tclsh tidal.tcl block` first"
+    }
+    set figures [dict create]
+    foreach line [split [string trim [tidal::read_file $file]] \n] {
+        if {[llength $line] == 2} {
+            dict set figures {*}$line
+        }
+    }
+    return $figures
+}
+
+test routed-1 {every row cell of central.toml is in the routed netlist or listed as library:block:CELL} -body {
+    set cells [dict get [tidal::library::configuration [tidal::path signoff central.toml]] cells]
+    tidal::block::absent $cells [tidal::block::census $netlist] $pending
+} -result {}
+
+test routed-2 {every row cell of tidalclock.toml, whose routed check reads this block, likewise} -body {
+    set cells [dict get [tidal::library::configuration [tidal::path signoff tidalclock.toml]] cells]
+    tidal::block::absent $cells [tidal::block::census $netlist] $pending
+} -result {}
+
+test routed-3 {the block holds no kit latch or clock gate, so the map files were used} -body {
+    tidal::block::kit_sequentials [tidal::block::census $netlist] [tidal::block::classes]
+} -result {}
+
+test routed-4 {the block's latch part is at least 32 of the library's latches} -body {
+    set counts [tidal::block::sequential_counts [tidal::block::census $netlist] [tidal::block::classes] library]
+    expr {[dict get $counts latch] >= 32}
+} -result 1
+
+test routed-5 {OpenSTA's leakage of the block is within 5 % of the Liberty's cell_leakage_power summed over its cells} -body {
+    set figures [figures]
+    set sta [dict get $figures leakage_uw]
+    set sum [dict get $figures liberty_leakage_uw]
+    list [expr {abs($sta - $sum) <= 0.05 * $sum}] [expr {$sum > 0}]
+} -result {1 1}
+
+test routed-6 {the report's Liberty sum is the sum over the routed netlist's cells} -body {
+    set counts [tidal::block::census $netlist]
+    set files [list [file join $::env(FLOW_HOME) $tidal::block::kit_lib] [tidal::path $tidal::block::library_lib]]
+    set sum [expr {[tidal::block::leakage_sum $counts $files] * 1e-6}]
+    expr {abs($sum - [dict get [figures] liberty_leakage_uw]) <= 1e-3 * $sum}
+} -result 1
+
+test routed-7 {a library:block row of a cell that is in the routed netlist is stale} -body {
+    tidal::block::stale $pending [tidal::block::census $netlist]
+} -result {}
+
+cleanupTests

@@ -6,10 +6,11 @@ The first cell, tidal_dlhq_ll_1, is drawn, passes the drawn checks of the sign-o
 
 ## Set-up
 
-The library needs Tcl with tcllib and make, and the kit ihp-sg13g2 in the folder that PDK_ROOT names:
+The library needs Tcl with tcllib and make, the kit ihp-sg13g2 in the folder that PDK_ROOT names, and for the block OpenROAD-flow-scripts in the folder that FLOW_HOME names:
 
     apt-get install -y tcl tcllib make
     export PDK_ROOT=/opt/pdk
+    export FLOW_HOME=/opt/orfs/flow
 
 The locked specification, signoff/central.limits.toml and signoff/tidalclock.limits.toml, is copied unchanged from the lock in the shared folder beside the project (shared/lock/signoff/). `signoff lock` compares the copies with that folder, and reports not applicable in a clone that has no shared folder beside it. A new lock is copied in with
 
@@ -27,6 +28,7 @@ The locked specification, signoff/central.limits.toml and signoff/tidalclock.lim
 | OpenSTA | sta 3.1.0 | reading back the Liberty |
 | Yosys | 0.69 | reading back the Liberty |
 | OpenROAD | 26Q2 | the block that routes the row cells |
+| OpenROAD-flow-scripts | the machine's copy in FLOW_HOME, which carries no version | the block's flow, platform ihp-sg13g2 |
 | netgen | 1.5.321 | LVS, run by `signoff` |
 | tclsh | 8.6.16 | the library's commands and tests |
 | tcllib | 2.0 (Debian 2.0+dfsg) | json for sign-off reports |
@@ -52,11 +54,33 @@ Every command runs from the project root and writes under build/, except `views`
 | `tclsh tidal.tcl hold -temp 27,125 CELL` | hold of a latch and of its nearest kit cell, both searched in the same transients, at the four pairs of the first and last constraint slew and for both D edges, at tt and ss (`-corner`) and each temperature asked for; prints both holds of each case, the cell's less the kit cell's, and the largest of these, which is negative when the cell's hold is earlier in every case, and writes the table to build/hold/CELL. With `-figure -netlist FILE -header FILE -dir DIR` it runs once at the header's temperature and supply and prints hold_excess_ns and each case's holds for the sign-off's bench hold_dlhq_ll_1 |
 | `tclsh tidal.tcl cells [-neighbours]` | lists the drawn cells, or their nearest kit cells |
 | `tclsh tidal.tcl template [-write]` | prints the row template read from sg13g2_inv_1, sg13g2_fill_1 and sg13g2_dlhq_1; -write rewrites magic/row.tcl |
-| `tclsh tidal.tcl erclock`, `block` | not built yet; they stop with a message |
+| `tclsh tidal.tcl block` | runs OpenROAD-flow-scripts on the central block (block/central/config.mk) from a clean build/block/central, one make call a step (synth, floorplan, place, cts, route, finish), each step's time printed, then OpenSTA on the routed netlist at tt; prints and writes build/block/central/report.txt: areas, counts, buffered latch outputs, leakage and total power, worst slacks and the Liberty sum of leakage |
+| `tclsh tidal.tcl block -twin` | the same for the kit twin (block/central/twin.mk) in build/block/twin, after `block`; fails unless the twin holds as many kit latches and clock gates as the block holds of the library's |
+| `tclsh tidal.tcl erclock` | not built yet; it stops with a message |
 
 CELL may be `all`, the drawn cells, which are the cells of the library that have a layout script. A cell that is not in the library, an unknown option, an unset PDK_ROOT or a kit other than ihp-sg13g2 (`-kit NAME` before the command) stops a command with a message and exit status 1. `build` removes the cell's old outputs first, so a failed build leaves none of them.
 
 The committed views are changed only by `make views` (or `tclsh tidal.tcl views`), which is run after `make char` when a cell's layout or timing has changed, and its diff is committed with the change. CI never runs it, so the sign-off's rebuilt check compares the committed views with the ones that CI has just built.
+
+## Blocks
+
+A block team takes the library into its own OpenROAD-flow-scripts design for the ihp-sg13g2 platform with these lines of its config.mk, taken from block/central/config.mk (TIDAL_ROOT names the library's folder):
+
+    export ADDITIONAL_LEFS = $(TIDAL_ROOT)/views/lef/tidal_dlhq_ll_1.lef
+    export ADDITIONAL_GDS = $(TIDAL_ROOT)/build/gds/tidal_dlhq_ll_1.gds
+    export ADDITIONAL_TYP_LIBS = $(TIDAL_ROOT)/views/lib/tidalclock_tt.lib
+    export ADDITIONAL_SLOW_LIBS = $(TIDAL_ROOT)/views/lib/tidalclock_ss.lib
+    override export LATCH_MAP_FILE = $(TIDAL_ROOT)/views/flow/cells_latch.v
+    override export CLKGATE_MAP_FILE = $(TIDAL_ROOT)/views/flow/cells_clkgate.v
+    export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+The platform has traps that fail silently:
+
+- It builds its Liberty lists from ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS, and ignores ADDITIONAL_LIBS. The library has Liberty for tt and ss only, so ADDITIONAL_FAST_LIBS stays empty; the flow's own steps read the typical list.
+- It assigns LATCH_MAP_FILE and CLKGATE_MAP_FILE after it reads the design's configuration, so a map file set without `override` is replaced. A lost latch map turns every latch into the kit's sg13g2_dlhq_1 or sg13g2_dllrq_1. A lost clock-gate map removes the gate: the platform's map gives sg13g2_lgcp_1 only under `ifdef OPENROAD_CLKGATE`, which nothing in the flow defines, and a plain wire otherwise, so every flip-flop behind the gate is clocked on every cycle and neither timing nor LVS shows it.
+- Decap cells among the fill cells broke M1.b in an earlier run of the flow (a sg13g2_decap_4 0.165 um from a via on a kit cell's edge pin, against 0.18 um), so FILL_CELLS names the kit's fill cells only.
+
+The library's latch map gives tidal_dlhq_ll_1 for a latch open while its enable is high, and the same cell behind a kit sg13g2_inv_1 for one open while its enable is low, until tidal_dllq_ll_1 is drawn. Like the platform's map, it maps plain latches only. The clock-gate map instantiates tidal_icg_ll_2 with no `ifdef`; that cell is not drawn yet (signoff/pending), so a design that instantiates OPENROAD_CLKGATE with this map stops in synthesis until it is. The GDS is the one that `tclsh tidal.tcl build` draws into build/gds; the library commits none. `tests/block.test` checks a configuration for ADDITIONAL_LIBS and for a map file set without `override` (`tidal::block::config_faults`), and doc/block.rst sets the central block beside its kit twin.
 
 ## Tests
 
@@ -64,21 +88,24 @@ The committed views are changed only by `make views` (or `tclsh tidal.tcl views`
 
 stops with one line when PDK_ROOT is unset or holds no ihp-sg13g2, and otherwise runs these stages in order, stopping at the first that fails:
 
-1. the tcltest suite in tests/, less the files named sim_*.test,
+1. the tcltest suite in tests/, less the files named sim_*.test and routed.test,
 2. `tclsh tidal.tcl build` for every drawn cell,
 3. `signoff extract signoff/central.toml` for the same cells and their nearest kit cells,
 4. the simulation tests, tests/sim_*.test, which run ngspice and `signoff sim` on the extracted netlists,
 5. `tclsh tidal.tcl char -corner tt,ss` for the drawn cells,
-6. `signoff run signoff/central.toml`, whole,
-7. `signoff run signoff/tidalclock.toml`, whole.
+6. `tclsh tidal.tcl block`, then the block test, tests/routed.test, on its routed netlist,
+7. `signoff run signoff/central.toml`, whole,
+8. `signoff run signoff/tidalclock.toml`, whole.
 
-Each stage prints its time. `make` alone builds the cells, and every target takes its cells from `tclsh tidal.tcl cells`. CI runs .ci/run, which installs what is missing, calls `make test` and prints signoff/pending. `make study` runs compare_dlhq_ll_1 and hold_dlhq_ll_1 on the schematic netlist of each candidate of the latch's sizing study and of the chosen schematic, in copies of the project under build/study (doc/leakage_study.rst, section tidal_dlhq_ll_1); it takes about half an hour and is not part of the tests.
+Each stage prints its time. `make` alone builds the cells, and every target takes its cells from `tclsh tidal.tcl cells`. CI runs .ci/run, which installs what is missing, calls `make test` and prints signoff/pending. `make study` runs compare_dlhq_ll_1 and hold_dlhq_ll_1 on the schematic netlist of each candidate of the latch's sizing study and of the chosen schematic, in copies of the project under build/study (doc/leakage_study.rst, section tidal_dlhq_ll_1); it takes about half an hour and is not part of the tests. `make block-twin` runs the block's kit twin after `make block` (doc/block.rst); it is not part of the tests either.
 
 ## Layout
 
 | path | content |
 |---|---|
 | cells/CELL/ | schematic, symbol, layout script and recipe of each cell, and for the latch the candidate netlists of its sizing study in study/ |
+| block/central/ | the central block: RTL, SDC, the flow configuration and its kit twin's |
+| views/flow/ | the Yosys map files that give block teams the library's latches and clock gate |
 | magic/ | the Magic side: row template reader, generated row constants (magic/row.tcl), layout helpers |
 | lib/tidal/ | the Tcl package behind tidal.tcl |
 | views/lef/ | LEF from `build`, committed by `views` |
