@@ -18,7 +18,7 @@ define timed
 	echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all cells extract char views unit simtest block block-twin signoff test study $(CONFIGS)
+.PHONY: all cells extract char views unit simtest block block-twin block-picture signoff test study $(CONFIGS)
 
 all: cells
 
@@ -51,6 +51,12 @@ block: char
 # the block's kit twin for doc/block.rst, after `make block`; CI never runs it
 block-twin:
 	$(call timed,tclsh tidal.tcl block -twin,block twin)
+
+# doc/block.png, the routed block as the flow's finish step draws it, made
+# smaller with ImageMagick for the repository; after `make block`
+block-picture:
+	convert build/block/central/reports/ihp-sg13g2/central/base/final_routing.webp.png \
+	    -resize 480x480 -colors 32 doc/block.png
 
 $(CONFIGS): block
 	$(call timed,signoff run signoff/$@.toml,$@ sign-off)

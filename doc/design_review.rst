@@ -26,7 +26,7 @@ Three reviewers worked through the architecture before any cell was drawn and fo
      - Follow-pin rails drawn for tidal_dh rows as if they were single rows put VDD where the double-height cells and the rows have VSS.
      - high
      - The follow-pin rails come from the CoreSite rows alone.
-     - Not built yet: the block and its rail test are on signoff/pending.
+     - Not built yet. The central block is built and routed (doc/block.rst), but it has no tidal_dh row until tidal_erff_2 is drawn, so its rail test is on signoff/pending as library:block:metal1_rails.
    * - 4
      - A constraint searched for by a 10 % growth of clock-to-output delay has no output edge when a latch closes, misses a shortened clock gate pulse, and a coarse bracket near zero still works 30 % short of the value.
      - high
@@ -311,7 +311,7 @@ The architecture's review of its third turn (Design review of the architecture, 
      - tidal_dllq_ll_1 comes after the first release, while CI routes the block before the second group is built. A block that maps negative latches to it has no GDS for them, a block test of every row cell fails, or tidalclock.toml signs off cells that were never routed.
      - high
      - Two blocks. The central block serves signoff/central.toml after the central cells' char, and the library block serves signoff/tidalclock.toml after the second group's. Each block test takes its cells from the configuration that it serves.
-     - Not built yet: the central block is on signoff/pending as central:routed and tidalclock:routed.
+     - The central block (block/central, doc/block.rst) runs after char and before the central sign-off, and the routed check of both configurations reads it until the library block exists. tests/routed.test fails when a row cell of signoff/central.toml or signoff/tidalclock.toml is neither in the routed netlist nor listed as library:block:CELL; tests/block.test plants the absent cell, the pending row and a stale row. The library block waits for the second group.
    * - 49
      - On two cores char runs at about 0.9 s a transient, not 0.2 s, so the central cells' char, the block and two sign-off runs that repeat each other reach the hour.
      - high
@@ -331,7 +331,7 @@ The architecture's review of its third turn (Design review of the architecture, 
      - The platform's clock-gate map gives sg13g2_lgcp_1 only under ``ifdef OPENROAD_CLKGATE``, which nothing defines, and a wire otherwise, so a block whose map was replaced has no clock gate, and neither STA nor LVS sees it.
      - medium
      - The library's clock-gate map has no ``ifdef``, the twin defines OPENROAD_CLKGATE through VERILOG_DEFINES, ``make block-twin`` fails unless the counts of kit latches and clock gates equal the block's counts of the library's, and the README says that a lost override removes the gate.
-     - Not built yet: the block, its twin and tidal_icg_ll_2 are on signoff/pending.
+     - views/flow/cells_clkgate.v instantiates tidal_icg_ll_2 with no ``ifdef`` (block-24 in tests/block.test; block-25 shows the platform's map giving a wire without the define and sg13g2_lgcp_1 with it). block/central/twin.mk sets ``VERILOG_DEFINES = -DOPENROAD_CLKGATE``, ``tclsh tidal.tcl block -twin`` (``make block-twin``) fails unless the twin's counts equal the block's (block-11: a latch more, a latch fewer, a gate missing and a gate too many), and tests/block.test fails a configuration that sets a map file without ``override`` (block-19). The README's section Blocks says that a lost override removes the gate. tidal_icg_ll_2 is not drawn yet, so neither block holds a clock gate and the count of gates is 0 against 0.
 
 Review of the latch's redesign
 ------------------------------

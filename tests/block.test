@@ -25,7 +25,7 @@ proc yosys_cells {script} {
 
 # netlist
 
-test block-1 {a routed netlist's instances are counted by cell, escaped names and comments read} -body {
+test block-1 {a routed netlist's instances are counted by cell, with escaped names, comments and attributes} -body {
     netlist block_netlist.v
 } -result {tidal_dlhq_ll_1 2 sg13g2_buf_1 2 sg13g2_inv_1 1 sg13g2_dlhq_1 1}
 

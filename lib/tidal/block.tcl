@@ -94,6 +94,7 @@ proc tidal::block::instances {file} {
     }
     set text [regsub -all {/\*.*?\*/} [tidal::read_file $file] ""]
     set text [regsub -all -line {//.*$} $text ""]
+    set text [regsub -all {\(\*.*?\*\)} $text ""]
     set modules [regexp -all {(^|\s)module\s} $text]
     if {$modules != 1 || ![regexp {\sendmodule\s*$} $text]} {
         tidal::fail "$file: not one whole module"

@@ -2,7 +2,7 @@
 module small (clk,
     d,
     q);
- input clk;
+ (* src = "small.v:2.11-2.14" *) input clk;
  input d;
  output q;
 

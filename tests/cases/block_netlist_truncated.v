@@ -2,7 +2,7 @@
 module small (clk,
     d,
     q);
- input clk;
+ (* src = "small.v:2.11-2.14" *) input clk;
  input d;
  output q;
 
@@ -20,3 +20,5 @@ module small (clk,
     .X(net1));
  tidal_dlhq_ll_1 second (.D(net1),
     .GATE(clk),
+    .Q(_1_));
+ sg13g2_inv_1 _2_ (.A(_1_),

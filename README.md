@@ -2,7 +2,7 @@
 
 tidalclock is a library of clocking cells for IHP SG13G2 that abut and route with sg13g2_stdcell: low-standby-leakage latches, clock gates and clock muxes, and a double-height energy-recovering flip-flop clocked by a sinusoidal power-clock. Each cell is an xschem schematic on the kit's sg13_lv_nmos and sg13_lv_pmos symbols and a Magic Tcl script that draws its layout on a row template read from the kit's own cells.
 
-The first cell, tidal_dlhq_ll_1, is drawn, passes the drawn checks of the sign-off, and has Liberty and Verilog views that the sign-off's logic, liberty and arcs checks pass at tt and ss (doc/tidal_dlhq_ll_1.rst, doc/characterisation.rst). It is a drop-in for sg13g2_dlhq_1: its worst-state leakage is at most 0.46 of the kit latch's and its worst arc delay at most 1.86 times the kit latch's over the nine compare points, within the specification's 0.5 and 2.0, its Liberty allows the kit's 0.3 pF, and its hold is within 0.05 ns of the kit latch's (doc/datasheet.rst, doc/leakage_study.rst). The cells, figures and faults that are not built yet or not met are listed in signoff/pending.
+The first cell, tidal_dlhq_ll_1, is drawn, passes the drawn checks of the sign-off, and has Liberty and Verilog views that the sign-off's logic, liberty and arcs checks pass at tt and ss (doc/tidal_dlhq_ll_1.rst, doc/characterisation.rst). It is a drop-in for sg13g2_dlhq_1: its worst-state leakage is at most 0.46 of the kit latch's and its worst arc delay at most 1.86 times the kit latch's over the nine compare points, within the specification's 0.5 and 2.0, its Liberty allows the kit's 0.3 pF, and its hold is within 0.05 ns of the kit latch's (doc/datasheet.rst, doc/leakage_study.rst). Every CI run places and routes the latch beside kit cells in the central block through OpenROAD-flow-scripts, where the sign-off's routed check passes (doc/block.rst), and block teams take the library through the map files in views/flow/ (section Blocks). The cells, figures and faults that are not built yet or not met are listed in signoff/pending.
 
 ## Set-up
 
