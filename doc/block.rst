@@ -87,6 +87,6 @@ The twin, block/central/twin.mk, is the same RTL and constraints with the platfo
 
 The worst setup slack is 0 in both, because the paths into the latches borrow time from the open phase; the slack to an output port is the setup figure that says how much room the block has. The cells that the flow adds are port buffers, clock-tree buffers and repair buffers; a latch output counts as buffered when a kit buffer loads its net.
 
-The block leaks 9.2 % less than its twin. Its 44 latches leak 6.5 nW against the kit latches' 16.6 nW in OpenSTA's report (the sequential group), 0.39 of them, but the 553 kit logic cells and the clock-tree buffers leak about 89 nW in both, so the whole block gains little. The block's leakage is compared once with a second method: the sum of each cell's cell_leakage_power over the routed netlist's counts is 94.6 nW, 1.0 % below OpenSTA's 95.5 nW, which weighs each Liberty's state-dependent entries by its default state probabilities (routed-5 and routed-6 in tests/routed.test hold the two within 5 %).
+The block leaks 9.2 % less than its twin. Its 44 latches leak 6.5 nW against the kit latches' 16.6 nW in OpenSTA's report (the sequential group), 0.39 of them, but the 553 kit logic cells and the clock-tree buffers leak about 89 nW in both, so the whole block gains little. The block's leakage is compared once with a second method: the sum of each cell's cell_leakage_power over the routed netlist's counts is 94.6 nW, 1.0 % below OpenSTA's 95.5 nW, which weighs each Liberty's state-dependent entries by its default state probabilities (routed-5 in tests/routed.test holds the two within 5 %, and routed-6 sums the netlist again).
 
 The total power is not a like-for-like figure. OpenSTA gives the latches' sequential group 170 uW in the block and 505 uW in the twin, most of it the internal power of GATE, and it weighs each internal_power entry of an input pin by the probability of its ``when`` condition, an entry without one at 1. The kit's Liberty gives GATE one entry under ``!D * !Q`` and one with no condition, with the same values, so OpenSTA counts 1.25 times its per-edge energy. The library's Liberty gives GATE two entries, under ``!D&!Q`` and ``D&Q`` (a GATE edge with D unlike Q moves Q, and that energy is in the GATE to Q arc), so OpenSTA counts 0.5 times. Per edge the library's GATE energies are 4.4 fJ rising and 5.8 fJ falling at an input slew of 0.0186 ns against the kit's 8.3 and 14.8 fJ. The Liberty's GATE entries do not cover the states with D unlike Q, and that is left to the characteriser; until then the block's total power against the twin's is read with this weighting in mind.

@@ -60,7 +60,7 @@ test block-7 {a row cell in the netlist passes, one absent fails unless pending 
         [tidal::block::absent {tidal_icg_ll_2} $counts {library:cell:tidal_icg_ll_2 {not drawn yet}}]
 } -result {{} {{tidal_icg_ll_2 is not in the routed netlist and has no pending row library:block:tidal_icg_ll_2}} {} {{tidal_icg_ll_2 is not in the routed netlist and has no pending row library:block:tidal_icg_ll_2}}}
 
-test block-27 {a library:block row of a cell in the netlist is stale, one of a cell absent is not} -body {
+test block-8 {a library:block row of a cell in the netlist is stale, one of a cell absent is not} -body {
     set counts [netlist block_netlist.v]
     list [tidal::block::stale {library:block:tidal_dlhq_ll_1 {not yet}} $counts] \
         [tidal::block::stale {library:block:tidal_icg_ll_2 {not yet} library:cell:tidal_dlhq_ll_1 {drawn}} $counts]
@@ -68,24 +68,24 @@ test block-27 {a library:block row of a cell in the netlist is stale, one of a c
 
 # sequential cells
 
-test block-8 {the kit's latches and clock gates and the library's latch are read from the Liberty files} -body {
+test block-9 {the kit's latches and clock gates and the library's latch are read from the Liberty files} -body {
     set classes [tidal::block::classes]
     list [dict get $classes sg13g2_dlhq_1] [dict get $classes sg13g2_dllrq_1] \
         [dict get $classes sg13g2_lgcp_1] [dict get $classes tidal_dlhq_ll_1] \
         [dict exists $classes sg13g2_dfrbpq_1] [dict exists $classes sg13g2_dlygate4sd1_1]
 } -result {{kit latch} {kit latch} {kit gate} {library latch} 0 0}
 
-test block-9 {a clock gate is a gate although it holds a latch group} -body {
+test block-10 {a clock gate is a gate although it holds a latch group} -body {
     tidal::block::sequentials [case_file block_leakage.lib]
 } -result {costly latch gate gate}
 
-test block-10 {a kit latch in the block is a lost map file} -body {
+test block-11 {a kit latch in the block is a lost map file} -body {
     set classes [tidal::block::classes]
     list [tidal::block::kit_sequentials [netlist block_netlist.v] $classes] \
         [tidal::block::kit_sequentials {tidal_dlhq_ll_1 2 sg13g2_buf_1 2} $classes]
 } -result {{{1 of the kit's sg13g2_dlhq_1: a map file of the library was not used}} {}}
 
-test block-11 {the twin matches with equal counts and fails with one more or one less, latches and gates} -body {
+test block-12 {the twin matches with equal counts and fails with one more or one less, latches and gates} -body {
     set classes {tidal_dlhq_ll_1 {library latch} tidal_icg_ll_2 {library gate}
                  sg13g2_dlhq_1 {kit latch} sg13g2_dllrq_1 {kit latch} sg13g2_lgcp_1 {kit gate}}
     set block {tidal_dlhq_ll_1 44 tidal_icg_ll_2 1 sg13g2_inv_1 30}
@@ -96,56 +96,72 @@ test block-11 {the twin matches with equal counts and fails with one more or one
         [tidal::block::twin_mismatch {tidal_dlhq_ll_1 44} {sg13g2_dlhq_1 28 sg13g2_dllrq_1 16 sg13g2_lgcp_1 1} $classes]
 } -result {{} {{the twin has 45 kit latches, the block 44 of the library's}} {{the twin has 43 kit latches, the block 44 of the library's}} {{the twin has 0 kit clock gates, the block 1 of the library's}} {{the twin has 1 kit clock gates, the block 0 of the library's}}}
 
-test block-12 {a latch output counts once when a kit buffer loads it} -body {
+test block-13 {a latch output counts once when a kit buffer loads it} -body {
     tidal::block::buffered [tidal::block::instances [case_file block_netlist.v]] {tidal_dlhq_ll_1}
 } -result 1
 
 # figures
 
-test block-13 {the Liberty leakage is the count-weighted sum of cell_leakage_power} -body {
+test block-14 {the Liberty leakage is the count-weighted sum of cell_leakage_power} -body {
     tidal::block::leakage_sum {cheap 3 costly 2} [list [case_file block_leakage.lib]]
 } -result 431.5
 
-test block-14 {a cell with no leakage entry, or a garbled one, fails} -body {
+test block-15 {a cell with no leakage entry, or a garbled one, fails} -body {
     list [fails {tidal::block::leakage_sum {cheap 1 other 1} [list [case_file block_leakage.lib]]}] \
         [fails {tidal::block::leakage_sum {cheap 1} [list [case_file block_leakage_garbled.lib]]}]
 } -match glob -result {{fails: no cell_leakage_power for other} {fails: *block_leakage_garbled.lib: cell_leakage_power of costly is 'n/a'}}
 
-test block-15 {OpenSTA's power in uW and its worst slacks are read} -body {
+test block-16 {OpenSTA's power in uW and its worst slacks are read} -body {
     set figures [tidal::block::sta_figures [tidal::read_file [case_file block_sta.txt]]]
     list [format %.5f [dict get $figures leakage_uw]] [format %.2f [dict get $figures total_uw]] \
         [dict get $figures setup_ns] [dict get $figures hold_ns] [dict get $figures output_setup_ns]
 } -result {0.09549 1097.65 0.0312 -0.5155 0.8791}
 
-test block-16 {OpenSTA output with no Total line, no hold slack, no output path or a garbled figure fails} -body {
+test block-17 {OpenSTA output with no Total line, no hold slack, no output path or a garbled figure fails} -body {
     lmap name {block_sta_no_total.txt block_sta_no_hold.txt block_sta_no_output.txt block_sta_garbled.txt} {
         fails {tidal::block::sta_figures [tidal::read_file [case_file $name]]}
     }
 } -result {{fails: OpenSTA printed no Total line of report_power} {fails: OpenSTA printed no worst slack} {fails: OpenSTA printed no path to an output} {fails: OpenSTA printed 'nan' for a figure}}
 
-test block-17 {the die's area from the DEF, and a DEF with none fails} -body {
+test block-18 {the die's area from the DEF, and a DEF with none fails} -body {
     list [format %.1f [tidal::block::die_area [case_file block_die.def]]] \
         [fails {tidal::block::die_area [case_file block_netlist.v]}]
 } -match glob -result {32118.0 {fails: *block_netlist.v has no UNITS or DIEAREA}}
 
+test block-19 {fewer library latches than the floor fail, kit latches do not count} -body {
+    set classes {tidal_dlhq_ll_1 {library latch} sg13g2_dlhq_1 {kit latch}}
+    list [tidal::block::too_few_latches {tidal_dlhq_ll_1 32} $classes 32] \
+        [tidal::block::too_few_latches {tidal_dlhq_ll_1 31} $classes 32] \
+        [tidal::block::too_few_latches {tidal_dlhq_ll_1 31 sg13g2_dlhq_1 40} $classes 32]
+} -result {{} {{31 of the library's latches, fewer than 32}} {{31 of the library's latches, fewer than 32}}}
+
+test block-20 {OpenSTA's leakage just inside 5 % of the Liberty sum passes, just past it fails, above and below} -body {
+    list [tidal::block::leakage_mismatch 104.9 100 0.05] [tidal::block::leakage_mismatch 105.1 100 0.05] \
+        [tidal::block::leakage_mismatch 95.1 100 0.05] [tidal::block::leakage_mismatch 94.9 100 0.05]
+} -result {{} {{OpenSTA's leakage 105.1 uW is 5.1 % from the Liberty sum 100 uW}} {} {{OpenSTA's leakage 94.9 uW is -5.1 % from the Liberty sum 100 uW}}}
+
+test block-21 {a leakage figure that is no number, or a sum of 0, cannot be compared} -body {
+    list [tidal::block::leakage_mismatch nan 100 0.05] [tidal::block::leakage_mismatch 0.1 0 0.05]
+} -result {{{leakage figures 'nan' and '100' cannot be compared}} {{leakage figures '0.1' and '0' cannot be compared}}}
+
 # the flow configuration
 
-test block-18 {the central block's configuration and its twin's keep the platform's traps} -body {
+test block-22 {the central block's configuration and its twin's keep the platform's traps} -body {
     list [tidal::block::config_faults [tidal::path block central config.mk]] \
         [tidal::block::config_faults [tidal::path block central twin.mk]]
 } -result {{} {}}
 
-test block-19 {ADDITIONAL_LIBS, or a map file assigned without override, fails; a comment does not} -body {
+test block-23 {ADDITIONAL_LIBS, or a map file assigned without override, fails; a comment does not} -body {
     lmap name {block_config_additional_libs.mk block_config_plain_map.mk block_config_plain_clkgate.mk} {
         lmap problem [tidal::block::config_faults [case_file $name]] {file tail $problem}
     }
 } -result {{{block_config_additional_libs.mk:3: ADDITIONAL_LIBS is ignored by the platform; use ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS}} {{block_config_plain_map.mk:4: LATCH_MAP_FILE is assigned without override, so the platform's map replaces it}} {{block_config_plain_clkgate.mk:5: CLKGATE_MAP_FILE is assigned without override, so the platform's map replaces it}}}
 
-test block-20 {a missing configuration fails} -body {
+test block-24 {a missing configuration fails} -body {
     fails {tidal::block::config_faults [case_file block_absent.mk]}
 } -match glob -result {fails: *block_absent.mk is missing}
 
-test block-21 {the central block's configuration takes the library's views and maps} -body {
+test block-25 {the central block's configuration takes the library's views and maps} -body {
     set text [tidal::read_file [tidal::path block central config.mk]]
     lmap pattern {
         {^override export LATCH_MAP_FILE = \$\(TIDAL_ROOT\)/views/flow/cells_latch.v$}
@@ -159,19 +175,19 @@ test block-21 {the central block's configuration takes the library's views and m
 
 # the map files
 
-test block-22 {the library's latch map gives tidal_dlhq_ll_1 for both latches and no kit latch} -body {
+test block-26 {the library's latch map gives tidal_dlhq_ll_1 for both latches and no kit latch} -body {
     yosys_cells "read_verilog [case_file block_latches.v]; synth -top latches -flatten; techmap -map [tidal::path views flow cells_latch.v]; hierarchy -check"
 } -result {sg13g2_inv_1 1 tidal_dlhq_ll_1 2}
 
-test block-23 {the platform's latch map gives the kit's latches, the trap that the override avoids} -body {
+test block-27 {the platform's latch map gives the kit's latches, the trap that the override avoids} -body {
     yosys_cells "read_verilog [case_file block_latches.v]; synth -top latches -flatten; techmap -map [file join $::env(FLOW_HOME) platforms ihp-sg13g2 cells_latch.v]; hierarchy -check"
 } -result {sg13g2_dlhq_1 1 sg13g2_dllrq_1 1}
 
-test block-24 {the library's clock-gate map gives tidal_icg_ll_2 with no define} -body {
+test block-28 {the library's clock-gate map gives tidal_icg_ll_2 with no define} -body {
     yosys_cells "read_verilog [case_file block_clkgate.v] [tidal::path views flow cells_clkgate.v]; synth -top gated -flatten"
 } -result {{$_DFF_P_} 1 {$scopeinfo} 1 tidal_icg_ll_2 1}
 
-test block-25 {the platform's clock-gate map is a wire unless OPENROAD_CLKGATE is defined} -body {
+test block-29 {the platform's clock-gate map is a wire unless OPENROAD_CLKGATE is defined} -body {
     set map [file join $::env(FLOW_HOME) platforms ihp-sg13g2 cells_clkgate.v]
     list [yosys_cells "read_verilog [case_file block_clkgate.v] $map; synth -top gated -flatten"] \
         [yosys_cells "read_verilog -DOPENROAD_CLKGATE [case_file block_clkgate.v] $map; synth -top gated -flatten"]
@@ -179,8 +195,9 @@ test block-25 {the platform's clock-gate map is a wire unless OPENROAD_CLKGATE i
 
 # the command
 
-test block-26 {block takes no cell and stops without FLOW_HOME} -body {
-    list [tidal_run {} block tidal_dlhq_ll_1] [tidal_run {FLOW_HOME -unset} block]
-} -result {{1 {tidal: block takes no cell, not 'tidal_dlhq_ll_1'}} {1 {tidal: FLOW_HOME is not set; it must name OpenROAD-flow-scripts' flow folder}}}
+test block-30 {block takes no cell and stops without FLOW_HOME} -body {
+    list [tidal_run {} block tidal_dlhq_ll_1] [tidal_run {FLOW_HOME -unset} block] \
+        [tidal_run {FLOW_HOME /nonexistent/flow} block]
+} -result {{1 {tidal: block takes no cell, not 'tidal_dlhq_ll_1'}} {1 {tidal: FLOW_HOME is not set; it must name OpenROAD-flow-scripts' flow folder}} {1 {tidal: FLOW_HOME=/nonexistent/flow has no Makefile}}}
 
 cleanupTests

@@ -38,16 +38,13 @@ test routed-3 {the block holds no kit latch or clock gate, so the map files were
 } -result {}
 
 test routed-4 {the block's latch part is at least 32 of the library's latches} -body {
-    set counts [tidal::block::sequential_counts [tidal::block::census $netlist] [tidal::block::classes] library]
-    expr {[dict get $counts latch] >= 32}
-} -result 1
+    tidal::block::too_few_latches [tidal::block::census $netlist] [tidal::block::classes] 32
+} -result {}
 
 test routed-5 {OpenSTA's leakage of the block is within 5 % of the Liberty's cell_leakage_power summed over its cells} -body {
     set figures [figures]
-    set sta [dict get $figures leakage_uw]
-    set sum [dict get $figures liberty_leakage_uw]
-    list [expr {abs($sta - $sum) <= 0.05 * $sum}] [expr {$sum > 0}]
-} -result {1 1}
+    tidal::block::leakage_mismatch [dict get $figures leakage_uw] [dict get $figures liberty_leakage_uw] 0.05
+} -result {}
 
 test routed-6 {the report's Liberty sum is the sum over the routed netlist's cells} -body {
     set counts [tidal::block::census $netlist]

@@ -413,3 +413,25 @@ proc tidal::block::stale {pending counts} {
     }
     return $problems
 }
+
+# The block's latch part must be large enough for a real placement.
+proc tidal::block::too_few_latches {counts classes floor} {
+    set count [dict get [sequential_counts $counts $classes library] latch]
+    if {$count < $floor} {
+        return [list "$count of the library's latches, fewer than $floor"]
+    }
+    return {}
+}
+
+# OpenSTA's leakage against the Liberty sum, both in uW, within a share of
+# the sum
+proc tidal::block::leakage_mismatch {sta sum share} {
+    if {![is_number $sta] || ![is_number $sum] || $sum <= 0} {
+        return [list "leakage figures '$sta' and '$sum' cannot be compared"]
+    }
+    if {abs($sta - $sum) > $share * $sum} {
+        return [list [format "OpenSTA's leakage %.4g uW is %.1f %% from the Liberty sum %.4g uW" \
+            $sta [expr {100.0 * ($sta - $sum) / $sum}] $sum]]
+    }
+    return {}
+}
