@@ -30,7 +30,7 @@ The picture is the flow's own, final_routing.webp.png of the finish step, made s
 The flow's time
 ---------------
 
-``tclsh tidal.tcl block`` prints each step's time. In the CI run of commit 15f7ee3 on eight cores: synth 10 s, floorplan 12 s, place 19 s, cts 14 s, route 346 s and finish 18 s, 419 s in all (421 s for the stage with the block test). Routing is mostly pin access, which the flow runs twice (about two minutes each with two threads).
+``tclsh tidal.tcl block`` prints each step's time. In the CI run of commit 15f7ee3 on eight cores: synth 10 s, floorplan 12 s, place 19 s, cts 14 s, route 346 s and finish 18 s, 419 s in all (421 s for the stage with the block test). More than half of the route step is pin access, which the flow runs twice, once for global and once for detailed routing (99 s and 90 s in that run).
 
 Beside the twin
 ---------------
@@ -90,3 +90,8 @@ The worst setup slack is 0 in both, because the paths into the latches borrow ti
 The block leaks 9.2 % less than its twin. Its 44 latches leak 6.5 nW against the kit latches' 16.6 nW in OpenSTA's report (the sequential group), 0.39 of them, but the 553 kit logic cells and the clock-tree buffers leak about 89 nW in both, so the whole block gains little. The block's leakage is compared once with a second method: the sum of each cell's cell_leakage_power over the routed netlist's counts is 94.6 nW, 1.0 % below OpenSTA's 95.5 nW, which weighs each Liberty's state-dependent entries by its default state probabilities (routed-5 in tests/routed.test holds the two within 5 %, and routed-6 sums the netlist again).
 
 The total power is not a like-for-like figure. OpenSTA gives the latches' sequential group 170 uW in the block and 505 uW in the twin, most of it the internal power of GATE, and it weighs each internal_power entry of an input pin by the probability of its ``when`` condition, an entry without one at 1. The kit's Liberty gives GATE one entry under ``!D * !Q`` and one with no condition, with the same values, so OpenSTA counts 1.25 times its per-edge energy. The library's Liberty gives GATE two entries, under ``!D&!Q`` and ``D&Q`` (a GATE edge with D unlike Q moves Q, and that energy is in the GATE to Q arc), so OpenSTA counts 0.5 times. Per edge the library's GATE energies are 4.4 fJ rising and 5.8 fJ falling at an input slew of 0.0186 ns against the kit's 8.3 and 14.8 fJ. The Liberty's GATE entries do not cover the states with D unlike Q, and that is left to the characteriser; until then the block's total power against the twin's is read with this weighting in mind.
+
+CI time
+-------
+
+The block stage runs the flow with its own two threads whatever the machine has. The whole .ci/run of commit 15f7ee3 on a fresh clone took 1455 s on eight cores, of which the block stage took 421 s, and that of commit 093bfab held to two cores (``taskset -c 0,1``) took 2000 s, of which the block stage took 444 s, against the 60 minutes that the specification gives CI.

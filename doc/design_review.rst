@@ -316,7 +316,7 @@ The architecture's review of its third turn (Design review of the architecture, 
      - On two cores char runs at about 0.9 s a transient, not 0.2 s, so the central cells' char, the block and two sign-off runs that repeat each other reach the hour.
      - high
      - The budget is planned for two cores from measured figures, the whole CI run is timed on two cores at each landing that adds a cell or a block, hold searches drive both latches in the same transients, and tidalclock.toml drops the central cells once the second group has a cell.
-     - ``char`` prints its transients and seconds (229 at tt and 235 at ss for the latch at commit a8a664c). hold_dlhq_ll_1 steps the searches of both latches and all eight cases together, one transient a round, and prints its count (12 to 14 a run, doc/characterisation.rst, section Hold bench). The whole .ci/run of commit 5612121 on a fresh clone took 1032 s on eight cores and 1670 s held to two (``taskset -c 0,1``), of which char took 300 and 277 s, the simulation tests 304 and 335 s, and the two sign-off runs 410 and 1035 s. The timing with the block comes with the block.
+     - ``char`` prints its transients and seconds (229 at tt and 235 at ss for the latch at commit a8a664c). hold_dlhq_ll_1 steps the searches of both latches and all eight cases together, one transient a round, and prints its count (12 to 14 a run, doc/characterisation.rst, section Hold bench). The whole .ci/run of commit 5612121 on a fresh clone took 1032 s on eight cores and 1670 s held to two (``taskset -c 0,1``), of which char took 300 and 277 s, the simulation tests 304 and 335 s, and the two sign-off runs 410 and 1035 s. With the central block, the whole .ci/run of commit 15f7ee3 on a fresh clone took 1455 s on eight cores (block stage 421 s), and that of commit 093bfab held to two cores took 2000 s: unit tests 21 s, simulation tests 302 s, char 265 s, block 444 s, and the two sign-off runs 430 and 535 s.
    * - 50
      - The kit latch's hold was quoted from the first row of its table only, and a test of the largest excess could pass with the two slew axes swapped, since the diagonal pairs agree either way.
      - medium
