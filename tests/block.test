@@ -1,6 +1,9 @@
 source [file join [file dirname [info script]] common.tcl]
 
-set kit_lib [file join $::env(FLOW_HOME) $tidal::block::kit_lib]
+set files [tidal::block::liberty_files]
+set kit_lib [dict get $files kit]
+set cells [tidal::block::liberty $files]
+set classes [tidal::block::classes $cells]
 
 proc netlist {name} {
     tidal::block::census [case_file $name]
@@ -69,31 +72,29 @@ test block-8 {a library:block row of a cell in the netlist is stale, one of a ce
 # sequential cells
 
 test block-9 {the kit's latches and clock gates and the library's latch are read from the Liberty files} -body {
-    set classes [tidal::block::classes]
     list [dict get $classes sg13g2_dlhq_1] [dict get $classes sg13g2_dllrq_1] \
         [dict get $classes sg13g2_lgcp_1] [dict get $classes tidal_dlhq_ll_1] \
         [dict exists $classes sg13g2_dfrbpq_1] [dict exists $classes sg13g2_dlygate4sd1_1]
 } -result {{kit latch} {kit latch} {kit gate} {library latch} 0 0}
 
 test block-10 {a clock gate is a gate although it holds a latch group} -body {
-    tidal::block::sequentials [case_file block_leakage.lib]
-} -result {costly latch gate gate}
+    tidal::block::classes [tidal::block::liberty [dict create case [case_file block_leakage.lib]]]
+} -result {costly {case latch} gate {case gate}}
 
 test block-11 {a kit latch in the block is a lost map file} -body {
-    set classes [tidal::block::classes]
     list [tidal::block::kit_sequentials [netlist block_netlist.v] $classes] \
         [tidal::block::kit_sequentials {tidal_dlhq_ll_1 2 sg13g2_buf_1 2} $classes]
 } -result {{{1 of the kit's sg13g2_dlhq_1: a map file of the library was not used}} {}}
 
 test block-12 {the twin matches with equal counts and fails with one more or one less, latches and gates} -body {
-    set classes {tidal_dlhq_ll_1 {library latch} tidal_icg_ll_2 {library gate}
+    set planted {tidal_dlhq_ll_1 {library latch} tidal_icg_ll_2 {library gate}
                  sg13g2_dlhq_1 {kit latch} sg13g2_dllrq_1 {kit latch} sg13g2_lgcp_1 {kit gate}}
     set block {tidal_dlhq_ll_1 44 tidal_icg_ll_2 1 sg13g2_inv_1 30}
-    list [tidal::block::twin_mismatch $block {sg13g2_dlhq_1 28 sg13g2_dllrq_1 16 sg13g2_lgcp_1 1} $classes] \
-        [tidal::block::twin_mismatch $block {sg13g2_dlhq_1 29 sg13g2_dllrq_1 16 sg13g2_lgcp_1 1} $classes] \
-        [tidal::block::twin_mismatch $block {sg13g2_dlhq_1 27 sg13g2_dllrq_1 16 sg13g2_lgcp_1 1} $classes] \
-        [tidal::block::twin_mismatch $block {sg13g2_dlhq_1 28 sg13g2_dllrq_1 16} $classes] \
-        [tidal::block::twin_mismatch {tidal_dlhq_ll_1 44} {sg13g2_dlhq_1 28 sg13g2_dllrq_1 16 sg13g2_lgcp_1 1} $classes]
+    list [tidal::block::twin_mismatch $block {sg13g2_dlhq_1 28 sg13g2_dllrq_1 16 sg13g2_lgcp_1 1} $planted] \
+        [tidal::block::twin_mismatch $block {sg13g2_dlhq_1 29 sg13g2_dllrq_1 16 sg13g2_lgcp_1 1} $planted] \
+        [tidal::block::twin_mismatch $block {sg13g2_dlhq_1 27 sg13g2_dllrq_1 16 sg13g2_lgcp_1 1} $planted] \
+        [tidal::block::twin_mismatch $block {sg13g2_dlhq_1 28 sg13g2_dllrq_1 16} $planted] \
+        [tidal::block::twin_mismatch {tidal_dlhq_ll_1 44} {sg13g2_dlhq_1 28 sg13g2_dllrq_1 16 sg13g2_lgcp_1 1} $planted]
 } -result {{} {{the twin has 45 kit latches, the block 44 of the library's}} {{the twin has 43 kit latches, the block 44 of the library's}} {{the twin has 0 kit clock gates, the block 1 of the library's}} {{the twin has 1 kit clock gates, the block 0 of the library's}}}
 
 test block-13 {a latch output counts once when a kit buffer loads it} -body {
@@ -103,13 +104,14 @@ test block-13 {a latch output counts once when a kit buffer loads it} -body {
 # figures
 
 test block-14 {the Liberty leakage is the count-weighted sum of cell_leakage_power} -body {
-    tidal::block::leakage_sum {cheap 3 costly 2} [list [case_file block_leakage.lib]]
+    tidal::block::leakage_sum {cheap 3 costly 2} [tidal::block::liberty [dict create case [case_file block_leakage.lib]]]
 } -result 431.5
 
-test block-15 {a cell with no leakage entry, or a garbled one, fails} -body {
-    list [fails {tidal::block::leakage_sum {cheap 1 other 1} [list [case_file block_leakage.lib]]}] \
-        [fails {tidal::block::leakage_sum {cheap 1} [list [case_file block_leakage_garbled.lib]]}]
-} -match glob -result {{fails: no cell_leakage_power for other} {fails: *block_leakage_garbled.lib: cell_leakage_power of costly is 'n/a'}}
+test block-15 {a cell with no leakage entry fails, and a Liberty file with a garbled one or a NaN stops the reader} -body {
+    list [fails {tidal::block::leakage_sum {cheap 1 other 1} [tidal::block::liberty [dict create case [case_file block_leakage.lib]]]}] \
+        [fails {tidal::block::liberty [dict create case [case_file block_leakage_garbled.lib]]}] \
+        [fails {tidal::block::liberty [dict create case [case_file block_leakage_nan.lib]]}]
+} -match glob -result {{fails: no cell_leakage_power for other} {fails: *block_leakage_garbled.lib:9: cannot read '/a;'} {fails: *block_leakage_nan.lib: cell_leakage_power of costly has 'nan', which is not a number}}
 
 test block-16 {OpenSTA's power in uW and its worst slacks are read} -body {
     set figures [tidal::block::sta_figures [tidal::read_file [case_file block_sta.txt]]]
@@ -121,18 +123,19 @@ test block-17 {OpenSTA output with no Total line, no hold slack, no output path 
     lmap name {block_sta_no_total.txt block_sta_no_hold.txt block_sta_no_output.txt block_sta_garbled.txt} {
         fails {tidal::block::sta_figures [tidal::read_file [case_file $name]]}
     }
-} -result {{fails: OpenSTA printed no Total line of report_power} {fails: OpenSTA printed no worst slack} {fails: OpenSTA printed no path to an output} {fails: OpenSTA printed 'nan' for a figure}}
+} -result {{fails: OpenSTA printed no Total line of report_power} {fails: OpenSTA printed no worst slack} {fails: OpenSTA printed no path to an output} {fails: OpenSTA's output has 'nan', which is not a number}}
 
-test block-18 {the die's area from the DEF, and a DEF with none fails} -body {
-    list [format %.1f [tidal::block::die_area [case_file block_die.def]]] \
-        [fails {tidal::block::die_area [case_file block_netlist.v]}]
-} -match glob -result {32118.0 {fails: *block_netlist.v has no UNITS or DIEAREA}}
+test block-18 {the die's and the core's area from the floorplan log, and a log with neither fails} -body {
+    set areas [tidal::block::floorplan_areas [tidal::read_file [case_file block_floorplan.txt]]]
+    list [format %.1f [dict get $areas die_um2]] [dict get $areas core_um2] \
+        [fails {tidal::block::floorplan_areas [tidal::read_file [case_file block_sta.txt]]}]
+} -result {32118.0 20072.707 {fails: the floorplan log gives no die box or core area}}
 
 test block-19 {fewer library latches than the floor fail, kit latches do not count} -body {
-    set classes {tidal_dlhq_ll_1 {library latch} sg13g2_dlhq_1 {kit latch}}
-    list [tidal::block::too_few_latches {tidal_dlhq_ll_1 32} $classes 32] \
-        [tidal::block::too_few_latches {tidal_dlhq_ll_1 31} $classes 32] \
-        [tidal::block::too_few_latches {tidal_dlhq_ll_1 31 sg13g2_dlhq_1 40} $classes 32]
+    set planted {tidal_dlhq_ll_1 {library latch} sg13g2_dlhq_1 {kit latch}}
+    list [tidal::block::too_few_latches {tidal_dlhq_ll_1 32} $planted 32] \
+        [tidal::block::too_few_latches {tidal_dlhq_ll_1 31} $planted 32] \
+        [tidal::block::too_few_latches {tidal_dlhq_ll_1 31 sg13g2_dlhq_1 40} $planted 32]
 } -result {{} {{31 of the library's latches, fewer than 32}} {{31 of the library's latches, fewer than 32}}}
 
 test block-20 {OpenSTA's leakage just inside 5 % of the Liberty sum passes, just past it fails, above and below} -body {
@@ -140,9 +143,9 @@ test block-20 {OpenSTA's leakage just inside 5 % of the Liberty sum passes, just
         [tidal::block::leakage_mismatch 95.1 100 0.05] [tidal::block::leakage_mismatch 94.9 100 0.05]
 } -result {{} {{OpenSTA's leakage 105.1 uW is 5.1 % from the Liberty sum 100 uW}} {} {{OpenSTA's leakage 94.9 uW is -5.1 % from the Liberty sum 100 uW}}}
 
-test block-21 {a leakage figure that is no number, or a sum of 0, cannot be compared} -body {
-    list [tidal::block::leakage_mismatch nan 100 0.05] [tidal::block::leakage_mismatch 0.1 0 0.05]
-} -result {{{leakage figures 'nan' and '100' cannot be compared}} {{leakage figures '0.1' and '0' cannot be compared}}}
+test block-21 {a leakage figure that is no number fails, and a sum of 0 cannot be compared} -body {
+    list [fails {tidal::block::leakage_mismatch nan 100 0.05}] [tidal::block::leakage_mismatch 0.1 0 0.05]
+} -result {{fails: OpenSTA's leakage has 'nan', which is not a number} {{a Liberty sum of 0 cannot be compared}}}
 
 # the flow configuration
 

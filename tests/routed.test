@@ -7,6 +7,9 @@ source [file join [file dirname [info script]] common.tcl]
 set work [tidal::path build block central]
 set netlist [file join [tidal::block::results build/block/central] 6_final.v]
 set pending [tidal::library::pending [tidal::path signoff pending]]
+set counts [tidal::block::census $netlist]
+set cells [tidal::block::liberty [tidal::block::liberty_files]]
+set classes [tidal::block::classes $cells]
 
 # the figures that the block command wrote
 proc figures {} {
@@ -24,21 +27,21 @@ proc figures {} {
 }
 
 test routed-1 {every row cell of central.toml is in the routed netlist or listed as library:block:CELL} -body {
-    set cells [dict get [tidal::library::configuration [tidal::path signoff central.toml]] cells]
-    tidal::block::absent $cells [tidal::block::census $netlist] $pending
+    set row_cells [dict get [tidal::library::configuration [tidal::path signoff central.toml]] cells]
+    tidal::block::absent $row_cells $counts $pending
 } -result {}
 
 test routed-2 {every row cell of tidalclock.toml, whose routed check reads this block, likewise} -body {
-    set cells [dict get [tidal::library::configuration [tidal::path signoff tidalclock.toml]] cells]
-    tidal::block::absent $cells [tidal::block::census $netlist] $pending
+    set row_cells [dict get [tidal::library::configuration [tidal::path signoff tidalclock.toml]] cells]
+    tidal::block::absent $row_cells $counts $pending
 } -result {}
 
 test routed-3 {the block holds no kit latch or clock gate, so the map files were used} -body {
-    tidal::block::kit_sequentials [tidal::block::census $netlist] [tidal::block::classes]
+    tidal::block::kit_sequentials $counts $classes
 } -result {}
 
 test routed-4 {the block's latch part is at least 32 of the library's latches} -body {
-    tidal::block::too_few_latches [tidal::block::census $netlist] [tidal::block::classes] 32
+    tidal::block::too_few_latches $counts $classes 32
 } -result {}
 
 test routed-5 {OpenSTA's leakage of the block is within 5 % of the Liberty's cell_leakage_power summed over its cells} -body {
@@ -47,14 +50,12 @@ test routed-5 {OpenSTA's leakage of the block is within 5 % of the Liberty's cel
 } -result {}
 
 test routed-6 {the report's Liberty sum is the sum over the routed netlist's cells} -body {
-    set counts [tidal::block::census $netlist]
-    set files [list [file join $::env(FLOW_HOME) $tidal::block::kit_lib] [tidal::path $tidal::block::library_lib]]
-    set sum [expr {[tidal::block::leakage_sum $counts $files] * 1e-6}]
+    set sum [expr {[tidal::block::leakage_sum $counts $cells] * 1e-6}]
     expr {abs($sum - [dict get [figures] liberty_leakage_uw]) <= 1e-3 * $sum}
 } -result 1
 
 test routed-7 {a library:block row of a cell that is in the routed netlist is stale} -body {
-    tidal::block::stale $pending [tidal::block::census $netlist]
+    tidal::block::stale $pending $counts
 } -result {}
 
 cleanupTests

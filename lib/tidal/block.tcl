@@ -35,9 +35,11 @@ proc tidal::block::main {args} {
         set own [census $block]
     }
     flow $config $work
-    set counts [census [file join [results $work] 6_final.v]]
-    set classes [classes]
-    set report [report $name $work $counts $classes]
+    set instances [instances [file join [results $work] 6_final.v]]
+    set counts [tally $instances]
+    set cells [liberty [liberty_files]]
+    set classes [classes $cells]
+    set report [report $name $work $instances $counts $cells $classes]
     tidal::write_file [tidal::path $work report.txt] $report
     puts -nonewline $report
     if {$name eq "twin"} {
@@ -53,36 +55,45 @@ proc tidal::block::results {work} {
     return [tidal::path $work results ihp-sg13g2 $design base]
 }
 
-# The flow from a clean work folder, one make call a step, each timed.
-proc tidal::block::flow {config work} {
-    variable steps
+# $FLOW_HOME, which must hold the flow's Makefile
+proc tidal::block::flow_home {} {
     if {![info exists ::env(FLOW_HOME)] || $::env(FLOW_HOME) eq ""} {
         tidal::fail "FLOW_HOME is not set; it must name OpenROAD-flow-scripts' flow folder"
     }
     if {![file exists [file join $::env(FLOW_HOME) Makefile]]} {
         tidal::fail "FLOW_HOME=$::env(FLOW_HOME) has no Makefile"
     }
+    return $::env(FLOW_HOME)
+}
+
+# The flow from a clean work folder, one make call a step, each timed.
+proc tidal::block::flow {config work} {
+    variable steps
+    set home [flow_home]
     set dir [tidal::path $work]
     file delete -force $dir
     file mkdir $dir
     set started [clock seconds]
     foreach step $steps {
         set begin [clock seconds]
-        tidal::run [file join $dir $step.log] make -C $::env(FLOW_HOME) \
+        tidal::run [file join $dir $step.log] make -C $home \
             DESIGN_CONFIG=[tidal::path $config] WORK_HOME=$dir $step
         puts "block step $step: [expr {[clock seconds] - $begin}] s"
     }
     puts "block flow: [expr {[clock seconds] - $started}] s"
 }
 
-# Instance counts by cell of a structural Verilog netlist, which must hold
-# one module and its end.
-proc tidal::block::census {file} {
+# instance counts by cell
+proc tidal::block::tally {instances} {
     set counts [dict create]
-    foreach instance [instances $file] {
+    foreach instance $instances {
         dict incr counts [lindex $instance 0]
     }
     return $counts
+}
+
+proc tidal::block::census {file} {
+    return [tally [instances $file]]
 }
 
 # The instances of a structural Verilog netlist as {cell name connections},
@@ -121,43 +132,50 @@ proc tidal::block::instances {file} {
     return $instances
 }
 
-# latch or gate for each sequential cell of a Liberty file
-proc tidal::block::sequentials {file} {
-    if {![file readable $file]} {
-        tidal::fail "$file is missing"
-    }
-    set classes [dict create]
-    set cell ""
-    foreach line [split [tidal::read_file $file] \n] {
-        if {[regexp {^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)} $line - cell]} {
-            continue
-        }
-        if {$cell eq ""} {
-            continue
-        }
-        if {[regexp {^\s*clock_gating_integrated_cell\s*:} $line]} {
-            dict set classes $cell gate
-        } elseif {[regexp {^\s*latch\s*\(} $line] && ![dict exists $classes $cell]} {
-            dict set classes $cell latch
-        }
-    }
-    return $classes
-}
-
-# the sequential cells of the kit and of the library, as
-# {kit|library latch|gate}, read from the Liberty files that the flow reads
-proc tidal::block::classes {} {
+# the Liberty files that the flow reads at tt, by owner
+proc tidal::block::liberty_files {} {
     variable kit_lib
     variable library_lib
-    if {![info exists ::env(FLOW_HOME)]} {
-        tidal::fail "FLOW_HOME is not set; it must name OpenROAD-flow-scripts' flow folder"
+    return [dict create kit [file join [flow_home] $kit_lib] library [tidal::path $library_lib]]
+}
+
+# Each cell of the files as {owner class leakage}: class latch, gate or
+# empty, leakage its cell_leakage_power or empty.
+proc tidal::block::liberty {files} {
+    set cells [dict create]
+    dict for {owner file} $files {
+        if {![file readable $file]} {
+            tidal::fail "$file is missing"
+        }
+        set top [tidal::liberty::parse [tidal::read_file $file] $file]
+        foreach cell [tidal::liberty::groups $top cell] {
+            set name [lindex [dict get $cell args] 0]
+            set attributes [dict get $cell attributes]
+            set class ""
+            if {[dict exists $attributes clock_gating_integrated_cell]} {
+                set class gate
+            } elseif {[tidal::liberty::groups $cell latch] ne ""} {
+                set class latch
+            }
+            set leakage ""
+            if {[dict exists $attributes cell_leakage_power]} {
+                set leakage [dict get $attributes cell_leakage_power]
+                tidal::liberty::numeric "$file: cell_leakage_power of $name" $leakage
+            }
+            dict set cells $name [list $owner $class $leakage]
+        }
     }
+    return $cells
+}
+
+# the sequential cells as {owner latch|gate}
+proc tidal::block::classes {cells} {
     set classes [dict create]
-    dict for {cell class} [sequentials [file join $::env(FLOW_HOME) $kit_lib]] {
-        dict set classes $cell [list kit $class]
-    }
-    dict for {cell class} [sequentials [tidal::path $library_lib]] {
-        dict set classes $cell [list library $class]
+    dict for {name cell} $cells {
+        lassign $cell owner class
+        if {$class ne ""} {
+            dict set classes $name [list $owner $class]
+        }
     }
     return $classes
 }
@@ -243,28 +261,13 @@ proc tidal::block::buffered {instances cells} {
 
 # The sum of cell_leakage_power over a census, in the Liberty files' unit
 # (both are in pW). A cell with no entry stops the sum.
-proc tidal::block::leakage_sum {counts files} {
-    set leakage [dict create]
-    foreach file $files {
-        set cell ""
-        foreach line [split [tidal::read_file $file] \n] {
-            if {[regexp {^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)} $line - cell]} {
-                continue
-            }
-            if {$cell ne "" && [regexp {^\s*cell_leakage_power\s*:\s*([^;\s]+)\s*;} $line - value]} {
-                if {![is_number $value]} {
-                    tidal::fail "$file: cell_leakage_power of $cell is '$value'"
-                }
-                dict set leakage $cell $value
-            }
-        }
-    }
+proc tidal::block::leakage_sum {counts cells} {
     set sum 0.0
-    dict for {cell count} $counts {
-        if {![dict exists $leakage $cell]} {
-            tidal::fail "no cell_leakage_power for $cell"
+    dict for {name count} $counts {
+        if {![dict exists $cells $name] || [lindex [dict get $cells $name] 2] eq ""} {
+            tidal::fail "no cell_leakage_power for $name"
         }
-        set sum [expr {$sum + $count * [dict get $leakage $cell]}]
+        set sum [expr {$sum + $count * [lindex [dict get $cells $name] 2]}]
     }
     return $sum
 }
@@ -273,12 +276,11 @@ proc tidal::block::leakage_sum {counts files} {
 # block's power and its worst slacks.
 proc tidal::block::sta {work} {
     variable design
-    variable kit_lib
-    variable library_lib
     set results [results $work]
+    set files [liberty_files]
     set script [file join [tidal::path $work] report.sta]
     tidal::write_file $script [string map [list \
-        @KIT@ [file join $::env(FLOW_HOME) $kit_lib] @LIBRARY@ [tidal::path $library_lib] \
+        @KIT@ [dict get $files kit] @LIBRARY@ [dict get $files library] \
         @RESULTS@ $results @DESIGN@ $design] {
 read_liberty @KIT@
 read_liberty @LIBRARY@
@@ -313,52 +315,43 @@ proc tidal::block::sta_figures {output} {
         tidal::fail "OpenSTA printed no path to an output"
     }
     foreach value [list $leakage $total $setup $hold $outputs] {
-        if {![is_number $value]} {
-            tidal::fail "OpenSTA printed '$value' for a figure"
-        }
+        tidal::liberty::numeric "OpenSTA's output" $value
     }
     return [dict create leakage_uw [expr {$leakage * 1e6}] total_uw [expr {$total * 1e6}] \
                 setup_ns $setup hold_ns $hold output_setup_ns $outputs]
 }
 
-# the die's area from the DEF's DIEAREA, in um2
-proc tidal::block::die_area {file} {
-    set text [tidal::read_file $file]
-    if {![regexp -line {^UNITS DISTANCE MICRONS (\d+) ;} $text - units]
-            || ![regexp -line {^DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \) ;} $text - x0 y0 x1 y1]} {
-        tidal::fail "$file has no UNITS or DIEAREA"
+# die_um2 and core_um2 from the flow's floorplan log
+proc tidal::block::floorplan_areas {text} {
+    set number {([-0-9.]+)}
+    if {![regexp -line "Die BBox:\\s+\\(\\s*$number\\s+$number\\s*\\)\\s+\\(\\s*$number\\s+$number\\s*\\) um" \
+                $text - x0 y0 x1 y1]
+            || ![regexp -line {Core area:\s+(\S+) um\^2} $text - core]} {
+        tidal::fail "the floorplan log gives no die box or core area"
     }
-    return [expr {double($x1 - $x0) * ($y1 - $y0) / $units / $units}]
+    foreach value [list $x0 $y0 $x1 $y1 $core] {
+        tidal::liberty::numeric "the floorplan log" $value
+    }
+    return [dict create die_um2 [expr {($x1 - $x0) * ($y1 - $y0)}] core_um2 $core]
 }
 
 # The block's figures, one a line.
-proc tidal::block::report {name work counts classes} {
+proc tidal::block::report {name work instances counts cells classes} {
     variable design
-    variable kit_lib
-    variable library_lib
-    set results [results $work]
-    set instances [instances [file join $results 6_final.v]]
     set owner [expr {$name eq "twin" ? "kit" : "library"}]
-    set own {}
-    dict for {cell class} $classes {
-        if {[lindex $class 0] eq $owner} {
-            lappend own $cell
-        }
-    }
+    set own [dict keys [dict filter $classes script {cell class} {expr {[lindex $class 0] eq $owner}}]]
     set figures [sta $work]
-    set log [tidal::read_file [file join [tidal::path $work] logs ihp-sg13g2 $design base 5_2_route.log]]
-    if {![regexp -line {^Design area (\S+) um\^2 (\S+)% utilization} $log - area utilisation]} {
+    set logs [tidal::path $work logs ihp-sg13g2 $design base]
+    if {![regexp -line {^Design area (\S+) um\^2 (\S+)% utilization} \
+            [tidal::read_file [file join $logs 5_2_route.log]] - area utilisation]} {
         tidal::fail "the flow's 5_2_route.log gives no design area"
     }
-    set floorplan [tidal::read_file [file join [tidal::path $work] logs ihp-sg13g2 $design base 2_1_floorplan.log]]
-    if {![regexp -line {Core area:\s+(\S+) um\^2} $floorplan - core]} {
-        tidal::fail "the flow's 2_1_floorplan.log gives no core area"
-    }
+    set areas [floorplan_areas [tidal::read_file [file join $logs 2_1_floorplan.log]]]
     set sequential [sequential_counts $counts $classes $owner]
     set text ""
     append text "block $name\n"
-    append text [format "die_area_um2 %.1f\n" [die_area [file join $results 6_final.def]]]
-    append text [format "core_area_um2 %.1f\n" $core]
+    append text [format "die_area_um2 %.1f\n" [dict get $areas die_um2]]
+    append text [format "core_area_um2 %.1f\n" [dict get $areas core_um2]]
     append text "cell_area_um2 $area\nutilisation_pct $utilisation\n"
     append text "instances [tcl::mathop::+ 0 {*}[dict values $counts]]\n"
     append text "$owner\_latches [dict get $sequential latch]\n"
@@ -367,8 +360,7 @@ proc tidal::block::report {name work counts classes} {
     dict for {key value} $figures {
         append text [format "%s %.4g\n" $key $value]
     }
-    set sum [leakage_sum $counts [list [file join $::env(FLOW_HOME) $kit_lib] [tidal::path $library_lib]]]
-    append text [format "liberty_leakage_uw %.4g\n" [expr {$sum * 1e-6}]]
+    append text [format "liberty_leakage_uw %.4g\n" [expr {[leakage_sum $counts $cells] * 1e-6}]]
     foreach cell [lsort [dict keys $counts]] {
         append text "cell $cell [dict get $counts $cell]\n"
     }
@@ -398,11 +390,6 @@ proc tidal::block::config_faults {file} {
     return $problems
 }
 
-# a decimal number; Tcl's own test would also take nan and inf
-proc tidal::block::is_number {text} {
-    return [regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text]
-}
-
 # library:block rows of cells that the block holds
 proc tidal::block::stale {pending counts} {
     set problems {}
@@ -426,8 +413,10 @@ proc tidal::block::too_few_latches {counts classes floor} {
 # OpenSTA's leakage against the Liberty sum, both in uW, within a share of
 # the sum
 proc tidal::block::leakage_mismatch {sta sum share} {
-    if {![is_number $sta] || ![is_number $sum] || $sum <= 0} {
-        return [list "leakage figures '$sta' and '$sum' cannot be compared"]
+    tidal::liberty::numeric "OpenSTA's leakage" $sta
+    tidal::liberty::numeric "the Liberty sum" $sum
+    if {$sum <= 0} {
+        return [list "a Liberty sum of $sum cannot be compared"]
     }
     if {abs($sta - $sum) > $share * $sum} {
         return [list [format "OpenSTA's leakage %.4g uW is %.1f %% from the Liberty sum %.4g uW" \
