@@ -70,21 +70,23 @@ test: unit
 
 # the sizing study of doc/leakage_study.rst: the compare and hold benches on
 # each candidate's schematic netlist and on the chosen schematic's (from
-# `make cells`), beside the kit latch's schematic, each in a copy of the
+# `make cells`), beside the kit cell's schematic, each in a copy of the
 # project under build/study; a missed row is a result, a voided run a failure
-STUDY := $(sort $(basename $(notdir $(wildcard cells/tidal_dlhq_ll_1/study/*.cdl)))) chosen
+STUDY_CELL := tidal_dlhq_ll_1
+STUDY_NAME = $(STUDY_CELL:tidal_%=%)
+STUDY = $(sort $(basename $(notdir $(wildcard cells/$(STUDY_CELL)/study/*.cdl)))) chosen
 
 study:
 	@for name in $(STUDY); do \
-	    dir=build/study/$$name; rm -rf $$dir; mkdir -p $$dir/build/cdl; \
+	    dir=build/study/$(STUDY_CELL)/$$name; rm -rf $$dir; mkdir -p $$dir/build/cdl; \
 	    cp -r benches cells lib signoff views tidal.tcl $$dir; \
-	    if [ $$name = chosen ]; then source=build/cdl/tidal_dlhq_ll_1.cdl; \
-	    else source=cells/tidal_dlhq_ll_1/study/$$name.cdl; fi; \
-	    cp $$source $$dir/build/cdl/tidal_dlhq_ll_1.cdl || exit 1; \
-	    echo "study $$name"; \
-	    (cd $$dir && signoff sim signoff/central.toml compare_dlhq_ll_1 hold_dlhq_ll_1 --schematic -j 4) \
-	        > build/study/$$name.txt 2>&1; \
-	    rows=$$(grep -c '^row dlhq_ll_1_.*: [-0-9.]* \(ratio\|ns\)' build/study/$$name.txt); \
-	    [ "$$rows" = 5 ] || { cat build/study/$$name.txt; exit 1; }; \
-	    grep '^row ' build/study/$$name.txt; \
+	    if [ $$name = chosen ]; then source=build/cdl/$(STUDY_CELL).cdl; \
+	    else source=cells/$(STUDY_CELL)/study/$$name.cdl; fi; \
+	    cp $$source $$dir/build/cdl/$(STUDY_CELL).cdl || exit 1; \
+	    echo "study $(STUDY_CELL) $$name"; \
+	    (cd $$dir && signoff sim signoff/central.toml compare_$(STUDY_NAME) hold_$(STUDY_NAME) --schematic -j 4) \
+	        > build/study/$(STUDY_CELL)/$$name.txt 2>&1; \
+	    rows=$$(grep -c '^row $(STUDY_NAME)_.*: [-0-9.]* \(ratio\|ns\)' build/study/$(STUDY_CELL)/$$name.txt); \
+	    [ "$$rows" = 5 ] || { cat build/study/$(STUDY_CELL)/$$name.txt; exit 1; }; \
+	    grep '^row ' build/study/$(STUDY_CELL)/$$name.txt; \
 	done
