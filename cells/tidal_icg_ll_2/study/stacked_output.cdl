@@ -1,13 +1,13 @@
-* candidate stacked_output of the sizing study of tidal_icg_ll_2: output nMOS a stack of two 1.10 um devices, output pMOS 0.95 um
+* candidate stacked_output of the sizing study of tidal_icg_ll_2: output nMOS a stack of two 1.10 um devices, NAND2 nMOS 0.60 um
 .subckt tidal_icg_ll_2 CLK E GCLK VDD VSS
 *.PININFO CLK:I E:I GCLK:O VDD:B VSS:B
 XMP0 cb CLK VDD VDD sg13_lv_pmos w=0.30u l=0.30u ng=1 m=1
 XMN0 cb CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XMP1B p1 E VDD VDD sg13_lv_pmos w=0.30u l=0.30u ng=1 m=1
-XMP1A sb CLK p1 VDD sg13_lv_pmos w=0.30u l=0.30u ng=1 m=1
+XMP1B p1 E VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
+XMP1A sb CLK p1 VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 XMN1A sb cb n1 VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 m=1
 XMN1B n1 E VSS VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 m=1
-XMP2 s sb VDD VDD sg13_lv_pmos w=0.30u l=0.30u ng=1 m=1
+XMP2 s sb VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 XMN2A s sb n2 VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 m=1
 XMN2B n2 sb VSS VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 m=1
 XMP3B p3 s VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1 m=1
@@ -18,7 +18,7 @@ XMP4A nc CLK VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
 XMP4B nc s VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1 m=1
 XMN4A nc CLK n4 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 XMN4B n4 s VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
-XMP5 GCLK nc VDD VDD sg13_lv_pmos w=0.95u l=0.13u ng=1 m=1
+XMP5 GCLK nc VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
 XMN5 GCLK nc n5 VSS sg13_lv_nmos w=1.10u l=0.13u ng=1 m=1
 XMN5B n5 nc VSS VSS sg13_lv_nmos w=1.10u l=0.13u ng=1 m=1
 .ends

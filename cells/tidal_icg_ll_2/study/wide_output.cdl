@@ -1,13 +1,13 @@
-* candidate wide_output of the sizing study of tidal_icg_ll_2: output inverter 1.05 and 0.65 um, NAND2 CLK pMOS 0.60 um, all at L = 0.13 um
+* candidate wide_output of the sizing study of tidal_icg_ll_2: output inverter 1.05 and 0.65 um, NAND2 nMOS 0.55 um
 .subckt tidal_icg_ll_2 CLK E GCLK VDD VSS
 *.PININFO CLK:I E:I GCLK:O VDD:B VSS:B
 XMP0 cb CLK VDD VDD sg13_lv_pmos w=0.30u l=0.30u ng=1 m=1
 XMN0 cb CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XMP1B p1 E VDD VDD sg13_lv_pmos w=0.30u l=0.30u ng=1 m=1
-XMP1A sb CLK p1 VDD sg13_lv_pmos w=0.30u l=0.30u ng=1 m=1
+XMP1B p1 E VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
+XMP1A sb CLK p1 VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 XMN1A sb cb n1 VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 m=1
 XMN1B n1 E VSS VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 m=1
-XMP2 s sb VDD VDD sg13_lv_pmos w=0.30u l=0.30u ng=1 m=1
+XMP2 s sb VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 XMN2A s sb n2 VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 m=1
 XMN2B n2 sb VSS VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 m=1
 XMP3B p3 s VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1 m=1
