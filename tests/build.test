@@ -19,7 +19,7 @@ test build-1 {build writes build/ and leaves a planted committed LEF as it was} 
 
 test build-2 {a layout script that draws another cell fails and leaves that cell's outputs alone} -body {
     set copy [project_copy build2]
-    set other tidal_icg_ll_2
+    set other tidal_ckmux2_4
     file mkdir [file join $copy cells $other]
     foreach extension {sch sym tcl} {
         file copy [file join $copy cells $cell $cell.$extension] [file join $copy cells $other $other.$extension]
@@ -30,7 +30,7 @@ test build-2 {a layout script that draws another cell fails and leaves that cell
     set result [build_in $copy $other]
     list {*}$result [lmap dir {cdl gds lef mag} {tidal::read_file [file join $copy build $dir $cell.$dir]}] \
         [outputs $copy $other]
-} -cleanup {file delete -force $copy} -match glob -result [list 1 "tidal: cells/tidal_icg_ll_2/tidal_icg_ll_2.tcl:*: the script begins $cell, but it is the layout script of tidal_icg_ll_2*" \
+} -cleanup {file delete -force $copy} -match glob -result [list 1 "tidal: cells/tidal_ckmux2_4/tidal_ckmux2_4.tcl:*: the script begins $cell, but it is the layout script of tidal_ckmux2_4*" \
     [lmap dir {cdl gds lef mag} {string cat "planted $dir\n"}] {1 0 0 0}]
 
 test build-3 {a failed layout leaves no GDS or LEF of the cell and names the script's line} -body {

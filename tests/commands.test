@@ -7,8 +7,8 @@ test commands-1 {a cell that is not in the library stops build} -body {
 } -result {1 {tidal: 'tidal_nand2_1' is not a cell of the tidalclock library}}
 
 test commands-2 {a library cell that is not drawn yet stops build} -body {
-    tidal_run [list PDK_ROOT $pdk] build tidal_icg_ll_2
-} -match glob -result {1 {tidal: tidal_icg_ll_2 is in the library but not drawn yet*}}
+    tidal_run [list PDK_ROOT $pdk] build tidal_ckmux2_4
+} -match glob -result {1 {tidal: tidal_ckmux2_4 is in the library but not drawn yet*}}
 
 test commands-3 {build without PDK_ROOT stops before any tool starts} -body {
     tidal_run {PDK_ROOT -unset} build tidal_dlhq_ll_1
@@ -64,7 +64,7 @@ test commands-15 {an option that needs a value and has none} -body {
 
 test commands-16 {cells lists the drawn cells of the library} -body {
     tidal_run [list PDK_ROOT $pdk] cells
-} -result {0 tidal_dlhq_ll_1}
+} -result [list 0 "tidal_dlhq_ll_1\ntidal_icg_ll_2"]
 
 test commands-17 {a kit folder without the kit's files is refused} -body {
     set kit [makeDirectory kit17]

@@ -75,7 +75,7 @@ test inventory-12 {a library:block row is left to the block test} -body {
 
 test toml-1 {the configurations read} -body {
     dict get [tidal::library::configuration [file join $root signoff central.toml]] cells
-} -result tidal_dlhq_ll_1
+} -result {tidal_dlhq_ll_1 tidal_icg_ll_2}
 
 test toml-2 {a value with text after it stops the reader with the line's number} -body {
     toml_case toml_garbled.toml

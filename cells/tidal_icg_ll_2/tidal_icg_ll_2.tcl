@@ -1,0 +1,199 @@
+namespace import cell::*
+
+# device sizes from the schematic: nMOS W (L = 0.13), the output nMOS
+# {W STACK}, pMOS {W L}
+set size {
+    clock_n     0.30   clock_p      {0.30 0.30}
+    input_n     0.25   input_p_e    {0.30 0.30}   input_p_clock {0.30 0.30}
+    forward_n   0.25   forward_p    {0.30 0.30}
+    feedback_n  0.15   feedback_p_s {0.15 0.30}   feedback_p_clock {0.15 0.30}
+    nand_n      0.40   nand_p_clock {0.45 0.13}   nand_p_s {0.15 0.30}
+    output_n    {0.40 1}   output_p {0.70 0.13}
+}
+dict with size {}
+
+set nbot 0.50
+set pbot 2.34
+# the second island's p diffusions start lower, so that a 1.00 um output pMOS
+# keeps 0.30 of pSD past its gate
+set pbot2 2.30
+
+# metal lanes and the poly bar in the gap between the diffusions
+set laneN  {0.91 1.07}
+set lane1  {1.25 1.41}
+set laneC  {1.43 1.59}
+set zbar   {1.66 1.79}
+set lane2  {1.65 1.81}
+set lane4  {2.04 2.20}
+set laneP  {2.41 2.57}
+
+proc lo {range} {return [lindex $range 0]}
+proc hi {range} {return [lindex $range 1]}
+proc left {name} {return [dict get $::columns $name left]}
+proc right {name} {return [dict get $::columns $name right]}
+proc centre {name} {return [cell::snap [expr {([left $name] + [right $name]) / 2.0}]]}
+proc top {name side} {return [lindex [dict get $::columns $name ${side}range] 1]}
+
+# a 0.30 poly pad around a contact whose lower left corner is x y
+proc poly_pad {x y} {
+    rect poly [expr {$x - 0.07}] [expr {$y - 0.07}] [expr {$x + 0.23}] [expr {$y + 0.23}]
+    rect pc $x $y [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# a Via1 whose lower left corner is x y, with Metal1 and Metal2 0.05 past it
+# on the left and right
+proc via {x y} {
+    rect via1 $x $y [expr {$x + 0.20}] [expr {$y + 0.20}]
+    rect metal1 [expr {$x - 0.05}] [expr {$y - 0.005}] [expr {$x + 0.25}] [expr {$y + 0.205}]
+    rect metal2 [expr {$x - 0.05}] [expr {$y - 0.005}] [expr {$x + 0.25}] [expr {$y + 0.205}]
+}
+
+# straps from a contact column to a rail
+proc to_vss {name top} {rect metal1 [left $name] 0 [right $name] $top}
+proc to_vdd {name bottom} {rect metal1 [left $name] $bottom [right $name] $::row::height}
+proc strap {name} {
+    rect metal1 [left $name] [expr {$::nbot + 0.02}] [right $name] [expr {[top $name p] - 0.02}]
+}
+
+# a rail contact with its metal 0.05 past the cut on the left and right
+proc rail_contact {name bottom} {
+    rect metal1 [expr {[left $name] - 0.05}] $bottom [expr {[right $name] + 0.05}] [expr {$bottom + 0.16}]
+}
+
+cell::begin tidal_icg_ll_2
+
+# CLK inverter and the clocked inverters, then the forward inverter
+set columns [island 0.24 $nbot $pbot [subst {
+    {contact cb n low p low}
+    {gate g0 n {$clock_n 1} p {$clock_p} join 1 gap 0.26}
+    {contact rail_b n low p low}
+    {gate e n {$input_n 1} p {$input_p_e} join 1}
+    {gate k1 n {$input_n 1} p {$input_p_clock}}
+    {contact sb n low p low gap 0.18}
+    {gate k2 n {$feedback_n 1} p {$feedback_p_clock} gap 0.18}
+    {gate fb n {$feedback_n 1} p {$feedback_p_s} join 1}
+    {contact rail_c n low p high}
+    {gate fwd n {$forward_n 2} p {$forward_p} join 1}
+    {contact s n low p low}
+}]]
+
+# NAND2, its CLK devices next to nc, and the output inverter
+set second [island [expr {[right s] + 0.35}] $nbot $pbot2 [subst {
+    {contact nc n low p high}
+    {gate nk n {$nand_n 1} p {$nand_p_clock} join 1}
+    {contact mid p [lo $laneP]}
+    {gate ns n {$nand_n 1} p {$nand_p_s} join 1}
+    {contact rail_e n low p 2.77 gap 0.20}
+    {gate o n {$output_n} p {$output_p} join 1}
+    {contact gclk n fill p fill gap 0.30}
+}]]
+set columns [dict merge $columns $second]
+
+set k1 [centre k1]
+set k2 [centre k2]
+
+# rail contacts keep clear of laneN below them and of lane4 and laneP above
+foreach name {rail_b rail_c rail_e} {
+    rail_contact $name 0.57
+    to_vss $name 0.73
+}
+foreach {name bottom} [list rail_b [lo $laneP] rail_c [expr {[top rail_c p] - 0.23}]  nc [expr {[top nc p] - 0.23}] rail_e 2.77] {
+    rail_contact $name $bottom
+    to_vdd $name $bottom
+}
+strap cb
+strap gclk
+
+# CLK pin on the inverter's gate, and lane4 to the upper finger of k1
+set x [centre g0]
+poly_pad [expr {$x - 0.08}] [lo $lane4]
+set clk_pin [list [expr {$x - 0.14}] [lo $lane1] [expr {$x + 0.14}] [hi $lane4]]
+rect metal1 {*}$clk_pin
+rect metal1 $x [lo $lane4] [expr {$k1 + 0.13}] [hi $lane4]
+
+# E pin on the input stage's gate, between cb below and CLK above
+set x [centre e]
+poly_pad [expr {$x - 0.08}] [lo $laneC]
+set e_pin [list [expr {$x - 0.14}] [lo $lane1] [expr {$x + 0.14}] 1.86]
+rect metal1 {*}$e_pin
+
+# k1's upper finger, the Z bar and k2's lower finger carry CLK
+rect poly [left k1] [lo $zbar] [right k1] [expr {$pbot - 0.18}]
+rect poly [expr {$k1 - 0.15}] [expr {[lo $lane4] - 0.07}] [expr {$k1 + 0.15}] [expr {[hi $lane4] + 0.07}]
+rect pc [expr {$k1 - 0.08}] [lo $lane4] [expr {$k1 + 0.08}] [hi $lane4]
+rect poly [left k1] [lo $zbar] [right k2] [hi $zbar]
+rect poly [expr {$k2 - 0.065}] [expr {[top k2 n] + 0.18}] [expr {$k2 + 0.065}] [hi $zbar]
+
+# k1's lower finger and k2's upper finger carry cb
+rect poly [expr {$k1 - 0.065}] [expr {[top k1 n] + 0.18}] [expr {$k1 + 0.065}] [lo $lane1]
+poly_pad [expr {$k1 - 0.08}] [lo $lane1]
+rect poly [left k2] [expr {[lo $lane4] - 0.07}] [right k2] [expr {$pbot - 0.18}]
+rect pc [expr {$k2 - 0.08}] [lo $lane4] [expr {$k2 + 0.08}] [hi $lane4]
+
+# cb on laneN under both pins, up to k1's pad, across the Z bar over sb and
+# on lane4 to k2
+rect metal1 [left cb] [lo $laneN] [expr {$k1 + 0.08}] [hi $laneN]
+rect metal1 [expr {$k1 - 0.08}] [lo $laneN] [expr {$k1 + 0.08}] [hi $lane1]
+rect metal1 [expr {$k1 - 0.13}] [lo $lane1] [right sb] [hi $lane1]
+rect metal1 [left sb] [lo $lane1] [right sb] [hi $lane4]
+rect metal1 [left sb] [lo $lane4] [expr {$k2 + 0.13}] [hi $lane4]
+
+# CLK leaves k2's lower finger on laneC, climbs to lane2 over rail_c and
+# runs to the NAND2's CLK gate
+rect poly [expr {$k2 - 0.15}] [expr {[lo $laneC] - 0.07}] [expr {$k2 + 0.15}] [lo $zbar]
+rect pc [expr {$k2 - 0.08}] [lo $laneC] [expr {$k2 + 0.08}] [hi $laneC]
+rect metal1 [expr {$k2 - 0.08}] [expr {[lo $laneC] - 0.05}] [expr {$k2 + 0.08}] [expr {[hi $laneC] + 0.05}]
+rect metal1 $k2 [lo $laneC] [right rail_c] [hi $laneC]
+rect metal1 [left rail_c] [lo $laneC] [right rail_c] [hi $lane2]
+set x [centre nk]
+rect metal1 [left rail_c] [lo $lane2] [expr {$x + 0.13}] [hi $lane2]
+poly_pad [expr {$x - 0.08}] [lo $lane2]
+
+# sb: the n contact on laneN to the forward gate, the p contact on laneP,
+# joined on Metal2 over k2, where every Metal1 lane between is taken
+set x [centre fwd]
+rect metal1 [left sb] [expr {$nbot + 0.02}] [right sb] [hi $laneN]
+rect metal1 [left sb] [lo $laneN] [expr {$x + 0.08}] [hi $laneN]
+rect metal1 [expr {$x - 0.08}] [lo $laneN] [expr {$x + 0.08}] [hi $lane1]
+rect metal1 [expr {$x - 0.13}] [lo $lane1] [expr {$x + 0.13}] [hi $lane1]
+poly_pad [expr {$x - 0.08}] [lo $lane1]
+rect metal1 [expr {[left sb] - 0.05}] [lo $laneP] [expr {$k2 + 0.15}] [hi $laneP]
+via [expr {$k2 - 0.10}] 0.89
+via [expr {$k2 - 0.10}] 2.41
+rect metal2 [expr {$k2 - 0.15}] 0.885 [expr {$k2 + 0.15}] 2.615
+
+# s on lane4 from the feedback gate to the NAND2's s gate, whose pad sits
+# lower for the second island's p diffusion; the n contact of s joins on
+# Metal2, since CLK passes between on lane2
+set x [centre s]
+poly_pad [expr {[centre fb] - 0.08}] [lo $lane4]
+poly_pad [expr {[centre ns] - 0.08}] [expr {[lo $lane4] - 0.06}]
+rect metal1 [expr {[centre ns] - 0.13}] [expr {[lo $lane4] - 0.06}] [expr {[centre ns] + 0.13}] [hi $lane4]
+rect metal1 [expr {[centre fb] - 0.13}] [lo $lane4] [expr {[centre ns] + 0.13}] [hi $lane4]
+rect metal1 [left s] [lo $lane4] [right s] [expr {[top s p] - 0.02}]
+rect metal1 [left s] [expr {$nbot + 0.02}] [right s] 0.78
+via [expr {$x - 0.10}] 0.78
+via [expr {$x - 0.10}] 2.02
+rect metal2 [expr {$x - 0.15}] 0.775 [expr {$x + 0.15}] 2.225
+
+# nc: the n contact on laneN and mid's p contact on laneP meet over rail_e
+# and go on to the output gate on lane2
+rect metal1 [left nc] [expr {$nbot + 0.02}] [right nc] [hi $laneN]
+rect metal1 [left nc] [lo $laneN] [right rail_e] [hi $laneN]
+rect metal1 [expr {[left mid] - 0.05}] [lo $laneP] [right rail_e] [hi $laneP]
+rect metal1 [left rail_e] [lo $laneN] [right rail_e] [hi $laneP]
+set x [centre o]
+rect metal1 [left rail_e] [lo $lane2] [expr {$x + 0.13}] [hi $lane2]
+poly_pad [expr {$x - 0.08}] [lo $lane2]
+
+# n4 runs under mid, which has no n contact
+rect ndiff [left mid] $nbot [right mid] [expr {$nbot + $nand_n}]
+
+# rails, ties and pins in the schematic's port order
+set width [cell::sites_for [expr {[right gclk] + 0.07}]]
+cell::frame $width
+pin CLK 1 input signal {*}$clk_pin
+pin E 2 input signal {*}$e_pin
+pin GCLK 3 output signal [left gclk] 1.20 [right gclk] 2.40
+pin VDD 4 inout power 0 3.56 $width 4.00
+pin VSS 5 inout ground 0 -0.22 $width 0.22
