@@ -104,7 +104,7 @@ test inventory-faults-1 {every planted fault's patch applies to the tree as it s
         lappend found [file rootname [file tail $patch]] $status
     }
     set found
-} -result {leakage_halved 0 stack_min_length 0}
+} -result {icg_clk_e_swap 0 leakage_halved 0 stack_min_length 0}
 
 test toml-6 {a missing file stops the reader} -body {
     toml_case toml_absent.toml
