@@ -75,7 +75,7 @@ test inventory-12 {a library:block row is left to the block test} -body {
 
 test toml-1 {the configurations read} -body {
     dict get [tidal::library::configuration [file join $root signoff central.toml]] cells
-} -result tidal_dlhq_ll_1
+} -result {tidal_dlhq_ll_1 tidal_icg_ll_2}
 
 test toml-2 {a value with text after it stops the reader with the line's number} -body {
     toml_case toml_garbled.toml
@@ -104,7 +104,7 @@ test inventory-faults-1 {every planted fault's patch applies to the tree as it s
         lappend found [file rootname [file tail $patch]] $status
     }
     set found
-} -result {leakage_halved 0 stack_min_length 0}
+} -result {icg_clk_e_swap 0 leakage_halved 0 stack_min_length 0}
 
 test toml-6 {a missing file stops the reader} -body {
     toml_case toml_absent.toml
