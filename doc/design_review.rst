@@ -331,7 +331,7 @@ The architecture's review of its third turn (Design review of the architecture, 
      - The platform's clock-gate map gives sg13g2_lgcp_1 only under ``ifdef OPENROAD_CLKGATE``, which nothing defines, and a wire otherwise, so a block whose map was replaced has no clock gate, and neither STA nor LVS sees it.
      - medium
      - The library's clock-gate map has no ``ifdef``, the twin defines OPENROAD_CLKGATE through VERILOG_DEFINES, ``make block-twin`` fails unless the counts of kit latches and clock gates equal the block's counts of the library's, and the README says that a lost override removes the gate.
-     - views/flow/cells_clkgate.v instantiates tidal_icg_ll_2 with no ``ifdef`` (block-28 in tests/block.test; block-29 shows the platform's map giving a wire without the define and sg13g2_lgcp_1 with it). block/central/twin.mk sets ``VERILOG_DEFINES = -DOPENROAD_CLKGATE``, ``tclsh tidal.tcl block -twin`` (``make block-twin``) fails unless the twin's counts equal the block's (block-12: a latch more, a latch fewer, a gate missing and a gate too many), and tests/block.test fails a configuration that sets a map file without ``override`` (block-23). The README's section Blocks says that a lost override removes the gate. tidal_icg_ll_2 is not drawn yet, so neither block holds a clock gate and the count of gates is 0 against 0.
+     - views/flow/cells_clkgate.v instantiates tidal_icg_ll_2 with no ``ifdef`` (block-28 in tests/block.test; block-29 shows the platform's map giving a wire without the define and sg13g2_lgcp_1 with it). block/central/twin.mk sets ``VERILOG_DEFINES = -DOPENROAD_CLKGATE``, ``tclsh tidal.tcl block -twin`` (``make block-twin``) fails unless the twin's counts equal the block's (block-12: a latch more, a latch fewer, a gate missing and a gate too many), and tests/block.test fails a configuration that sets a map file without ``override`` (block-23). The README's section Blocks says that a lost override removes the gate. The central block's RTL gates clk for four flip-flops through one OPENROAD_CLKGATE instance. Through Yosys with block_clockgate.lib standing in for the undrawn cell's Liberty, it gives one tidal_icg_ll_2 clocking the four sg13g2_dfrbpq_1, the twin one sg13g2_lgcp_1, and the count check 1 gate against 1 (block-35 and block-36).
 
 Review of the latch's redesign
 ------------------------------

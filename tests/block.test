@@ -9,11 +9,9 @@ proc netlist {name} {
     tidal::block::census [case_file $name]
 }
 
-# yosys on a case with the given script after reading the kit's and the
-# library's Liberty; returns the cells that `stat` counts
-proc yosys_cells {script} {
-    set command "read_liberty -lib $::kit_lib; read_liberty -lib [tidal::path views lib tidalclock_tt.lib]; $script; tee -o /dev/stdout stat"
-    lassign [tool yosys -q -p $command] status output
+# yosys with the given script; returns the cells that `stat` then counts
+proc yosys_stat {script} {
+    lassign [tool yosys -q -p "$script; tee -o /dev/stdout stat"] status output
     if {$status != 0} {
         error "yosys failed: $output"
     }
@@ -24,6 +22,50 @@ proc yosys_cells {script} {
         }
     }
     return [lsort -stride 2 $cells]
+}
+
+# yosys on a case with the given script after reading the kit's and the
+# library's Liberty
+proc yosys_cells {script} {
+    yosys_stat "read_liberty -lib $::kit_lib; read_liberty -lib [tidal::path views lib tidalclock_tt.lib]; $script"
+}
+
+# The cells that Yosys's clockgate pass leaves in a register with an enable
+# when it takes its clock gate from the given Liberty.
+proc clock_gate_pick {liberty} {
+    yosys_stat "read_liberty -lib $liberty; read_verilog [case_file block_enable_register.v]; synth -top enable_register; clockgate -liberty $liberty"
+}
+
+# The central block's RTL through Yosys as the flow's synthesis takes it,
+# with the library's maps or, for the twin, the platform's and the define.
+# block_clockgate.lib stands in for tidal_icg_ll_2's Liberty. Returns the
+# instances of the netlist as the block's own reader gives them.
+proc central_netlist {name} {
+    set platform [file join $::env(FLOW_HOME) platforms ihp-sg13g2]
+    if {$name eq "twin"} {
+        set define -DOPENROAD_CLKGATE
+        set clock_gate_map [file join $platform cells_clkgate.v]
+        set latch_map [file join $platform cells_latch.v]
+    } else {
+        set define ""
+        set clock_gate_map [tidal::path views flow cells_clkgate.v]
+        set latch_map [tidal::path views flow cells_latch.v]
+    }
+    set netlist [file join [tcltest::temporaryDirectory] central_$name.v]
+    file delete $netlist
+    yosys_cells [join [list \
+        "read_liberty -lib [case_file block_clockgate.lib]" \
+        "read_verilog -defer -sv $define [tidal::path block central central.v]" \
+        "read_verilog -defer $define $clock_gate_map" \
+        "hierarchy -check -top central" \
+        "synth -flatten -top central" \
+        "techmap -map $latch_map" \
+        "dfflibmap -liberty $::kit_lib" \
+        "opt_clean -purge" \
+        "write_verilog -noattr $netlist"] "; "]
+    set instances [tidal::block::instances $netlist]
+    file delete $netlist
+    return $instances
 }
 
 # netlist
@@ -100,6 +142,37 @@ test block-12 {the twin matches with equal counts and fails with one more or one
 test block-13 {a latch output counts once when a kit buffer loads it} -body {
     tidal::block::buffered [tidal::block::instances [case_file block_netlist.v]] {tidal_dlhq_ll_1}
 } -result 1
+
+# clock gates and the flip-flops behind them
+
+set gated_cells [dict merge $cells [tidal::block::liberty [dict create library [case_file block_clockgate.lib]]]]
+set gated_classes [tidal::block::classes $gated_cells]
+
+test block-31 {a flip-flop's clock pin and a clock gate's output are read from the Liberty, and a compound or missing clocked_on gives none} -body {
+    set flops [tidal::block::liberty [dict create case [case_file block_flops.lib]]]
+    list [lrange [dict get $gated_cells sg13g2_dfrbpq_1] 1 1] [lindex [dict get $gated_cells sg13g2_dfrbpq_1] 3] \
+        [lrange [dict get $gated_cells sg13g2_lgcp_1] 1 1] [lindex [dict get $gated_cells sg13g2_lgcp_1] 3] \
+        [lrange [dict get $gated_cells tidal_icg_ll_2] 1 1] [lindex [dict get $gated_cells tidal_icg_ll_2] 3] \
+        [dict map {name cell} $flops {lreplace $cell 2 2}] [tidal::block::classes $flops]
+} -result {flop CLK gate GCLK gate GCLK {rising {case flop CLK} falling {case flop CLK_N} compound {case flop {}} unclocked {case flop {}}} {}}
+
+test block-32 {latches and clock gates of both owners, and the flip-flops behind the gates through the clock tree's buffers} -body {
+    tidal::block::sequentials [tidal::block::instances [case_file block_netlist_clkgate.v]] $gated_cells $gated_classes
+} -result {library_latches 1 library_clock_gates 1 kit_latches 1 kit_clock_gates 1 gated_flip_flops 4}
+
+test block-33 {a netlist with a clock-tree buffer connected by position, a missing netlist and a garbled clock gate Liberty fail} -body {
+    list [fails {tidal::block::sequentials [tidal::block::instances [case_file block_netlist_clkgate_positional.v]] $gated_cells $gated_classes}] \
+        [fails {tidal::block::sequentials [tidal::block::instances [case_file block_absent.v]] $gated_cells $gated_classes}] \
+        [fails {tidal::block::liberty [dict create library [case_file block_clockgate_garbled.lib]]}]
+} -match glob -result {{fails: *block_netlist_clkgate_positional.v: instance clkbuf_1_1__f_clk_gated has no named pins} {fails: *block_absent.v is missing} {fails: *block_clockgate_garbled.lib:19: group 'pin' is not closed}}
+
+test block-34 {a clock gate with no clock_gate_out_pin or a flip-flop with no clock pin read stops the count, and none in the netlist does not} -body {
+    set odd [tidal::block::liberty [dict create case [case_file block_leakage.lib] other [case_file block_flops.lib]]]
+    list [fails {tidal::block::gated_flip_flops {{gate g {CLK clk GCLK gated}}} $odd}] \
+        [fails {tidal::block::gated_flip_flops {{compound f {CLK clk EN en D d}}} $odd}] \
+        [fails {tidal::block::gated_flip_flops {{unclocked f {CLK clk D d}}} $odd}] \
+        [tidal::block::gated_flip_flops {{rising f {CLK clk D d}} {falling g {CLK_N clk D d}}} $odd]
+} -result {{fails: the Liberty gives gate no clock_gate_out_pin} {fails: the Liberty gives compound no clock pin that can be read} {fails: the Liberty gives unclocked no clock pin that can be read} 0}
 
 # figures
 
@@ -195,6 +268,38 @@ test block-29 {the platform's clock-gate map is a wire unless OPENROAD_CLKGATE i
     list [yosys_cells "read_verilog [case_file block_clkgate.v] $map; synth -top gated -flatten"] \
         [yosys_cells "read_verilog -DOPENROAD_CLKGATE [case_file block_clkgate.v] $map; synth -top gated -flatten"]
 } -result {{{$_DFF_P_} 1 {$scopeinfo} 1} {{$_DFF_P_} 1 {$scopeinfo} 1 sg13g2_lgcp_1 1}}
+
+test block-35 {the central RTL through Yosys with the library's maps: 44 tidal_dlhq_ll_1 and one tidal_icg_ll_2 that clocks the four sg13g2_dfrbpq_1} -body {
+    set instances [central_netlist block]
+    set counts [tidal::block::tally $instances]
+    list [lsort -stride 2 [dict filter $counts script {cell count} {expr {[dict exists $gated_classes $cell] || $cell eq "sg13g2_dfrbpq_1"}}]] \
+        [tidal::block::sequentials $instances $gated_cells $gated_classes]
+} -result {{sg13g2_dfrbpq_1 4 tidal_dlhq_ll_1 44 tidal_icg_ll_2 1} {library_latches 44 library_clock_gates 1 kit_latches 0 kit_clock_gates 0 gated_flip_flops 4}}
+
+test block-36 {the central RTL through Yosys as the twin: the kit's latches and one sg13g2_lgcp_1 that clocks the four flip-flops, and the twin's count check passes} -body {
+    set instances [central_netlist twin]
+    set counts [tidal::block::tally $instances]
+    set block [tidal::block::tally [central_netlist block]]
+    list [lsort -stride 2 [dict filter $counts script {cell count} {expr {[dict exists $gated_classes $cell] || $cell eq "sg13g2_dfrbpq_1"}}]] \
+        [tidal::block::sequentials $instances $gated_cells $gated_classes] \
+        [tidal::block::twin_mismatch $block $counts $gated_classes]
+} -result {{sg13g2_dfrbpq_1 4 sg13g2_dlhq_1 28 sg13g2_dllrq_1 16 sg13g2_lgcp_1 1} {library_latches 0 library_clock_gates 0 kit_latches 44 kit_clock_gates 1 gated_flip_flops 4} {}}
+
+# Yosys's own clock gating with the library
+
+test block-37 {Yosys's clockgate pass takes tidal_icg_ll_2 from the library's tt Liberty for a register with an enable} -body {
+    clock_gate_pick [tidal::path views lib tidalclock_tt.lib]
+} -result {{$_DFF_P_} 4 tidal_icg_ll_2 1}
+
+test block-38 {the pass takes the clock gate of a Liberty that holds one in the form of sg13g2_lgcp_1's entry} -body {
+    clock_gate_pick [case_file block_clockgate.lib]
+} -result {{$_DFF_P_} 4 tidal_icg_ll_2 1}
+
+test block-39 {a garbled or missing Liberty stops the pass} -body {
+    lmap name {block_clockgate_garbled.lib block_absent.lib} {
+        list [catch {clock_gate_pick [case_file $name]} message] [regexp {^yosys failed: .*ERROR: } $message]
+    }
+} -result {{1 1} {1 1}}
 
 # the command
 

@@ -139,8 +139,10 @@ proc tidal::block::liberty_files {} {
     return [dict create kit [file join [flow_home] $kit_lib] library [tidal::path $library_lib]]
 }
 
-# Each cell of the files as {owner class leakage}: class latch, gate or
-# empty, leakage its cell_leakage_power or empty.
+# Each cell of the files as {owner class leakage clock}: class latch, gate,
+# flop or empty, leakage its cell_leakage_power or empty, and clock the pin
+# of a flip-flop's clock or of a clock gate's gated clock, empty when the
+# Liberty names none in a form read here.
 proc tidal::block::liberty {files} {
     set cells [dict create]
     dict for {owner file} $files {
@@ -152,28 +154,42 @@ proc tidal::block::liberty {files} {
             set name [lindex [dict get $cell args] 0]
             set attributes [dict get $cell attributes]
             set class ""
+            set clock ""
             if {[dict exists $attributes clock_gating_integrated_cell]} {
                 set class gate
+                foreach pin [tidal::liberty::groups $cell pin] {
+                    set pin_attributes [dict get $pin attributes]
+                    if {[dict exists $pin_attributes clock_gate_out_pin]
+                            && [dict get $pin_attributes clock_gate_out_pin] eq "true"} {
+                        set clock [lindex [dict get $pin args] 0]
+                    }
+                }
             } elseif {[tidal::liberty::groups $cell latch] ne ""} {
                 set class latch
+            } elseif {[set flops [tidal::liberty::groups $cell ff]] ne ""} {
+                set class flop
+                set flop_attributes [dict get [lindex $flops 0] attributes]
+                if {[dict exists $flop_attributes clocked_on]} {
+                    regexp {^!?([A-Za-z_]\w*)'?$} [dict get $flop_attributes clocked_on] - clock
+                }
             }
             set leakage ""
             if {[dict exists $attributes cell_leakage_power]} {
                 set leakage [dict get $attributes cell_leakage_power]
                 tidal::liberty::numeric "$file: cell_leakage_power of $name" $leakage
             }
-            dict set cells $name [list $owner $class $leakage]
+            dict set cells $name [list $owner $class $leakage $clock]
         }
     }
     return $cells
 }
 
-# the sequential cells as {owner latch|gate}
+# the latches and clock gates as {owner latch|gate}
 proc tidal::block::classes {cells} {
     set classes [dict create]
     dict for {name cell} $cells {
         lassign $cell owner class
-        if {$class ne ""} {
+        if {$class in {latch gate}} {
             dict set classes $name [list $owner $class]
         }
     }
@@ -257,6 +273,77 @@ proc tidal::block::buffered {instances cells} {
         }
     }
     return $count
+}
+
+# The flip-flops whose clock pin is on a clock gate's output net, directly
+# or through the kit buffers of the clock tree. A clock gate or flip-flop in
+# the netlist whose pin the Liberty does not give stops the count.
+proc tidal::block::gated_flip_flops {instances cells} {
+    variable buffers
+    set gated [dict create]
+    set fanout [dict create]
+    foreach instance $instances {
+        lassign $instance cell name connections
+        foreach pattern $buffers {
+            if {[string match $pattern $cell] && [dict exists $connections A] && [dict exists $connections X]} {
+                dict lappend fanout [dict get $connections A] [dict get $connections X]
+            }
+        }
+        if {[dict exists $cells $cell] && [lindex [dict get $cells $cell] 1] eq "gate"} {
+            set pin [lindex [dict get $cells $cell] 3]
+            if {$pin eq ""} {
+                tidal::fail "the Liberty gives $cell no clock_gate_out_pin"
+            }
+            if {[dict exists $connections $pin] && [dict get $connections $pin] ne ""} {
+                dict set gated [dict get $connections $pin] 1
+            }
+        }
+    }
+
+    # the clock tree below each gate
+    set queue [dict keys $gated]
+    while {[llength $queue] > 0} {
+        set queue [lassign $queue net]
+        if {![dict exists $fanout $net]} {
+            continue
+        }
+        foreach next [dict get $fanout $net] {
+            if {$next ne "" && ![dict exists $gated $next]} {
+                dict set gated $next 1
+                lappend queue $next
+            }
+        }
+    }
+
+    set count 0
+    foreach instance $instances {
+        lassign $instance cell name connections
+        if {![dict exists $cells $cell] || [lindex [dict get $cells $cell] 1] ne "flop"} {
+            continue
+        }
+        set pin [lindex [dict get $cells $cell] 3]
+        if {$pin eq ""} {
+            tidal::fail "the Liberty gives $cell no clock pin that can be read"
+        }
+        if {[dict exists $connections $pin] && [dict exists $gated [dict get $connections $pin]]} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# The latches and clock gates of each owner and the flip-flops behind the
+# gates, as the block report gives them.
+proc tidal::block::sequentials {instances cells classes} {
+    set counts [tally $instances]
+    set figures [dict create]
+    foreach owner {library kit} {
+        set sequential [sequential_counts $counts $classes $owner]
+        dict set figures $owner\_latches [dict get $sequential latch]
+        dict set figures $owner\_clock_gates [dict get $sequential gate]
+    }
+    dict set figures gated_flip_flops [gated_flip_flops $instances $cells]
+    return $figures
 }
 
 # The sum of cell_leakage_power over a census, in the Liberty files' unit
@@ -347,15 +434,15 @@ proc tidal::block::report {name work instances counts cells classes} {
         tidal::fail "the flow's 5_2_route.log gives no design area"
     }
     set areas [floorplan_areas [tidal::read_file [file join $logs 2_1_floorplan.log]]]
-    set sequential [sequential_counts $counts $classes $owner]
     set text ""
     append text "block $name\n"
     append text [format "die_area_um2 %.1f\n" [dict get $areas die_um2]]
     append text [format "core_area_um2 %.1f\n" [dict get $areas core_um2]]
     append text "cell_area_um2 $area\nutilisation_pct $utilisation\n"
     append text "instances [tcl::mathop::+ 0 {*}[dict values $counts]]\n"
-    append text "$owner\_latches [dict get $sequential latch]\n"
-    append text "$owner\_clock_gates [dict get $sequential gate]\n"
+    dict for {key value} [sequentials $instances $cells $classes] {
+        append text "$key $value\n"
+    }
     append text "buffered_latch_outputs [buffered $instances $own]\n"
     dict for {key value} $figures {
         append text [format "%s %.4g\n" $key $value]

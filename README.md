@@ -80,7 +80,7 @@ The platform has traps that fail silently:
 - It assigns LATCH_MAP_FILE and CLKGATE_MAP_FILE after it reads the design's configuration, so a map file set without `override` is replaced. A lost latch map turns every latch into the kit's sg13g2_dlhq_1 or sg13g2_dllrq_1. A lost clock-gate map removes the gate: the platform's map gives sg13g2_lgcp_1 only under `ifdef OPENROAD_CLKGATE`, which nothing in the flow defines, and a plain wire otherwise, so every flip-flop behind the gate is clocked on every cycle and neither timing nor LVS shows it.
 - Decap cells among the fill cells broke M1.b in an earlier run of the flow (a sg13g2_decap_4 0.165 um from a via on a kit cell's edge pin, against 0.18 um), so FILL_CELLS names the kit's fill cells only.
 
-The library's latch map gives tidal_dlhq_ll_1 for a latch open while its enable is high, and the same cell behind a kit sg13g2_inv_1 for one open while its enable is low, until tidal_dllq_ll_1 is drawn. Like the platform's map, it maps plain latches only. The clock-gate map instantiates tidal_icg_ll_2 with no `ifdef`; that cell is not drawn yet (signoff/pending), so a design that instantiates OPENROAD_CLKGATE with this map stops in synthesis until it is. The GDS is the one that `tclsh tidal.tcl build` draws into build/gds; the library commits none. `tests/block.test` checks a configuration for ADDITIONAL_LIBS and for a map file set without `override` (`tidal::block::config_faults`), and doc/block.rst sets the central block beside its kit twin.
+The library's latch map gives tidal_dlhq_ll_1 for a latch open while its enable is high, and the same cell behind a kit sg13g2_inv_1 for one open while its enable is low, until tidal_dllq_ll_1 is drawn. Like the platform's map, it maps plain latches only. The clock-gate map instantiates tidal_icg_ll_2 with no `ifdef`; that cell is not drawn yet (signoff/pending), so a design that instantiates OPENROAD_CLKGATE with this map stops in synthesis until it is. The central block gates clk for four kit flip-flops through one OPENROAD_CLKGATE instance, and it stops in synthesis in the same way until the cell's Liberty is in views/lib. With the library's map the block holds one tidal_icg_ll_2 and its twin one sg13g2_lgcp_1, and the block report gives the latches and clock gates of the library and of the kit, with the flip-flops behind the gates. The GDS is the one that `tclsh tidal.tcl build` draws into build/gds; the library commits none. `tests/block.test` checks a configuration for ADDITIONAL_LIBS and for a map file set without `override` (`tidal::block::config_faults`), and doc/block.rst sets the central block beside its kit twin.
 
 ## Tests
 
