@@ -40,7 +40,7 @@ C {lab_pin.sym} 140 50 2 0 {name=l6 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 140 110 2 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 140 80 2 0 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 -80 0 0 {name=MP1B
-l=0.30u
+l=0.13u
 w=0.30u
 ng=1
 m=1
@@ -52,7 +52,7 @@ C {lab_pin.sym} 460 -110 2 0 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 460 -50 2 0 {name=l11 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 460 -80 2 0 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -80 0 0 {name=MP1A
-l=0.30u
+l=0.13u
 w=0.30u
 ng=1
 m=1
@@ -88,7 +88,7 @@ C {lab_pin.sym} 820 50 2 0 {name=l22 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 820 110 2 0 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 80 2 0 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -80 0 0 {name=MP2
-l=0.30u
+l=0.13u
 w=0.30u
 ng=1
 m=1
@@ -173,7 +173,7 @@ C {lab_pin.sym} 2060 110 2 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2060 80 2 0 {name=l52 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2360 -80 0 0 {name=MP4A
 l=0.13u
-w=0.45u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -197,7 +197,7 @@ C {lab_pin.sym} 2500 -50 2 0 {name=l59 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 2500 -80 2 0 {name=l60 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 80 0 0 {name=MN4A
 l=0.13u
-w=0.40u
+w=0.50u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -209,7 +209,7 @@ C {lab_pin.sym} 2620 110 2 0 {name=l63 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 2620 80 2 0 {name=l64 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2720 80 0 0 {name=MN4B
 l=0.13u
-w=0.40u
+w=0.50u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -221,7 +221,7 @@ C {lab_pin.sym} 2740 110 2 0 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2740 80 2 0 {name=l68 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3040 -80 0 0 {name=MP5
 l=0.13u
-w=0.70u
+w=1.00u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -233,7 +233,7 @@ C {lab_pin.sym} 3060 -50 2 0 {name=l71 sig_type=std_logic lab=GCLK}
 C {lab_pin.sym} 3060 -80 2 0 {name=l72 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3160 80 0 0 {name=MN5
 l=0.13u
-w=0.40u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -4,11 +4,11 @@ namespace import cell::*
 # {W STACK}, pMOS {W L}
 set size {
     clock_n     0.30   clock_p      {0.30 0.30}
-    input_n     0.25   input_p_e    {0.30 0.30}   input_p_clock {0.30 0.30}
-    forward_n   0.25   forward_p    {0.30 0.30}
+    input_n     0.25   input_p_e    {0.30 0.13}   input_p_clock {0.30 0.13}
+    forward_n   0.25   forward_p    {0.30 0.13}
     feedback_n  0.15   feedback_p_s {0.15 0.30}   feedback_p_clock {0.15 0.30}
-    nand_n      0.40   nand_p_clock {0.45 0.13}   nand_p_s {0.15 0.30}
-    output_n    {0.40 1}   output_p {0.70 0.13}
+    nand_n      0.50   nand_p_clock {0.60 0.13}   nand_p_s {0.15 0.30}
+    output_n    {0.60 1}   output_p {1.00 0.13}
 }
 dict with size {}
 
@@ -67,9 +67,9 @@ set columns [island 0.24 $nbot $pbot [subst {
     {contact cb n low p low}
     {gate g0 n {$clock_n 1} p {$clock_p} join 1 gap 0.26}
     {contact rail_b n low p low}
-    {gate e n {$input_n 1} p {$input_p_e} join 1}
-    {gate k1 n {$input_n 1} p {$input_p_clock}}
-    {contact sb n low p low gap 0.18}
+    {gate e n {$input_n 1} p {$input_p_e} join 1 gap 0.225}
+    {gate k1 n {$input_n 1} p {$input_p_clock} gap 0.35}
+    {contact sb n low p low gap 0.265}
     {gate k2 n {$feedback_n 1} p {$feedback_p_clock} gap 0.18}
     {gate fb n {$feedback_n 1} p {$feedback_p_s} join 1}
     {contact rail_c n low p high}

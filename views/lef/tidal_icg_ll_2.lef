@@ -12,7 +12,7 @@ MACRO tidal_icg_ll_2
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.349000 ;
+    ANTENNAGATEAREA 0.330500 ;
     PORT
       LAYER Metal1 ;
         RECT 0.670 2.040 2.130 2.200 ;
@@ -27,7 +27,7 @@ MACRO tidal_icg_ll_2
   PIN E
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.122500 ;
+    ANTENNAGATEAREA 0.071500 ;
     PORT
       LAYER Metal1 ;
         RECT 1.380 1.250 1.660 1.860 ;
@@ -36,10 +36,10 @@ MACRO tidal_icg_ll_2
   PIN GCLK
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.583000 ;
+    ANTENNADIFFAREA 0.848000 ;
     PORT
       LAYER Metal1 ;
-        RECT 6.990 0.520 7.150 2.980 ;
+        RECT 6.990 0.520 7.150 3.280 ;
     END
   END GCLK
   PIN VDD
@@ -51,12 +51,12 @@ MACRO tidal_icg_ll_2
         RECT 0.000 3.560 7.680 4.000 ;
         RECT 1.070 2.570 1.230 3.560 ;
         RECT 3.590 2.570 3.750 3.560 ;
-        RECT 4.980 2.680 5.140 3.560 ;
+        RECT 4.980 2.830 5.140 3.560 ;
         RECT 6.290 2.930 6.450 3.560 ;
+        RECT 4.930 2.670 5.190 2.830 ;
         RECT 6.240 2.770 6.500 2.930 ;
         RECT 1.020 2.410 1.280 2.570 ;
         RECT 3.540 2.410 3.800 2.570 ;
-        RECT 4.930 2.520 5.190 2.680 ;
     END
   END VDD
   PIN VSS
