@@ -63,6 +63,17 @@ A latch works in a setup case when Q ends at the value that D had before GATE fe
 
 One transient holds four cycles, one for each search (setup and hold, D rising and falling), so the four searches of a table point step together. A wide GATE pulse after each pulse cycle, and the reopening GATE after each constraint cycle, pass D again, so that a case that failed leaves the next cycle its starting state. The first transient of each point puts every case far from its limit and gives the settled delays. Each search starts from the result of the neighbouring table point, in snake order over the table, doubles its step until the result changes, and then halves the bracket until it is at most 0.2 ps or 5 % of the value, whichever is larger. The value written is the passing end of the bracket.
 
+Clock gate
+----------
+
+The clock gate's latch is transparent while CLK is low and closes on rising CLK, and its tables and searches run on the latch's machinery with the clock's levels turned over. The table transient gives the CLK to GCLK arc with E high, CLK's own power with E low (when "!E") and E's own power with CLK low (when "!CLK"). E's power with CLK high (when "CLK") comes from transients of its own, started from the open latch and stepped as finely as those of D with GATE low. OpenSTA weighs each internal power entry by the probability of its when, so every CLK edge is counted once, on the GCLK arc when it moves GCLK and under !E when it does not, and every E edge once, under !CLK or CLK.
+
+A case works when GCLK gives the full pulse or none. A full pulse ends the CLK-high phase within 10 % of VDD, has a CLK to GCLK delay at most 10 % over the settled one, and once within 10 % of VDD never falls back past that level before CLK falls. No pulse means that GCLK's highest point over the cycle stays within 10 % of the swing above VSS. Setup with E rising and hold with E falling must give the full pulse, and setup with E falling and hold with E rising none. The four cases share one transient a round, as the latch's do, and give setup_rising and hold_rising of E.
+
+Both pulse widths go on CLK. Its rise_constraint is the shortest CLK high pulse after which GCLK, with E high, reaches 90 % of the swing, with its rise and its fall each at most 10 % later than those of a long pulse. Its fall_constraint is the shortest CLK low pulse after which the next rising CLK gives the full pulse for an E that rose while CLK was high, and none for one that fell. The six cases, three at each pulse slew, share one transient a round, and a wide CLK low phase after each case lets the latch take E again.
+
+The criterion is full_pulse and no_pulse in the namespace tidal::char::clock_gate, with case_measures and case_works for one case and constraint_measures and verdicts for the four of a table point. tests/clockgate.test holds them to planted waveforms played through ngspice, and tests/sim_clock_gate.test holds the hold of a falling E at the fastest slews to a sweep of E in 2 ps steps. The middle nets of the latch's stacks float while CLK is high and keep, for microseconds, what the last change of the latch left on them, so a constraint depends on the cycle before it. The sweep therefore runs the cycle that precedes the case in char's sequence.
+
 Hold bench
 ----------
 
@@ -77,7 +88,7 @@ tests/sim_hold.test checks the bench by a second method at tt and 27 C. For the 
 Budget
 ------
 
-The cost is counted in transients. A recipe's budget is its table points, two transients at each slew for D with GATE low and, for each constraint point and the pulse search, one reference transient and the recipe's most_steps. It must stay at most 400 for each cell and corner, which a unit test holds, and ``char`` stops when a run takes more than its recipe allows.
+The cost is counted in transients. A recipe's budget is its table points, two transients at each slew for D with GATE low (E with CLK high) and, for each constraint point and the pulse search, one reference transient and the recipe's most_steps. It must stay at most 400 for each cell and corner, which a unit test holds, and ``char`` stops when a run takes more than its recipe allows.
 
 The run of ``tclsh tidal.tcl char -corner tt,ss tidal_dlhq_ll_1`` that made the committed Liberty, at commit a8a664c, took 229 transients in 282 s at tt and 235 transients in 268 s at ss, against a budget of 352.
 
@@ -94,7 +105,7 @@ cells/CELL/CELL.char.tcl is a list of keys and values. Lines that start with # a
    * - Key
      - Value
    * - kind
-     - latch (the kinds of the later cells are added with them)
+     - latch or clock_gate (the kinds of the later cells are added with them)
    * - pins, storage, clock, data, output
      - the pins in port order with their direction, the Liberty storage group, and the roles of the pins
    * - arcs

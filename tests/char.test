@@ -632,6 +632,31 @@ test char-budget-2 {a recipe one search step past the budget is over it, one ste
     list $tidal::char::budget $counts
 } -result {400 {403 1 386 0}}
 
+test char-recipe-9 {the recipe of the clock gate passes} -body {
+    set text [tidal::read_file [file join $root cells tidal_icg_ll_2 tidal_icg_ll_2.char.tcl]]
+    set parsed [tidal::char::parse_recipe $text tidal_icg_ll_2]
+    list [dict get $parsed kind] [dict get $parsed storage] [dict get $parsed leakage kit_pins]
+} -result {clock_gate {kind clock_gate clock CLK enable E} {E GATE}}
+
+test char-recipe-10 {a kind that char does not know fails} -body {
+    recipe_case recipe_unknown_kind "kind latch" "kind flip_flop"
+} -result {fails: recipe_unknown_kind is of kind 'flip_flop', which char does not characterise yet}
+
+test char-budget-3 {a clock gate's count is its tables, E with CLK high, and the constraint and pulse searches, and one search step past the budget is over it} -body {
+    set text [tidal::read_file [file join $root cells tidal_icg_ll_2 tidal_icg_ll_2.char.tcl]]
+    set counts {}
+    foreach steps {16 18 19} {
+        set case [tidal::char::parse_recipe [string map [list "most_steps 16" "most_steps $steps"] $text] gate_$steps]
+        set count [tidal::char::transient_budget $case]
+        lappend counts $count [expr {$count > $tidal::char::budget}]
+    }
+    set counts
+} -result {352 0 386 0 403 1}
+
+test char-budget-4 {a kind without a budget fails} -body {
+    outcome {tidal::char::transient_budget [dict create kind flip_flop]}
+} -result {fails: no transient budget for the kind 'flip_flop'}
+
 # input waveforms
 proc crossing {pairs volts} {
     for {set i 2} {$i < [llength $pairs]} {incr i 2} {

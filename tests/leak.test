@@ -116,7 +116,11 @@ test leak-20 {a state left out or given twice fails before any run} -body {
 
 test leak-21 {a Liberty cell that the netlist lacks fails, never skips} -body {
     recheck_case leak_two_cells.lib
-} -result {fails: tidal_icg_ll_2 has no recipe (cells/tidal_icg_ll_2/tidal_icg_ll_2.char.tcl)}
+} -match glob -result {fails: *leak_cell.spice holds no .subckt tidal_icg_ll_2}
+
+test leak-29 {a Liberty cell without a recipe fails, never skips} -body {
+    recheck_case leak_no_recipe.lib
+} -result {fails: tidal_ckmux2_4 has no recipe (cells/tidal_ckmux2_4/tidal_ckmux2_4.char.tcl)}
 
 # the power of a copy against a hand calculation: resistors of 1, 2 and
 # 4 TOhm from D, GATE and VDD to VSS draw V^2/R each at 1.2 V
@@ -160,5 +164,35 @@ test leak-19 {options that belong to -check, and a cell with -check, fail} -body
         [tidal_run [list PDK_ROOT $pdk] leak -temp hot tidal_dlhq_ll_1] \
         [tidal_run [list PDK_ROOT $pdk] leak -temp 27]
 } -result {{1 {tidal: leak: -figure, -netlist, -header and -dir go with -check}} {1 {tidal: leak -check takes a Liberty file alone; its corner and temperature are the file's}} {1 {tidal: leak -check: -netlist and -header go together}} {1 {tidal: leak: -temp takes numbers, not 'hot'}} {1 {tidal: no cell given}}}
+
+
+# the clock gate
+
+set gate [tidal::char::recipe tidal_icg_ll_2]
+
+test leak-25 {the clock gate has six states, IQ following E while CLK is low and showing on GCLK while CLK is high} -body {
+    lmap state [tidal::leak::states $gate] {list [tidal::leak::when $gate $state] [dict get $state IQ]}
+} -result {{!CLK&!E&!GCLK 0} {!CLK&E&!GCLK 1} {CLK&!E&!GCLK 0} {CLK&!E&GCLK 1} {CLK&E&!GCLK 0} {CLK&E&GCLK 1}}
+
+test leak-26 {a clock gate's when reads back as its state with IQ, and one that is no state fails} -body {
+    list [tidal::leak::parse_when $gate "CLK & !E & GCLK"] [tidal::leak::parse_when $gate "!CLK&E&!GCLK"] \
+        {*}[lmap text {"!CLK&E&GCLK" "CLK&E" "CLK&E&IQ" "CLK&CLK&E&GCLK"} {fails {tidal::leak::parse_when $gate $text}}]
+} -result {{CLK 1 E 0 IQ 1 GCLK 1} {CLK 0 E 1 IQ 1 GCLK 0} {fails: when "!CLK&E&GCLK" is not a state of the cell} {fails: when "CLK&E" is not a state of the cell} {fails: when "CLK&E&IQ" names 'IQ', which the cell does not have} {fails: when "CLK&CLK&E&GCLK" names CLK twice}}
+
+test leak-27 {a clock gate's copy sets its nets by IQ and the pins, and the kit cell's E is its GATE} -body {
+    set state [tidal::leak::parse_when $gate "CLK&!E&GCLK"]
+    set copy [tidal::leak::instance s4 tidal_icg_ll_2 {CLK E GCLK VDD VSS} $gate $state \
+        [dict get $gate leakage nodes] 1.2]
+    set kit [tidal::leak::instance k4 sg13g2_lgcp_1 {GCLK CLK GATE VDD VSS} $gate $state \
+        [dict get $gate leakage kit_nodes] 1.2 [dict get $gate leakage kit_pins]]
+    list [lindex [dict get $copy lines] end] [lrange [dict get $kit lines] 1 1] [lindex [dict get $kit lines] end]
+} -result {{.nodeset v(xs4.gclk)=1.2 v(xs4.xcell.sb)=0 v(xs4.xcell.s)=1.2 v(xs4.xcell.cb)=0 v(xs4.xcell.nc)=0} {{xcell gclk clk gate vdd 0 sg13g2_lgcp_1}} {.nodeset v(xk4.gclk)=1.2 v(xk4.xcell.int_GATE)=1.2 v(xk4.xcell.net1)=0 v(xk4.xcell.CLKB)=0 v(xk4.xcell.CLKBB)=1.2 v(xk4.xcell.net3)=0}}
+
+test leak-28 {a clock gate's Liberty with a state left out or given twice fails before any run} -body {
+    lmap name {leak_clock_gate_state_missing.lib leak_clock_gate_state_twice.lib} {
+        set dir [makeDirectory leak_$name]
+        fails {tidal::leak::recheck [case_file $name] 0 [case_file leak_clock_gate.spice] [case_file leak_header.spice] $dir}
+    }
+} -match glob -result {{fails: tidal_icg_ll_2 in */leak_clock_gate_state_missing.lib has no entry for the state CLK&!E&GCLK} {fails: tidal_icg_ll_2 in */leak_clock_gate_state_twice.lib has two entries for the state CLK&E&GCLK}}
 
 cleanupTests

@@ -398,6 +398,148 @@ test interpolate-4 {bilinear interpolation takes rows along the first axis} -bod
 } -result {1 1 1}
 
 
+# the clock gate
+
+set gate [tidal::read_file [case_file results_clock_gate_tt.tcl]]
+set gate_text [tidal::liberty::library tidalclock_tt [list $gate]]
+set gate_tables [liberty_tables $gate_text]
+set gate_model [tidal::verilog::module $gate]
+
+# the cell group of one cell as text
+proc cell_text {text cell} {
+    regexp "\n  cell \\($cell\\) \\{\n.*?\n  \\}\n" $text group
+    return $group
+}
+
+test clockgate-liberty-1 {OpenSTA and Yosys read the clock gate's library with no message} -body {
+    set file [written gate_tt.lib $gate_text]
+    list [sta_read $file tidalclock_tt/tidal_icg_ll_2] [yosys_read $file]
+} -result {{0 0 {width setup hold combinational}} {0 {} 0 0}}
+
+test clockgate-liberty-2 {Yosys takes the cell as a rising-edge integrated clock gate} -body {
+    set design [written gated.v "module gated (input clk, input en, input d, output reg q);\n    always @(posedge clk) if (en) q <= d;\nendmodule\n"]
+    lassign [tool yosys -p "read_verilog $design; proc; opt; clockgate -liberty [file join $scratch gate_tt.lib]"] status output
+    list $status [regexp -all -line {^Selected rising edge ICG \\tidal_icg_ll_2 from Liberty file$} $output]
+} -result {0 1}
+
+test clockgate-liberty-3 {the cell is written in the kit's form of an integrated clock gate} -body {
+    set cell [cell_text $gate_text tidal_icg_ll_2]
+    list [regexp {\n    clock_gating_integrated_cell : "latch_posedge";\n} $cell] \
+        [regexp {statetable \("CLK E", "IQ"\) \{\s+table : "L L : - : L ,\\\s+L H : - : H ,\\\s+H - : - : N ";\s+\}} $cell] \
+        [regexp {pin \(IQ\) \{\s+direction : "internal";\s+internal_node : "IQ";\s+\}} $cell] \
+        [regexp {pin \(CLK\) \{\s+direction : "input";\s+clock : true;\s+clock_gate_clock_pin : true;} $cell] \
+        [regexp {pin \(E\) \{\s+direction : "input";\s+clock_gate_enable_pin : true;} $cell] \
+        [regexp {pin \(GCLK\) \{\s+direction : "output";\s+clock_gate_out_pin : true;\s+state_function : "CLK \* IQ";} $cell] \
+        [regexp -all {\mfunction :|latch \(|ff \(} $cell]
+} -result {1 1 1 1 1 1 0}
+
+test clockgate-liberty-4 {both pulse widths sit on CLK, setup and hold of E on rising CLK, and E's power is split by CLK} -body {
+    list [lsort -unique [lmap key [dict keys $gate_tables] {
+        lassign $key pin related type
+        if {$type eq "internal_power"} continue
+        list $pin $related $type
+    }]] [regexp -all -inline {when : "[^"]*";} [cell_text $gate_text tidal_icg_ll_2]] \
+        [dict get $gate_tables {CLK CLK min_pulse_width rise_constraint}] \
+        [dict get $gate_tables {CLK CLK min_pulse_width fall_constraint}]
+} -result {{{CLK CLK min_pulse_width} {E CLK hold_rising} {E CLK setup_rising} {GCLK CLK combinational}} {{when : "!CLK&!E&!GCLK";} {when : "!CLK&E&!GCLK";} {when : "CLK&!E&!GCLK";} {when : "CLK&!E&GCLK";} {when : "CLK&E&!GCLK";} {when : "CLK&E&GCLK";} {when : "!E";} {when : "!CLK";} {when : "CLK";}} {0.0585 4.179} {0.261 4.179}}
+
+# the clock gate on the latch case's three constraint slews, its second row and column dropped
+proc three_slews {results} {
+    dict set results constraint_slews [dict get $::latch constraint_slews]
+    dict set results timing [lmap arc [dict get $results timing] {
+        if {[string match *_rising [dict get $arc type]]} {
+            dict set arc tables [dict map {name rows} [dict get $arc tables] {
+                lmap row [lreplace $rows 1 1] {lreplace $row 1 1}
+            }]
+        }
+        set arc
+    }]
+    return $results
+}
+
+test clockgate-liberty-5 {the latch's cell is written alike beside the clock gate, and both read in OpenSTA} -body {
+    set both [tidal::liberty::library tidalclock_tt [list $latch [three_slews $gate]]]
+    set file [written both_tt.lib $both]
+    set alone [tidal::liberty::library tidalclock_tt [list $latch]]
+    list [expr {[cell_text $both tidal_dlhq_ll_1] eq [cell_text $alone tidal_dlhq_ll_1]}] \
+        [sta_read $file tidalclock_tt/tidal_icg_ll_2] [lindex [yosys_read $file] end]
+} -result {1 {0 0 {width setup hold combinational}} 0}
+
+test clockgate-liberty-6 {the statetable reads back with the library's own parser} -body {
+    set top [tidal::liberty::parse $gate_text written]
+    set cell [lindex [tidal::liberty::groups $top cell] 0]
+    set table [lindex [tidal::liberty::groups $cell statetable] 0]
+    list [dict get $table args] [regsub -all {\s+} [tidal::liberty::attribute $table table written] " "]
+} -result {{{CLK E} IQ} {L L : - : L , L H : - : H , H - : - : N }}
+
+proc broken_gate {script} {
+    set results $::gate
+    eval $script
+    fails {tidal::liberty::library tidalclock_tt [list $results]}
+}
+
+test clockgate-liberty-7 {an output with a function in place of its state_function, or with both, or with neither, fails} -body {
+    list [broken_gate {dict set results pins GCLK [dict create direction output function {CLK * IQ} max_capacitance 0.3]}] \
+        [broken_gate {dict set results pins GCLK function IQ}] \
+        [broken_gate {dict unset results pins GCLK state_function}]
+} -result {{fails: tidal_icg_ll_2 output GCLK of a clock_gate needs a state_function and no function} {fails: tidal_icg_ll_2 output GCLK of a clock_gate needs a state_function and no function} {fails: tidal_icg_ll_2 output GCLK of a clock_gate needs a state_function and no function}}
+
+test clockgate-liberty-8 {a state_function other than the clock and IQ fails, and so does a latch output with a state_function} -body {
+    list [broken_gate {dict set results pins GCLK state_function {E * IQ}}] \
+        [fails {tidal::liberty::library tidalclock_tt [list [dict replace $latch pins [dict replace [dict get $latch pins] Q {direction output state_function IQ max_capacitance 0.3}]]]}]
+} -result {{fails: tidal_icg_ll_2 output GCLK has the state_function 'E * IQ', not 'CLK * IQ'} {fails: tidal_dlhq_ll_1 output Q of a latch needs a function and no state_function}}
+
+test clockgate-liberty-9 {a clock gate whose clock or enable is no input, or who lacks its enable, or an unknown kind, fails} -body {
+    list [broken_gate {dict set results storage enable GCLK}] [broken_gate {dict set results storage clock X}] \
+        [broken_gate {dict unset results storage enable}] [broken_gate {dict set results storage kind icg}]
+} -result {{fails: tidal_icg_ll_2 clock_gate enable 'GCLK' is not an input pin} {fails: tidal_icg_ll_2 clock_gate clock names 'X', which is not a pin} {fails: tidal_icg_ll_2 clock_gate has no enable} {fails: tidal_icg_ll_2 storage is 'icg', not latch, ff or clock_gate}}
+
+test clockgate-verilog-1 {the clock gate's model latches E while CLK is low and gives GCLK = CLK & IQ} -body {
+    list [regexp {always @\(CLK or E\)\s+if \(~CLK\)\s+IQ <= E;} $gate_model] [regexp {assign GCLK = CLK & IQ;} $gate_model] \
+        [tool iverilog -g2012 -o [file join $scratch gate.vvp] [written tidal_icg_ll_2.v $gate_model]]
+} -result {1 1 {0 {}}}
+
+test clockgate-verilog-2 {GCLK follows CLK with E latched while CLK is low, E changing while CLK is high leaves GCLK alone} -body {
+    set bench [written gate_bench.v {`timescale 1ns/1ps
+module gate_bench;
+    reg CLK = 0, E = 0;
+    wire GCLK;
+    tidal_icg_ll_2 under_test (.CLK(CLK), .E(E), .GCLK(GCLK));
+    initial begin
+        #1 E = 1;
+        #1 $write("%b", GCLK);
+        CLK = 1;
+        #1 $write(" %b", GCLK);
+        E = 0;
+        #1 $write(" %b", GCLK);
+        CLK = 0;
+        #1 $write(" %b", GCLK);
+        CLK = 1;
+        #1 $write(" %b", GCLK);
+        E = 1;
+        #1 $display(" %b", GCLK);
+        $finish;
+    end
+endmodule
+}]
+    set program [file join $scratch gate_bench.vvp]
+    tool iverilog -g2012 -gspecify -o $program [file join $scratch tidal_icg_ll_2.v] $bench
+    lindex [split [lindex [tool vvp -n $program] 1] \n] 0
+} -result {0 1 1 0 0 0}
+
+test clockgate-verilog-3 {the specify block has the Liberty's CLK to GCLK delays, setup and hold on rising CLK and both widths of CLK} -body {
+    regexp {\(CLK => GCLK\) = \((\S+), (\S+)\);} $gate_model - rise fall
+    regexp {\$setuphold\(posedge CLK, E, (\S+), (\S+)\);} $gate_model - setup hold
+    regexp {\$width\(posedge CLK, (\S+)\);} $gate_model - high
+    regexp {\$width\(negedge CLK, (\S+)\);} $gate_model - low
+    set expected_setup [tidal::verilog::constraint_value $gate [lindex [dict get $gate timing] 1]]
+    list [expr {$rise == [lindex [dict get $gate_tables {GCLK CLK combinational cell_rise}] 2 1]}] \
+        [expr {$fall == [lindex [dict get $gate_tables {GCLK CLK combinational cell_fall}] 2 1]}] \
+        [expr {$setup == $expected_setup}] [near $high [tidal::verilog::interpolate {0.0186 2.5074} {0.0585 4.179} 0.174]] \
+        [near $low [tidal::verilog::interpolate {0.0186 2.5074} {0.261 4.179} 0.174]] \
+        [regexp -all {\$width\(} $gate_model]
+} -result {1 1 1 1 1 2}
+
 # the committed views that char wrote
 test views-1 {OpenSTA and Yosys read the committed libraries with no message} -body {
     set found {}

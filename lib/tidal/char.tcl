@@ -1,7 +1,7 @@
 namespace eval tidal::char {
     variable limits signoff/central.limits.toml
     variable budget 400
-    variable kinds {latch}
+    variable kinds {latch clock_gate}
     # recipe keys and whether each must be a list of numbers
     variable recipe_keys {
         kind 0 pins 0 storage 0 arcs 0 clock 0 data 0 output 0
@@ -256,15 +256,21 @@ proc tidal::char::parse_recipe {text cell} {
 }
 
 # The most transients that a recipe can take at one corner: every table
-# point, two edges of D with GATE low at each slew, and for each constraint
-# and pulse point its reference run and the longest search that the recipe
-# allows.
+# point, two edges of the data pin with the cell closed at each slew (D with
+# GATE low, E with CLK high), and for each constraint point and each pulse
+# search its reference run and the longest search that the recipe allows.
+# A latch searches its GATE pulses together, and a clock gate its CLK high
+# and low pulses together.
 proc tidal::char::transient_budget {recipe} {
+    switch -- [dict get $recipe kind] {
+        latch - clock_gate {set pulse_searches 1}
+        default {tidal::fail "no transient budget for the kind '[dict get $recipe kind]'"}
+    }
     set steps [dict get $recipe search most_steps]
     set tables [expr {[llength [dict get $recipe slews]] * [llength [dict get $recipe loads]]}]
     set quiet [expr {2 * [llength [dict get $recipe slews]]}]
     set constraint_points [expr {[llength [dict get $recipe constraint_slews]] ** 2}]
-    return [expr {$tables + $quiet + $constraint_points * (1 + $steps) + (1 + $steps)}]
+    return [expr {$tables + $quiet + ($constraint_points + $pulse_searches) * (1 + $steps)}]
 }
 
 proc tidal::char::netlist {cell} {

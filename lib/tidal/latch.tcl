@@ -1,21 +1,23 @@
 namespace eval tidal::char::latch {
     # times in ns, loads in pF and energies in pJ, while ngspice takes s and F
-    # edge, pin, what it measures, the level Q must settle at
+    # pin (data or clock), edge, what it measures, the level Q must settle at
     variable table_events {
-        D    rise arc_d     1
-        D    fall arc_d     0
-        GATE fall gate_s0   0
-        D    rise quiet_d   0
-        GATE rise arc_gate  1
-        GATE fall gate_s1   1
-        D    fall quiet_d   1
-        GATE rise arc_gate  0
-        GATE fall gate_s0   0
-        GATE rise gate_s0   0
-        D    rise arc_d     1
-        GATE fall gate_s1   1
-        GATE rise gate_s1   1
+        data  rise arc_d     1
+        data  fall arc_d     0
+        clock fall gate_s0   0
+        data  rise quiet_d   0
+        clock rise arc_gate  1
+        clock fall gate_s1   1
+        data  fall quiet_d   1
+        clock rise arc_gate  0
+        clock fall gate_s0   0
+        clock rise gate_s0   0
+        data  rise arc_d     1
+        clock fall gate_s1   1
+        clock rise gate_s1   1
     }
+    # the level of GATE while the latch is transparent
+    variable clock_open 1
     # D's energy while GATE is low is the small difference of the charge
     # that its edge couples into VDD and takes back, which ngspice's default
     # step loses, so those transients take at least this many steps over each
@@ -32,18 +34,35 @@ proc tidal::char::latch_names {recipe} {
     return [list [dict get $recipe data] [dict get $recipe clock] [dict get $recipe output]]
 }
 
-# The table transient: every event of table_events at one slew and load,
-# each given time to settle. Returns the events with their times and the
-# stop time.
-proc tidal::char::latch::table_sequence {recipe slew load} {
-    variable table_events
+# the state under which each event of the table that is no arc gives its
+# pin's own power; events that are not named give none
+proc tidal::char::latch::whens {recipe} {
+    lassign [tidal::char::latch_names $recipe] data clock output
+    return [dict create gate_s0 "!$data&!$output" gate_s1 "$data&$output"]
+}
+
+# the pins' own power entries, pin and state
+proc tidal::char::latch::passive {recipe} {
+    lassign [tidal::char::latch_names $recipe] data clock output
+    return [list $data "!$clock" $clock "!$data&!$output" $clock "$data&$output"]
+}
+
+# the output's function in the Liberty
+proc tidal::char::latch::output {recipe} {
+    return {function IQ}
+}
+
+# The table transient: every event of the kind's table_events at one slew
+# and load, each given time to settle. Returns the events with their times
+# and the stop time.
+proc tidal::char::latch::table_sequence {recipe slew load {kind latch}} {
     lassign [tidal::char::latch_names $recipe] data clock output
     set ramp [expr {$slew / $tidal::char::ramp_share}]
     set gap [tidal::char::spacing $recipe $slew $load]
     set time [expr {$ramp / 2 + 0.5}]
     set events {}
-    foreach {pin edge purpose level} $table_events {
-        set name [expr {$pin eq "D" ? $data : $clock}]
+    foreach {pin edge purpose level} [set tidal::char::${kind}::table_events] {
+        set name [dict get [dict create data $data clock $clock] $pin]
         lappend events [dict create time $time pin $name edge [expr {$edge eq "rise"}] purpose $purpose level $level]
         set time [expr {$time + $gap}]
     }
@@ -52,11 +71,11 @@ proc tidal::char::latch::table_sequence {recipe slew load} {
 
 # The measures of one table point: the events with their times, the stop
 # time, the input edges, and the window of each event, {from to} in s.
-proc tidal::char::latch::table_measures {recipe corner slew load} {
+proc tidal::char::latch::table_measures {recipe corner slew load {kind latch}} {
     lassign [tidal::char::latch_names $recipe] data clock output
     set vdd [dict get $corner vdd]
     set q [string tolower $output]
-    lassign [table_sequence $recipe $slew $load] events stop
+    lassign [table_sequence $recipe $slew $load $kind] events stop
     set ramp [expr {$slew / $tidal::char::ramp_share}]
     set measures {}
     set edges {}
@@ -83,10 +102,11 @@ proc tidal::char::latch::table_measures {recipe corner slew load} {
 }
 
 # What the values of one table point give, added to found: each arc's delay
-# and slew under its related pin, each event's energy, and each input edge's
-# charge over the swing.
-proc tidal::char::latch::table_values {recipe corner slew load events windows values point found} {
+# and slew under its related pin, which is the pin of its event, each
+# event's energy, and each input edge's charge over the swing.
+proc tidal::char::latch::table_values {recipe corner slew load events windows values point found {kind latch}} {
     lassign [tidal::char::latch_names $recipe] data clock output
+    set whens [tidal::char::${kind}::whens $recipe]
     set vdd [dict get $corner vdd]
     set tables [dict get $found tables]
     set energy [dict get $found energy]
@@ -107,28 +127,23 @@ proc tidal::char::latch::table_values {recipe corner slew load events windows va
         set joules [expr {-$vdd * $drawn}]
         set farads [expr {abs([dict get $values charge$k]) / $vdd}]
         dict lappend capacitance [list $slew $load [dict get $event pin] $direction] [expr {$farads * 1e12}]
-        switch -glob $purpose {
-            arc_* {
-                set related [expr {$purpose eq "arc_d" ? $data : $clock}]
-                set out [expr {$level ? "rise" : "fall"}]
-                # the slower of the events that make the same arc
-                foreach {table key} [list cell_$out delay$k ${out}_transition slew$k] {
-                    set value [expr {[dict get $values $key] * 1e9}]
-                    if {[dict exists $tables $related $table $slew $load]} {
-                        set value [expr {max($value, [dict get $tables $related $table $slew $load])}]
-                    }
-                    dict set tables $related $table $slew $load $value
+        if {[string match arc_* $purpose]} {
+            set related [dict get $event pin]
+            set out [expr {$level ? "rise" : "fall"}]
+            # the slower of the events that make the same arc
+            foreach {table key} [list cell_$out delay$k ${out}_transition slew$k] {
+                set value [expr {[dict get $values $key] * 1e9}]
+                if {[dict exists $tables $related $table $slew $load]} {
+                    set value [expr {max($value, [dict get $tables $related $table $slew $load])}]
                 }
-                # the load's own CV2 is drawn from VDD on a rising output
-                set internal [expr {$level ? $joules - $load * 1e-12 * $vdd * $vdd : $joules}]
-                dict lappend energy [list $related $out $slew $load] [expr {$internal * 1e12}]
+                dict set tables $related $table $slew $load $value
             }
-            gate_s0 {
-                dict lappend energy [list $clock "!$data&!$output" $direction $slew $load] [expr {$joules * 1e12}]
-            }
-            gate_s1 {
-                dict lappend energy [list $clock "$data&$output" $direction $slew $load] [expr {$joules * 1e12}]
-            }
+            # the load's own CV2 is drawn from VDD on a rising output
+            set internal [expr {$level ? $joules - $load * 1e-12 * $vdd * $vdd : $joules}]
+            dict lappend energy [list $related $out $slew $load] [expr {$internal * 1e12}]
+        } elseif {[dict exists $whens $purpose]} {
+            dict lappend energy [list [dict get $event pin] [dict get $whens $purpose] $direction $slew $load] \
+                [expr {$joules * 1e12}]
         }
     }
     return [dict create tables $tables energy $energy capacitance $capacitance]
@@ -136,44 +151,55 @@ proc tidal::char::latch::table_values {recipe corner slew load events windows va
 
 proc tidal::char::latch_tables {sessionName recipe corner results} {
     upvar 1 $sessionName session
+    return [storage_tables session $recipe $corner $results latch]
+}
+
+# The table points and the data pin's edges with the cell closed, for a
+# kind whose namespace gives table_events, clock_open, whens, passive and
+# output. Every transient starts with the cell transparent.
+proc tidal::char::storage_tables {sessionName recipe corner results kind} {
+    upvar 1 $sessionName session
     lassign [latch_names $recipe] data clock output
     set vdd [dict get $corner vdd]
+    set initial [dict create $data 0 $clock [set ${kind}::clock_open]]
     set found [dict create tables {} energy {} capacitance {}]
     foreach slew [dict get $recipe slews] {
         foreach load [dict get $recipe loads] {
-            set plan [latch::table_measures $recipe $corner $slew $load]
+            set plan [latch::table_measures $recipe $corner $slew $load $kind]
             set stop [dict get $plan stop]
-            set sources [sources $recipe [dict get $plan edges] $stop $vdd [dict create $data 0 $clock 1]]
+            set sources [sources $recipe [dict get $plan edges] $stop $vdd $initial]
             set point "table/[dict get $corner name]/slew=$slew/load=$load"
             set values [transient session $point $sources $load [expr {$stop * 1e-9}] [dict get $plan measures]]
             set found [latch::table_values $recipe $corner $slew $load [dict get $plan events] \
-                [dict get $plan windows] $values $point $found]
+                [dict get $plan windows] $values $point $found $kind]
         }
     }
 
-    # D with GATE low, one transient for each edge
+    # the data pin with the cell closed, one transient for each edge
     set load [lindex [dict get $recipe loads] 0]
     foreach slew [dict get $recipe slews] {
         foreach level {0 1} {
-            set plan [latch::quiet_measures $recipe $corner $slew $load $level]
+            set plan [latch::quiet_measures $recipe $corner $slew $load $level $kind]
             set stop [dict get $plan stop]
             set sources [sources $recipe [dict get $plan edges] $stop $vdd [dict get $plan initial]]
             set point "quiet/[dict get $corner name]/slew=$slew/$data=[expr {$level ? "fall" : "rise"}]"
             set values [transient session $point $sources $load [expr {$stop * 1e-9}] [dict get $plan measures] {} \
                 [dict get $plan largest]]
-            set found [latch::quiet_values $recipe $corner $slew $load $level [dict get $plan window] $values $point $found]
+            set found [latch::quiet_values $recipe $corner $slew $load $level [dict get $plan window] $values $point \
+                $found $kind]
         }
     }
-    return [latch::table_results $recipe $results $found]
+    return [latch::table_results $recipe $results $found $kind]
 }
 
-# D moves while GATE is low, from the DC operating point of the open latch
-# at the old level: GATE falls, then D moves. The nets inside the input
-# stage float once GATE is low, so they must start from that state and not
-# from whatever the edges of the table transient left on them. Returns the
-# edges, the initial levels, the stop time, the window of D's edge {from to}
+# The data pin moves with the cell closed, from the DC operating point of
+# the transparent cell at the old level: the clock closes it (GATE falls,
+# CLK rises), then the data pin moves. The nets inside the input stage float
+# once the cell is closed, so they must start from that state and not from
+# whatever the edges of the table transient left on them. Returns the edges,
+# the initial levels, the stop time, the window of the data edge {from to}
 # in s, its measures and the largest step in s.
-proc tidal::char::latch::quiet_measures {recipe corner slew load level} {
+proc tidal::char::latch::quiet_measures {recipe corner slew load level {kind latch}} {
     variable quiet_steps
     lassign [tidal::char::latch_names $recipe] data clock output
     set q [string tolower $output]
@@ -188,30 +214,33 @@ proc tidal::char::latch::quiet_measures {recipe corner slew load level} {
         [tidal::char::measure_integral supply i(vvdd) $from $to] \
         [tidal::char::measure_at standing i(vvdd) $to]]
     return [dict create edges [list [list $close $clock $slew] [list $edge $data $slew]] \
-        initial [dict create $data $level $clock 1] stop $stop window [list $from $to] measures $measures \
-        largest [format %.4g [expr {$ramp * 1e-9 / $quiet_steps}]]]
+        initial [dict create $data $level $clock [set tidal::char::${kind}::clock_open]] stop $stop \
+        window [list $from $to] measures $measures largest [format %.4g [expr {$ramp * 1e-9 / $quiet_steps}]]]
 }
 
-# D's energy with GATE low from one quiet transient, added to found. Q must
-# still hold the level that the latch closed on.
-proc tidal::char::latch::quiet_values {recipe corner slew load level window values point found} {
+# The data pin's energy with the cell closed from one quiet transient, added
+# to found under the closed state (!GATE, CLK). The output must still hold
+# the level that the cell closed on.
+proc tidal::char::latch::quiet_values {recipe corner slew load level window values point found {kind latch}} {
     lassign [tidal::char::latch_names $recipe] data clock output
+    set open [set tidal::char::${kind}::clock_open]
+    set closed [expr {$open ? "!$clock" : $clock}]
     set vdd [dict get $corner vdd]
     if {[tidal::char::share [dict get $values end] $level $vdd] < 0.995} {
-        tidal::fail "point $point: $output is at [format %.3g [dict get $values end]] V after $data moved with $clock low, off its stored level"
+        tidal::fail "point $point: $output is at [format %.3g [dict get $values end]] V after $data moved with $clock [expr {$open ? "low" : "high"}], off its stored level"
     }
     lassign $window from to
     set joules [expr {-$vdd * ([dict get $values supply] - [dict get $values standing] * ($to - $from))}]
     set direction [expr {$level ? "fall" : "rise"}]
     set energy [dict get $found energy]
-    dict lappend energy [list $data "!$clock" $direction $slew $load] [expr {$joules * 1e12}]
+    dict lappend energy [list $data $closed $direction $slew $load] [expr {$joules * 1e12}]
     dict set found energy $energy
     return $found
 }
 
 # The timing, power and pin entries of the results from what the table
 # points found.
-proc tidal::char::latch::table_results {recipe results found} {
+proc tidal::char::latch::table_results {recipe results found {kind latch}} {
     lassign [tidal::char::latch_names $recipe] data clock output
     set slews [dict get $recipe slews]
     set loads [dict get $recipe loads]
@@ -258,7 +287,7 @@ proc tidal::char::latch::table_results {recipe results found} {
         }
         lappend power $entry
     }
-    foreach {pin when} [list $data "!$clock" $clock "!$data&!$output" $clock "$data&$output"] {
+    foreach {pin when} [tidal::char::${kind}::passive $recipe] {
         set entry [dict create pin $pin related "" when $when tables {}]
         foreach direction {rise fall} {
             set row {}
@@ -284,7 +313,7 @@ proc tidal::char::latch::table_results {recipe results found} {
             }
         } else {
             set most [tidal::char::max_capacitance $timing $loads [lindex $slews end] [dict get $recipe max_capacitance]]
-            dict set pins $pin [dict create direction output function IQ max_capacitance $most]
+            dict set pins $pin [dict create direction output {*}[tidal::char::${kind}::output $recipe] max_capacitance $most]
         }
     }
     dict set results pins $pins
@@ -382,10 +411,11 @@ proc tidal::char::latch::verdicts {recipe cycles values settled vdd point} {
     return $found
 }
 
-# one round of the constraint searches: the four cases at the given offsets
-proc tidal::char::latch::constraint_trial {recipe corner data_slew clock_slew far measures optional settled point sessionName round offsets} {
+# One round of the constraint searches: the four cases at the given offsets,
+# judged by the kind's verdicts.
+proc tidal::char::constraint_trial {recipe corner kind data_slew clock_slew far measures optional settled point sessionName round offsets} {
     upvar 1 $sessionName session
-    lassign [tidal::char::latch_names $recipe] data clock output
+    lassign [latch_names $recipe] data clock output
     set vdd [dict get $corner vdd]
     set load [lindex [dict get $recipe loads] 0]
     dict for {name offset} $offsets {
@@ -393,22 +423,64 @@ proc tidal::char::latch::constraint_trial {recipe corner data_slew clock_slew fa
             tidal::fail "point $point: the $name search left the $far ns that the sequence allows"
         }
     }
-    lassign [constraint_sequence $recipe $data_slew $clock_slew $load $far $offsets] events cycles stop
-    set sources [tidal::char::sources $recipe $events $stop $vdd [dict create $data 0 $clock 1]]
-    set values [tidal::char::transient session $point/$round $sources $load [expr {$stop * 1e-9}] $measures $optional]
-    return [verdicts $recipe $cycles $values $settled $vdd $point/$round]
+    lassign [latch::constraint_sequence $recipe $data_slew $clock_slew $load $far $offsets] events cycles stop
+    set sources [sources $recipe $events $stop $vdd [dict create $data 0 $clock [set ${kind}::clock_open]]]
+    set values [transient session $point/$round $sources $load [expr {$stop * 1e-9}] $measures $optional]
+    return [${kind}::verdicts $recipe $cycles $values $settled $vdd $point/$round]
 }
 
 proc tidal::char::latch_constraints {sessionName recipe corner results} {
     upvar 1 $sessionName session
+    return [constraint_searches session $recipe $corner $results latch]
+}
+
+# The four searches of one table point: the reference run, every case far
+# from its limit, which must work and gives the settled delays of the cases
+# that time the output, and then the searches from the guesses. Returns
+# the passing value of each case.
+proc tidal::char::constraint_point {sessionName recipe corner kind data_slew clock_slew guess point} {
+    upvar 1 $sessionName session
     lassign [latch_names $recipe] data clock output
     set vdd [dict get $corner vdd]
-    set slews [dict get $recipe constraint_slews]
     set load [lindex [dict get $recipe loads] 0]
+    set far [latch::far $data_slew $clock_slew]
+    set offsets [dict map {name value} $guess {set far}]
+    lassign [latch::constraint_sequence $recipe $data_slew $clock_slew $load $far $offsets] events cycles stop
+    lassign [${kind}::constraint_measures $recipe $cycles $vdd] measures optional
+    set sources [sources $recipe $events $stop $vdd [dict create $data 0 $clock [set ${kind}::clock_open]]]
+    set values [transient session $point/reference $sources $load [expr {$stop * 1e-9}] $measures $optional]
+    set settled [dict create]
+    foreach name [dict keys $guess] {
+        if {[dict exists $values ${name}_delay]} {
+            dict set settled $name [dict get $values ${name}_delay]
+        }
+    }
+    set verdict [${kind}::verdicts $recipe $cycles $values $settled $vdd $point/reference]
+    dict for {name works} $verdict {
+        if {!$works} {
+            tidal::fail "point $point: the $name case fails even $far ns from the edge"
+        }
+    }
+
+    set searches [dict create]
+    dict for {name value} $guess {
+        dict set searches $name [search_for $recipe $value]
+    }
+    set trial [list constraint_trial $recipe $corner $kind $data_slew $clock_slew $far $measures $optional $settled $point]
+    return [search_together session $point $searches $trial]
+}
+
+# Setup and hold of the data pin against the clock's closing edge (falling
+# GATE, rising CLK) over the constraint slews, for a kind whose namespace
+# gives clock_open, constraint_measures and verdicts.
+proc tidal::char::constraint_searches {sessionName recipe corner results kind} {
+    upvar 1 $sessionName session
+    lassign [latch_names $recipe] data clock output
+    set slews [dict get $recipe constraint_slews]
     set search [dict get $recipe search]
-    set names {setup_rise setup_fall hold_rise hold_fall}
+    set edge [expr {[set ${kind}::clock_open] ? "falling" : "rising"}]
     set guess [dict create]
-    foreach name $names {
+    foreach name {setup_rise setup_fall hold_rise hold_fall} {
         dict set guess $name [expr {[dict get $search guess_ps] / 1000.0}]
     }
 
@@ -426,52 +498,25 @@ proc tidal::char::latch_constraints {sessionName recipe corner results} {
     foreach pair $order {
         lassign $pair data_slew clock_slew
         set point "constraint/[dict get $corner name]/$data=$data_slew/$clock=$clock_slew"
-        set far [latch::far $data_slew $clock_slew]
-
-        # the reference run: every case far from its limit, which must work
-        set offsets [dict create]
-        foreach name $names {
-            dict set offsets $name $far
-        }
-        lassign [latch::constraint_sequence $recipe $data_slew $clock_slew $load $far $offsets] events cycles stop
-        lassign [latch::constraint_measures $recipe $cycles $vdd] measures optional
-        set sources [sources $recipe $events $stop $vdd [dict create $data 0 $clock 1]]
-        set values [transient session $point/reference $sources $load [expr {$stop * 1e-9}] $measures $optional]
-        set settled [dict create]
-        foreach name {setup_rise setup_fall} {
-            dict set settled $name [dict get $values ${name}_delay]
-        }
-        set verdict [latch::verdicts $recipe $cycles $values $settled $vdd $point/reference]
-        dict for {name works} $verdict {
-            if {!$works} {
-                tidal::fail "point $point: the $name case fails even $far ns from the edge"
-            }
-        }
-
-        set searches [dict create]
-        foreach name $names {
-            dict set searches $name [search_for $recipe [dict get $guess $name]]
-        }
-        set trial [list latch::constraint_trial $recipe $corner $data_slew $clock_slew $far $measures $optional $settled $point]
-        dict for {name value} [search_together session $point $searches $trial] {
+        dict for {name value} [constraint_point session $recipe $corner $kind $data_slew $clock_slew $guess $point] {
             dict set found $name $data_slew $clock_slew $value
             dict set guess $name $value
         }
     }
 
     set timing [dict get $results timing]
-    foreach kind {setup hold} {
-        set entry [dict create pin $data related $clock type ${kind}_falling tables {}]
-        foreach edge {rise fall} {
+    foreach check {setup hold} {
+        set entry [dict create pin $data related $clock type ${check}_$edge tables {}]
+        foreach direction {rise fall} {
             set rows {}
             foreach data_slew $slews {
                 set row {}
                 foreach clock_slew $slews {
-                    lappend row [dict get $found ${kind}_$edge $data_slew $clock_slew]
+                    lappend row [dict get $found ${check}_$direction $data_slew $clock_slew]
                 }
                 lappend rows $row
             }
-            dict set entry tables ${edge}_constraint $rows
+            dict set entry tables ${direction}_constraint $rows
         }
         lappend timing $entry
     }

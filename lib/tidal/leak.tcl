@@ -58,25 +58,46 @@ proc tidal::leak::main {args} {
 # states
 
 # Every input vector and stored state of a cell, each a dict of pin and
-# level, ordered as the kit's Liberty orders its leakage entries.
+# level, ordered as the kit's Liberty orders its leakage entries. A clock
+# gate's states also hold its latched enable IQ, which shows on GCLK only
+# while CLK is high, so its when strings name the pins alone.
 proc tidal::leak::states {recipe} {
     set storage [dict get $recipe storage]
-    if {[dict get $storage kind] ne "latch"} {
-        tidal::fail "leak knows the states of latches only, not of '[dict get $storage kind]'"
-    }
-    set data [dict get $storage data_in]
-    set enable [dict get $storage enable]
     set output [dict get $recipe output]
     set states {}
-    foreach d {0 1} {
-        foreach e {0 1} {
-            foreach q {0 1} {
-                # a transparent latch stores what it is given
-                if {$e && $q != $d} {
-                    continue
+    switch -- [dict get $storage kind] {
+        latch {
+            set data [dict get $storage data_in]
+            set enable [dict get $storage enable]
+            foreach d {0 1} {
+                foreach e {0 1} {
+                    foreach q {0 1} {
+                        # a transparent latch stores what it is given
+                        if {$e && $q != $d} {
+                            continue
+                        }
+                        lappend states [dict create $data $d $enable $e $output $q]
+                    }
                 }
-                lappend states [dict create $data $d $enable $e $output $q]
             }
+        }
+        clock_gate {
+            set clock [dict get $storage clock]
+            set enable [dict get $storage enable]
+            foreach c {0 1} {
+                foreach e {0 1} {
+                    foreach q {0 1} {
+                        # the latch is transparent while the clock is low
+                        if {!$c && $q != $e} {
+                            continue
+                        }
+                        lappend states [dict create $clock $c $enable $e IQ $q $output [expr {$c && $q}]]
+                    }
+                }
+            }
+        }
+        default {
+            tidal::fail "leak knows the states of latches and clock gates only, not of '[dict get $storage kind]'"
         }
     }
     return $states
@@ -111,11 +132,12 @@ proc tidal::leak::parse_when {recipe text} {
         }
         dict set state $pin [expr {$negated eq "" ? 1 : 0}]
     }
+    # the state's inner levels, such as a clock gate's IQ, follow from its pins
     foreach candidate [states $recipe] {
-        if {[dict size $state] == [dict size $candidate]} {
+        if {[dict size $state] == [llength [pins $recipe]]} {
             set same 1
-            dict for {pin level} $candidate {
-                if {![dict exists $state $pin] || [dict get $state $pin] != $level} {
+            foreach pin [pins $recipe] {
+                if {[dict get $state $pin] != [dict get $candidate $pin]} {
                     set same 0
                 }
             }

@@ -113,7 +113,11 @@ proc tidal::liberty::header {name results} {
 
 proc tidal::liberty::cell {results} {
     set name [dict get $results cell]
+    set storage [dict get $results storage]
     set body "area : [number [dict get $results area]];\n"
+    if {[dict get $storage kind] eq "clock_gate"} {
+        append body "clock_gating_integrated_cell : \"latch_posedge\";\n"
+    }
 
     set leakage [dict get $results leakage]
     if {[llength $leakage] > 0} {
@@ -131,17 +135,26 @@ proc tidal::liberty::cell {results} {
 
     append body [group "pg_pin (VDD)" "pg_type : primary_power;\nvoltage_name : \"VDD\";\n"]
     append body [group "pg_pin (VSS)" "pg_type : primary_ground;\nvoltage_name : \"VSS\";\n"]
+    if {[dict get $storage kind] eq "clock_gate"} {
+        # the latch passes the enable while the clock is low and holds it while high
+        set inputs "[dict get $storage clock] [dict get $storage enable]"
+        set table "table : \"L L : - : L ,\\\n         L H : - : H ,\\\n         H - : - : N \";\n"
+        append body [group "statetable (\"$inputs\", \"IQ\")" $table]
+        append body [group "pin (IQ)" "direction : \"internal\";\ninternal_node : \"IQ\";\n"]
+    }
     foreach pin [dict get $results pin_order] {
         append body [pin $results $pin]
     }
 
-    set storage [dict get $results storage]
-    if {[dict get $storage kind] eq "latch"} {
-        set lines "data_in : \"[dict get $storage data_in]\";\nenable : \"[dict get $storage enable]\";\n"
-        append body [group "latch (IQ,IQN)" $lines]
-    } else {
-        set lines "clocked_on : \"[dict get $storage clocked_on]\";\nnext_state : \"[dict get $storage next_state]\";\n"
-        append body [group "ff (IQ,IQN)" $lines]
+    switch [dict get $storage kind] {
+        latch {
+            set lines "data_in : \"[dict get $storage data_in]\";\nenable : \"[dict get $storage enable]\";\n"
+            append body [group "latch (IQ,IQN)" $lines]
+        }
+        ff {
+            set lines "clocked_on : \"[dict get $storage clocked_on]\";\nnext_state : \"[dict get $storage next_state]\";\n"
+            append body [group "ff (IQ,IQN)" $lines]
+        }
     }
     return [group "cell ($name)" $body]
 }
@@ -149,17 +162,32 @@ proc tidal::liberty::cell {results} {
 proc tidal::liberty::pin {results pin} {
     variable delay_tables
     set entry [dict get $results pins $pin]
+    set storage [dict get $results storage]
+    set gate [expr {[dict get $storage kind] eq "clock_gate"}]
     set direction [dict get $entry direction]
     set body "direction : \"$direction\";\n"
     if {$direction eq "input"} {
         if {[dict exists $entry clock] && [dict get $entry clock]} {
             append body "clock : true;\n"
         }
+        if {$gate && $pin eq [dict get $storage clock]} {
+            append body "clock_gate_clock_pin : true;\n"
+        }
+        if {$gate && $pin eq [dict get $storage enable]} {
+            append body "clock_gate_enable_pin : true;\n"
+        }
         foreach attribute {capacitance rise_capacitance fall_capacitance max_transition} {
             append body "$attribute : [number [dict get $entry $attribute]];\n"
         }
     } else {
-        append body "function : \"[dict get $entry function]\";\n"
+        if {$gate} {
+            append body "clock_gate_out_pin : true;\n"
+        }
+        foreach attribute {function state_function} {
+            if {[dict exists $entry $attribute]} {
+                append body "$attribute : \"[dict get $entry $attribute]\";\n"
+            }
+        }
         append body "max_capacitance : [number [dict get $entry max_capacitance]];\n"
     }
     append body "related_power_pin : \"VDD\";\nrelated_ground_pin : \"VSS\";\n"
@@ -305,7 +333,7 @@ proc tidal::liberty::check {results} {
     dict for {pin entry} $pins {
         check_pin $cell $pin $entry
     }
-    check_storage $cell [dict get $results storage] $order
+    check_storage $cell [dict get $results storage] $order $pins
 
     set slews [llength [dict get $results slews]]
     set loads [llength [dict get $results loads]]
@@ -380,9 +408,6 @@ proc tidal::liberty::check_pin {cell pin entry} {
         }
         output {
             set keys {max_capacitance}
-            if {![dict exists $entry function]} {
-                tidal::fail "$cell output $pin has no function"
-            }
         }
         default {
             tidal::fail "$cell pin $pin is neither input nor output"
@@ -399,12 +424,13 @@ proc tidal::liberty::check_pin {cell pin entry} {
     }
 }
 
-proc tidal::liberty::check_storage {cell storage pins} {
+proc tidal::liberty::check_storage {cell storage pins entries} {
     set kind [expr {[dict exists $storage kind] ? [dict get $storage kind] : ""}]
     switch $kind {
         latch {set keys {enable data_in}}
         ff {set keys {clocked_on next_state}}
-        default {tidal::fail "$cell storage is '$kind', not latch or ff"}
+        clock_gate {set keys {clock enable}}
+        default {tidal::fail "$cell storage is '$kind', not latch, ff or clock_gate"}
     }
     foreach key $keys {
         if {![dict exists $storage $key]} {
@@ -414,6 +440,32 @@ proc tidal::liberty::check_storage {cell storage pins} {
             if {$name ni $pins && $name ni {IQ IQN}} {
                 tidal::fail "$cell $kind $key names '$name', which is not a pin"
             }
+        }
+    }
+
+    # a clock gate's output is the clock and the latched enable, given by
+    # state_function; every other output has a function
+    set gate [expr {$kind eq "clock_gate"}]
+    if {$gate} {
+        foreach key {clock enable} {
+            set name [dict get $storage $key]
+            if {$name ni $pins || [dict get $entries $name direction] ne "input"} {
+                tidal::fail "$cell clock_gate $key '$name' is not an input pin"
+            }
+        }
+    }
+    dict for {pin entry} $entries {
+        if {[dict get $entry direction] ne "output"} {
+            continue
+        }
+        set wanted [expr {$gate ? "state_function" : "function"}]
+        set other [expr {$gate ? "function" : "state_function"}]
+        if {![dict exists $entry $wanted] || [dict exists $entry $other]} {
+            tidal::fail "$cell output $pin of a $kind needs a $wanted and no $other"
+        }
+        if {$gate && [dict get $entry state_function] ne "[dict get $storage clock] * IQ"} {
+            tidal::fail "$cell output $pin has the state_function '[dict get $entry state_function]',\
+                not '[dict get $storage clock] * IQ'"
         }
     }
 }

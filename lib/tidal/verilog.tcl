@@ -21,9 +21,15 @@ proc tidal::verilog::module {results} {
 
     append text "\n    reg IQ;\n    wire IQN = ~IQ;\n\n"
     set storage [dict get $results storage]
-    if {[dict get $storage kind] eq "latch"} {
-        set enable [expression $cell [dict get $storage enable]]
-        set data [expression $cell [dict get $storage data_in]]
+    if {[dict get $storage kind] in {latch clock_gate}} {
+        if {[dict get $storage kind] eq "latch"} {
+            set enable [expression $cell [dict get $storage enable]]
+            set data [expression $cell [dict get $storage data_in]]
+        } else {
+            # a clock gate's latch is open while its clock is low
+            set enable [expression $cell "![dict get $storage clock]"]
+            set data [expression $cell [dict get $storage enable]]
+        }
         set inputs [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} "$enable $data"]]
         append text "    always @([join $inputs { or }])\n"
         append text "        if ($enable)\n            IQ <= $data;\n"
@@ -42,7 +48,8 @@ proc tidal::verilog::module {results} {
     append text \n
     foreach pin $order {
         if {[dict get $pins $pin direction] eq "output"} {
-            append text "    assign $pin = [expression $cell [dict get $pins $pin function]];\n"
+            set key [expr {[dict exists $pins $pin function] ? "function" : "state_function"}]
+            append text "    assign $pin = [expression $cell [dict get $pins $pin $key]];\n"
         }
     }
 
@@ -59,7 +66,7 @@ proc tidal::verilog::specify {results} {
     set lines {}
     set arcs [dict get $results timing]
     set storage [dict get $results storage]
-    set data [dict get $storage [expr {[dict get $storage kind] eq "latch" ? "data_in" : "next_state"}]]
+    set data [dict get $storage [dict get {latch data_in ff next_state clock_gate enable} [dict get $storage kind]]]
     set data [expression [dict get $results cell] $data]
 
     # delays
