@@ -16,42 +16,42 @@ vleak_clk_c0_e0_q0 clk_c0_e0_q0 0 0
 vleak_e_c0_e0_q0 e_c0_e0_q0 0 0
 xleak_c0_e0_q0 clk_c0_e0_q0 e_c0_e0_q0 gclk_c0_e0_q0 vdd_c0_e0_q0 0 tidal_icg_ll_2
 .nodeset v(xleak_c0_e0_q0.s)=0 v(xleak_c0_e0_q0.sb)={vdd} v(gclk_c0_e0_q0)=0
-+ v(xleak_c0_e0_q0.cb)={vdd} v(xleak_c0_e0_q0.nc)={vdd}
++ v(xleak_c0_e0_q0.cb)={vdd} v(xleak_c0_e0_q0.cbb)=0 v(xleak_c0_e0_q0.nc)={vdd}
 
 vleak_vdd_c0_e1_q1 vdd_c0_e1_q1 0 {vdd}
 vleak_clk_c0_e1_q1 clk_c0_e1_q1 0 0
 vleak_e_c0_e1_q1 e_c0_e1_q1 0 {vdd}
 xleak_c0_e1_q1 clk_c0_e1_q1 e_c0_e1_q1 gclk_c0_e1_q1 vdd_c0_e1_q1 0 tidal_icg_ll_2
 .nodeset v(xleak_c0_e1_q1.s)={vdd} v(xleak_c0_e1_q1.sb)=0 v(gclk_c0_e1_q1)=0
-+ v(xleak_c0_e1_q1.cb)={vdd} v(xleak_c0_e1_q1.nc)={vdd}
++ v(xleak_c0_e1_q1.cb)={vdd} v(xleak_c0_e1_q1.cbb)=0 v(xleak_c0_e1_q1.nc)={vdd}
 
 vleak_vdd_c1_e0_q0 vdd_c1_e0_q0 0 {vdd}
 vleak_clk_c1_e0_q0 clk_c1_e0_q0 0 {vdd}
 vleak_e_c1_e0_q0 e_c1_e0_q0 0 0
 xleak_c1_e0_q0 clk_c1_e0_q0 e_c1_e0_q0 gclk_c1_e0_q0 vdd_c1_e0_q0 0 tidal_icg_ll_2
 .nodeset v(xleak_c1_e0_q0.s)=0 v(xleak_c1_e0_q0.sb)={vdd} v(gclk_c1_e0_q0)=0
-+ v(xleak_c1_e0_q0.cb)=0 v(xleak_c1_e0_q0.nc)={vdd}
++ v(xleak_c1_e0_q0.cb)=0 v(xleak_c1_e0_q0.cbb)={vdd} v(xleak_c1_e0_q0.nc)={vdd}
 
 vleak_vdd_c1_e0_q1 vdd_c1_e0_q1 0 {vdd}
 vleak_clk_c1_e0_q1 clk_c1_e0_q1 0 {vdd}
 vleak_e_c1_e0_q1 e_c1_e0_q1 0 0
 xleak_c1_e0_q1 clk_c1_e0_q1 e_c1_e0_q1 gclk_c1_e0_q1 vdd_c1_e0_q1 0 tidal_icg_ll_2
 .nodeset v(xleak_c1_e0_q1.s)={vdd} v(xleak_c1_e0_q1.sb)=0 v(gclk_c1_e0_q1)={vdd}
-+ v(xleak_c1_e0_q1.cb)=0 v(xleak_c1_e0_q1.nc)=0
++ v(xleak_c1_e0_q1.cb)=0 v(xleak_c1_e0_q1.cbb)={vdd} v(xleak_c1_e0_q1.nc)=0
 
 vleak_vdd_c1_e1_q0 vdd_c1_e1_q0 0 {vdd}
 vleak_clk_c1_e1_q0 clk_c1_e1_q0 0 {vdd}
 vleak_e_c1_e1_q0 e_c1_e1_q0 0 {vdd}
 xleak_c1_e1_q0 clk_c1_e1_q0 e_c1_e1_q0 gclk_c1_e1_q0 vdd_c1_e1_q0 0 tidal_icg_ll_2
 .nodeset v(xleak_c1_e1_q0.s)=0 v(xleak_c1_e1_q0.sb)={vdd} v(gclk_c1_e1_q0)=0
-+ v(xleak_c1_e1_q0.cb)=0 v(xleak_c1_e1_q0.nc)={vdd}
++ v(xleak_c1_e1_q0.cb)=0 v(xleak_c1_e1_q0.cbb)={vdd} v(xleak_c1_e1_q0.nc)={vdd}
 
 vleak_vdd_c1_e1_q1 vdd_c1_e1_q1 0 {vdd}
 vleak_clk_c1_e1_q1 clk_c1_e1_q1 0 {vdd}
 vleak_e_c1_e1_q1 e_c1_e1_q1 0 {vdd}
 xleak_c1_e1_q1 clk_c1_e1_q1 e_c1_e1_q1 gclk_c1_e1_q1 vdd_c1_e1_q1 0 tidal_icg_ll_2
 .nodeset v(xleak_c1_e1_q1.s)={vdd} v(xleak_c1_e1_q1.sb)=0 v(gclk_c1_e1_q1)={vdd}
-+ v(xleak_c1_e1_q1.cb)=0 v(xleak_c1_e1_q1.nc)=0
++ v(xleak_c1_e1_q1.cb)=0 v(xleak_c1_e1_q1.cbb)={vdd} v(xleak_c1_e1_q1.nc)=0
 
 * kit leakage copies
 vkit_vdd_c0_e0_q0 kit_vdd_c0_e0_q0 0 {vdd}
@@ -145,23 +145,23 @@ ckit_s3_l3 kit_gclk_s3_l3 0 {load_3}
 * The delay copies start in their first state, CLK low and the enable latched
 * high, with every net that has a level named, so that the operating point
 * needs no gmin stepping, which drops every .nodeset.
-.nodeset v(xdelay_s1_l1.s)={vdd} v(xdelay_s1_l1.sb)=0 v(gclk_s1_l1)=0 v(xdelay_s1_l1.cb)={vdd} v(xdelay_s1_l1.nc)={vdd}
+.nodeset v(xdelay_s1_l1.s)={vdd} v(xdelay_s1_l1.sb)=0 v(gclk_s1_l1)=0 v(xdelay_s1_l1.cb)={vdd} v(xdelay_s1_l1.cbb)=0 v(xdelay_s1_l1.nc)={vdd}
 .nodeset v(xkit_s1_l1.int_gate)={vdd} v(xkit_s1_l1.net1)=0 v(kit_gclk_s1_l1)=0 v(xkit_s1_l1.clkb)={vdd} v(xkit_s1_l1.clkbb)=0 v(xkit_s1_l1.net3)={vdd}
-.nodeset v(xdelay_s1_l2.s)={vdd} v(xdelay_s1_l2.sb)=0 v(gclk_s1_l2)=0 v(xdelay_s1_l2.cb)={vdd} v(xdelay_s1_l2.nc)={vdd}
+.nodeset v(xdelay_s1_l2.s)={vdd} v(xdelay_s1_l2.sb)=0 v(gclk_s1_l2)=0 v(xdelay_s1_l2.cb)={vdd} v(xdelay_s1_l2.cbb)=0 v(xdelay_s1_l2.nc)={vdd}
 .nodeset v(xkit_s1_l2.int_gate)={vdd} v(xkit_s1_l2.net1)=0 v(kit_gclk_s1_l2)=0 v(xkit_s1_l2.clkb)={vdd} v(xkit_s1_l2.clkbb)=0 v(xkit_s1_l2.net3)={vdd}
-.nodeset v(xdelay_s1_l3.s)={vdd} v(xdelay_s1_l3.sb)=0 v(gclk_s1_l3)=0 v(xdelay_s1_l3.cb)={vdd} v(xdelay_s1_l3.nc)={vdd}
+.nodeset v(xdelay_s1_l3.s)={vdd} v(xdelay_s1_l3.sb)=0 v(gclk_s1_l3)=0 v(xdelay_s1_l3.cb)={vdd} v(xdelay_s1_l3.cbb)=0 v(xdelay_s1_l3.nc)={vdd}
 .nodeset v(xkit_s1_l3.int_gate)={vdd} v(xkit_s1_l3.net1)=0 v(kit_gclk_s1_l3)=0 v(xkit_s1_l3.clkb)={vdd} v(xkit_s1_l3.clkbb)=0 v(xkit_s1_l3.net3)={vdd}
-.nodeset v(xdelay_s2_l1.s)={vdd} v(xdelay_s2_l1.sb)=0 v(gclk_s2_l1)=0 v(xdelay_s2_l1.cb)={vdd} v(xdelay_s2_l1.nc)={vdd}
+.nodeset v(xdelay_s2_l1.s)={vdd} v(xdelay_s2_l1.sb)=0 v(gclk_s2_l1)=0 v(xdelay_s2_l1.cb)={vdd} v(xdelay_s2_l1.cbb)=0 v(xdelay_s2_l1.nc)={vdd}
 .nodeset v(xkit_s2_l1.int_gate)={vdd} v(xkit_s2_l1.net1)=0 v(kit_gclk_s2_l1)=0 v(xkit_s2_l1.clkb)={vdd} v(xkit_s2_l1.clkbb)=0 v(xkit_s2_l1.net3)={vdd}
-.nodeset v(xdelay_s2_l2.s)={vdd} v(xdelay_s2_l2.sb)=0 v(gclk_s2_l2)=0 v(xdelay_s2_l2.cb)={vdd} v(xdelay_s2_l2.nc)={vdd}
+.nodeset v(xdelay_s2_l2.s)={vdd} v(xdelay_s2_l2.sb)=0 v(gclk_s2_l2)=0 v(xdelay_s2_l2.cb)={vdd} v(xdelay_s2_l2.cbb)=0 v(xdelay_s2_l2.nc)={vdd}
 .nodeset v(xkit_s2_l2.int_gate)={vdd} v(xkit_s2_l2.net1)=0 v(kit_gclk_s2_l2)=0 v(xkit_s2_l2.clkb)={vdd} v(xkit_s2_l2.clkbb)=0 v(xkit_s2_l2.net3)={vdd}
-.nodeset v(xdelay_s2_l3.s)={vdd} v(xdelay_s2_l3.sb)=0 v(gclk_s2_l3)=0 v(xdelay_s2_l3.cb)={vdd} v(xdelay_s2_l3.nc)={vdd}
+.nodeset v(xdelay_s2_l3.s)={vdd} v(xdelay_s2_l3.sb)=0 v(gclk_s2_l3)=0 v(xdelay_s2_l3.cb)={vdd} v(xdelay_s2_l3.cbb)=0 v(xdelay_s2_l3.nc)={vdd}
 .nodeset v(xkit_s2_l3.int_gate)={vdd} v(xkit_s2_l3.net1)=0 v(kit_gclk_s2_l3)=0 v(xkit_s2_l3.clkb)={vdd} v(xkit_s2_l3.clkbb)=0 v(xkit_s2_l3.net3)={vdd}
-.nodeset v(xdelay_s3_l1.s)={vdd} v(xdelay_s3_l1.sb)=0 v(gclk_s3_l1)=0 v(xdelay_s3_l1.cb)={vdd} v(xdelay_s3_l1.nc)={vdd}
+.nodeset v(xdelay_s3_l1.s)={vdd} v(xdelay_s3_l1.sb)=0 v(gclk_s3_l1)=0 v(xdelay_s3_l1.cb)={vdd} v(xdelay_s3_l1.cbb)=0 v(xdelay_s3_l1.nc)={vdd}
 .nodeset v(xkit_s3_l1.int_gate)={vdd} v(xkit_s3_l1.net1)=0 v(kit_gclk_s3_l1)=0 v(xkit_s3_l1.clkb)={vdd} v(xkit_s3_l1.clkbb)=0 v(xkit_s3_l1.net3)={vdd}
-.nodeset v(xdelay_s3_l2.s)={vdd} v(xdelay_s3_l2.sb)=0 v(gclk_s3_l2)=0 v(xdelay_s3_l2.cb)={vdd} v(xdelay_s3_l2.nc)={vdd}
+.nodeset v(xdelay_s3_l2.s)={vdd} v(xdelay_s3_l2.sb)=0 v(gclk_s3_l2)=0 v(xdelay_s3_l2.cb)={vdd} v(xdelay_s3_l2.cbb)=0 v(xdelay_s3_l2.nc)={vdd}
 .nodeset v(xkit_s3_l2.int_gate)={vdd} v(xkit_s3_l2.net1)=0 v(kit_gclk_s3_l2)=0 v(xkit_s3_l2.clkb)={vdd} v(xkit_s3_l2.clkbb)=0 v(xkit_s3_l2.net3)={vdd}
-.nodeset v(xdelay_s3_l3.s)={vdd} v(xdelay_s3_l3.sb)=0 v(gclk_s3_l3)=0 v(xdelay_s3_l3.cb)={vdd} v(xdelay_s3_l3.nc)={vdd}
+.nodeset v(xdelay_s3_l3.s)={vdd} v(xdelay_s3_l3.sb)=0 v(gclk_s3_l3)=0 v(xdelay_s3_l3.cb)={vdd} v(xdelay_s3_l3.cbb)=0 v(xdelay_s3_l3.nc)={vdd}
 .nodeset v(xkit_s3_l3.int_gate)={vdd} v(xkit_s3_l3.net1)=0 v(kit_gclk_s3_l3)=0 v(xkit_s3_l3.clkb)={vdd} v(xkit_s3_l3.clkbb)=0 v(xkit_s3_l3.net3)={vdd}
 
 .control

@@ -17,4 +17,4 @@ settle {base_ns 2 per_pf_ns 80}
 search {resolution_ps 0.2 fraction 0.05 first_step_ps 20 most_steps 16 pushout 0.10 glitch 0.10 guess_ps 50}
 # nets with a level in every state, named as signoff extract keeps them; IQ is
 # the latched enable, which GCLK shows only while CLK is high
-leakage {nodes {sb !IQ s IQ cb !CLK nc !GCLK} kit_nodes {int_GATE IQ net1 !IQ CLKB !CLK CLKBB CLK net3 !GCLK} kit_pins {E GATE}}
+leakage {nodes {sb !IQ s IQ cb !CLK cbb CLK nc !GCLK} kit_nodes {int_GATE IQ net1 !IQ CLKB !CLK CLKBB CLK net3 !GCLK} kit_pins {E GATE}}
