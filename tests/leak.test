@@ -186,7 +186,7 @@ test leak-27 {a clock gate's copy sets its nets by IQ and the pins, and the kit 
     set kit [tidal::leak::instance k4 sg13g2_lgcp_1 {GCLK CLK GATE VDD VSS} $gate $state \
         [dict get $gate leakage kit_nodes] 1.2 [dict get $gate leakage kit_pins]]
     list [lindex [dict get $copy lines] end] [lrange [dict get $kit lines] 1 1] [lindex [dict get $kit lines] end]
-} -result {{.nodeset v(xs4.gclk)=1.2 v(xs4.xcell.sb)=0 v(xs4.xcell.s)=1.2 v(xs4.xcell.cb)=0 v(xs4.xcell.nc)=0} {{xcell gclk clk gate vdd 0 sg13g2_lgcp_1}} {.nodeset v(xk4.gclk)=1.2 v(xk4.xcell.int_GATE)=1.2 v(xk4.xcell.net1)=0 v(xk4.xcell.CLKB)=0 v(xk4.xcell.CLKBB)=1.2 v(xk4.xcell.net3)=0}}
+} -result {{.nodeset v(xs4.gclk)=1.2 v(xs4.xcell.sb)=0 v(xs4.xcell.s)=1.2 v(xs4.xcell.cb)=0 v(xs4.xcell.cbb)=1.2 v(xs4.xcell.nc)=0} {{xcell gclk clk gate vdd 0 sg13g2_lgcp_1}} {.nodeset v(xk4.gclk)=1.2 v(xk4.xcell.int_GATE)=1.2 v(xk4.xcell.net1)=0 v(xk4.xcell.CLKB)=0 v(xk4.xcell.CLKBB)=1.2 v(xk4.xcell.net3)=0}}
 
 test leak-28 {a clock gate's Liberty with a state left out or given twice fails before any run} -body {
     lmap name {leak_clock_gate_state_missing.lib leak_clock_gate_state_twice.lib} {
