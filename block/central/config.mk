@@ -13,8 +13,10 @@ export SDC_FILE = $(TIDAL_ROOT)/block/central/central.sdc
 # the library's views: the cells' LEF, the GDS that `build` draws, and one
 # Liberty file per corner in the platform's per-corner lists (the platform
 # reads no ADDITIONAL_LIBS); the library has no fast corner
-export ADDITIONAL_LEFS = $(TIDAL_ROOT)/views/lef/tidal_dlhq_ll_1.lef
-export ADDITIONAL_GDS = $(TIDAL_ROOT)/build/gds/tidal_dlhq_ll_1.gds
+export ADDITIONAL_LEFS = $(TIDAL_ROOT)/views/lef/tidal_dlhq_ll_1.lef \
+    $(TIDAL_ROOT)/views/lef/tidal_icg_ll_2.lef
+export ADDITIONAL_GDS = $(TIDAL_ROOT)/build/gds/tidal_dlhq_ll_1.gds \
+    $(TIDAL_ROOT)/build/gds/tidal_icg_ll_2.gds
 export ADDITIONAL_TYP_LIBS = $(TIDAL_ROOT)/views/lib/tidalclock_tt.lib
 export ADDITIONAL_SLOW_LIBS = $(TIDAL_ROOT)/views/lib/tidalclock_ss.lib
 

@@ -66,8 +66,10 @@ The committed views are changed only by `make views` (or `tclsh tidal.tcl views`
 
 A block team takes the library into its own OpenROAD-flow-scripts design for the ihp-sg13g2 platform with these lines of its config.mk, taken from block/central/config.mk (TIDAL_ROOT names the library's folder):
 
-    export ADDITIONAL_LEFS = $(TIDAL_ROOT)/views/lef/tidal_dlhq_ll_1.lef
-    export ADDITIONAL_GDS = $(TIDAL_ROOT)/build/gds/tidal_dlhq_ll_1.gds
+    export ADDITIONAL_LEFS = $(TIDAL_ROOT)/views/lef/tidal_dlhq_ll_1.lef \
+        $(TIDAL_ROOT)/views/lef/tidal_icg_ll_2.lef
+    export ADDITIONAL_GDS = $(TIDAL_ROOT)/build/gds/tidal_dlhq_ll_1.gds \
+        $(TIDAL_ROOT)/build/gds/tidal_icg_ll_2.gds
     export ADDITIONAL_TYP_LIBS = $(TIDAL_ROOT)/views/lib/tidalclock_tt.lib
     export ADDITIONAL_SLOW_LIBS = $(TIDAL_ROOT)/views/lib/tidalclock_ss.lib
     override export LATCH_MAP_FILE = $(TIDAL_ROOT)/views/flow/cells_latch.v
