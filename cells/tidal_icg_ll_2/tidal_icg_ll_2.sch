@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {clock inverter} 60 -320 0 0 0.4 0.4 {hcenter=true}
+T {second clock inverter} 270 -400 0 0 0.4 0.4 {hcenter=true}
 T {input clocked inverter} 620 -320 0 0 0.4 0.4 {hcenter=true}
 T {forward inverter} 1240 -320 0 0 0.4 0.4 {hcenter=true}
 T {feedback clocked inverter} 1860 -320 0 0 0.4 0.4 {hcenter=true}
@@ -59,7 +60,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 540 -80 0 0 {name=l13 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 540 -80 0 0 {name=l13 sig_type=std_logic lab=cbb}
 C {lab_pin.sym} 580 -110 2 0 {name=l14 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 580 -50 2 0 {name=l15 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 580 -80 2 0 {name=l16 sig_type=std_logic lab=VDD}
@@ -155,7 +156,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1900 80 0 0 {name=l45 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 1900 80 0 0 {name=l45 sig_type=std_logic lab=cbb}
 C {lab_pin.sym} 1940 50 2 0 {name=l46 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1940 110 2 0 {name=l47 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1940 80 2 0 {name=l48 sig_type=std_logic lab=VSS}
@@ -243,3 +244,27 @@ C {lab_pin.sym} 3140 80 0 0 {name=l73 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 3180 50 2 0 {name=l74 sig_type=std_logic lab=GCLK}
 C {lab_pin.sym} 3180 110 2 0 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3180 80 2 0 {name=l76 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -80 0 0 {name=MP6
+l=0.13u
+w=0.30u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -80 0 0 {name=l77 sig_type=std_logic lab=cb}
+C {lab_pin.sym} 260 -110 2 0 {name=l78 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 260 -50 2 0 {name=l79 sig_type=std_logic lab=cbb}
+C {lab_pin.sym} 260 -80 2 0 {name=l80 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 80 0 0 {name=MN6
+l=0.13u
+w=0.20u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 280 80 0 0 {name=l81 sig_type=std_logic lab=cb}
+C {lab_pin.sym} 320 50 2 0 {name=l82 sig_type=std_logic lab=cbb}
+C {lab_pin.sym} 320 110 2 0 {name=l83 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 80 2 0 {name=l84 sig_type=std_logic lab=VSS}
