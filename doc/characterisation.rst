@@ -66,13 +66,15 @@ One transient holds four cycles, one for each search (setup and hold, D rising a
 Hold bench
 ----------
 
-``tclsh tidal.tcl hold CELL`` compares the hold of a latch with that of its nearest kit cell (sg13g2_dlhq_1 for tidal_dlhq_ll_1) on the extracted netlists. There are eight cases, the four pairs of the first and last constraint slew (0.0186 and 2.5074 ns) for a rising and for a falling D. A case is named by its D edge and the index of each slew, 1 for the first and 2 for the last, so rise_d1_g2 is a rising D of 0.0186 ns against a GATE edge of 2.5074 ns. One deck holds a copy of each cell for every case. The two copies of a case share one GATE source, each copy has a D source of its own, and Q carries the recipe's first load. The bench connects the cells by their pins and the port order of their ``.subckt`` lines alone, never by inner nets.
+``tclsh tidal.tcl hold CELL`` compares the hold of a latch or a clock gate with that of its nearest kit cell (sg13g2_dlhq_1 for tidal_dlhq_ll_1) on the extracted netlists. There are eight cases, the four pairs of the first and last constraint slew (0.0186 and 2.5074 ns) for a rising and for a falling D. A case is named by its D edge and the index of each slew, 1 for the first and 2 for the last, so rise_d1_g2 is a rising D of 0.0186 ns against a GATE edge of 2.5074 ns. One deck holds a copy of each cell for every case. The two copies of a case share one GATE source, each copy has a D source of its own, and Q carries the recipe's first load. The bench connects the cells by their pins and the port order of their ``.subckt`` lines alone, never by inner nets.
 
 The criterion and the search are the characteriser's. A case works when Q ends at the level that D had before GATE fell and never moves more than 10 % of the swing away from it. The hold is the least time from the 50 % point of the falling GATE edge to that of the D edge at which the case works, positive when D changes after GATE. GATE falls at the same time in every copy, late enough that every ramp starts after 0.1 ns, and the transient stops the recipe's settle time after the last edge. In the first transient every D edge is as far after GATE as the characteriser puts it (2 ns plus both ramps), and every case must work there. The 16 searches then start at the recipe's guess and step together, one transient a round, each to the passing end of a bracket of at most 0.2 ps or 5 % of the value. A search that leaves that far window on either side, or is still open after the recipe's most_steps rounds, stops the command with the search named, and no figure is printed.
 
-The excess of a case is the cell's hold less the kit cell's, and hold_excess_ns is the largest excess of the eight cases. It is the plain largest difference, so it is negative when the cell's hold is earlier than the kit cell's in every case. The sign-off runs the bench as hold_dlhq_ll_1 on the netlist and header that it supplies, at the header's temperature and supply, and reads hold_excess_ns and, for each case, hold_CASE_ns and kit_hold_CASE_ns.
+A clock gate is compared the same way, E against the rising CLK edge (sg13g2_lgcp_1 for tidal_icg_ll_2), and its cases keep the names, with d for the E slew and g for the CLK slew. The kit cell's enable pin is GATE, which the recipe's leakage kit_pins names, so the bench drives it from the copy's E source. CLK rises once in each case and stays high until the transient ends, so a late E cannot hide behind a falling CLK. With E falling after CLK, a case works when GCLK gives the whole pulse: it ends within 10 % of the swing of VDD, its CLK to GCLK rise delay is at most 10 % over its delay in the first transient, and once within 10 % of VDD it never falls back past that. With E rising after CLK, a case works when GCLK gives no pulse, its highest point staying within 10 % of the swing of VSS.
 
-tests/sim_hold.test checks the bench by a second method at tt and 27 C. For the case of D 0.0186 ns against GATE 2.5074 ns, with both D edges, one transient holds copies of both latches with the D edge moved in 5 ps steps around the bench's holds, judged by the same criterion in a deck and reader of the test's own. Each latch's hold from the sweep, and the difference of the two, must agree with the bench within a step and the bench's bracket.
+The excess of a case is the cell's hold less the kit cell's, and hold_excess_ns is the largest excess of the eight cases. It is the plain largest difference, so it is negative when the cell's hold is earlier than the kit cell's in every case. The sign-off runs the bench as hold_dlhq_ll_1 and hold_icg_ll_2 on the netlist and header that it supplies, at the header's temperature and supply, and reads hold_excess_ns and, for each case, hold_CASE_ns and kit_hold_CASE_ns.
+
+tests/sim_hold.test checks the bench by a second method at tt and 27 C. For the case of D 0.0186 ns against GATE 2.5074 ns, with both D edges, one transient holds copies of both latches with the D edge moved in 5 ps steps around the bench's holds, judged by the same criterion in a deck and reader of the test's own. Each latch's hold from the sweep, and the difference of the two, must agree with the bench within a step and the bench's bracket. tests/sim_hold_icg.test does the same for the clock gates at E 0.0186 ns against CLK 2.5074 ns. Its transient writes out every GCLK waveform, which the test judges in Tcl, and a copy of each clock gate with E falling far after CLK gives the settled delay.
 
 Budget
 ------
@@ -81,7 +83,7 @@ The cost is counted in transients. A recipe's budget is its table points, two tr
 
 The run of ``tclsh tidal.tcl char -corner tt,ss tidal_dlhq_ll_1`` that made the committed Liberty, at commit a8a664c, took 229 transients in 282 s at tt and 235 transients in 268 s at ss, against a budget of 352.
 
-The hold bench takes one reference transient and at most the recipe's most_steps rounds, 17 transients for tidal_dlhq_ll_1. Each of its transients simulates 16 latches. In ``signoff sim signoff/central.toml hold_dlhq_ll_1 -j 2`` on the first latch, at tt and ss and at 27 C and 125 C with two runs side by side, a run took 12 to 14 transients in 136 to 171 s. In the central sign-off of the CI run of 36871f5 on the redesigned latch a run took 13 or 14 transients in 338 to 393 s, with the other benches and checks sharing the cores.
+The hold bench takes one reference transient and at most the recipe's most_steps rounds, 17 transients for tidal_dlhq_ll_1. Each of its transients simulates 16 latches. In ``signoff sim signoff/central.toml hold_dlhq_ll_1 -j 2`` on the first latch, at tt and ss and at 27 C and 125 C with two runs side by side, a run took 12 to 14 transients in 136 to 171 s. In the central sign-off of the CI run of 36871f5 on the redesigned latch a run took 13 or 14 transients in 338 to 393 s, with the other benches and checks sharing the cores. The clock gate's recipe allows the same 17. On the schematic netlist of the clock gate's first sizing, with ``tclsh tidal.tcl hold`` at tt and ss and at 27 C and 125 C and two runs side by side, a run took 13 or 14 transients in 131 to 134 s.
 
 Recipe
 ------

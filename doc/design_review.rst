@@ -321,12 +321,12 @@ The architecture's review of its third turn (Design review of the architecture, 
      - The kit latch's hold was quoted from the first row of its table only, and a test of the largest excess could pass with the two slew axes swapped, since the diagonal pairs agree either way.
      - medium
      - The whole 4 by 4 table of both edges is quoted. The excess came from a rising D, which the first latch shut out with g, two slow inverters after GATE, where the kit latch inverts D first and uses gate_b, one inverter after it. The redesign inverts D first too and speeds up the GATE buffer. The one-point check is made off the diagonal, and the test of the largest excess has tables that differ there.
-     - hold-2 and hold-3 in tests/hold.test (off-diagonal tables, both orders); sim-hold-1 to sim-hold-4 in tests/sim_hold.test (a 5 ps sweep at D 0.0186 ns and GATE 2.5074 ns for both edges, which misses with the edges swapped). The whole tables of both latches are in doc/datasheet.rst.
+     - hold-2 and hold-3 in tests/hold.test (off-diagonal tables, both orders); sim-hold-1 to sim-hold-4 in tests/sim_hold.test (a 5 ps sweep at D 0.0186 ns and GATE 2.5074 ns for both edges, which misses with the edges swapped). The whole tables of both latches are in doc/datasheet.rst. The clock gate has the same in hold-icg-9 in tests/hold_icg.test and sim-hold-icg-1 to sim-hold-icg-4 in tests/sim_hold_icg.test (E 0.0186 ns against CLK 2.5074 ns).
    * - 51
      - A hold search that ends without a bracket voids the whole compare run, so a stretch figure stops the locked leakage and delay rows.
      - medium
      - Hold is a bench of its own, hold_dlhq_ll_1, and a search that fails voids hold_excess_ns alone.
-     - hold-11 to hold-14 in tests/hold.test: searches that never pass, always pass or do not converge stop the bench with the case named and no figure. compare_dlhq_ll_1 and hold_dlhq_ll_1 are separate benches in both configurations.
+     - hold-11 to hold-14 in tests/hold.test: searches that never pass, always pass or do not converge stop the bench with the case named and no figure. compare_dlhq_ll_1 and hold_dlhq_ll_1 are separate benches in both configurations. hold-icg-12 to hold-icg-14 in tests/hold_icg.test hold the clock gate's bench, hold_icg_ll_2, to the same.
    * - 52
      - The platform's clock-gate map gives sg13g2_lgcp_1 only under ``ifdef OPENROAD_CLKGATE``, which nothing defines, and a wire otherwise, so a block whose map was replaced has no clock gate, and neither STA nor LVS sees it.
      - medium

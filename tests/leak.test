@@ -116,7 +116,7 @@ test leak-20 {a state left out or given twice fails before any run} -body {
 
 test leak-21 {a Liberty cell that the netlist lacks fails, never skips} -body {
     recheck_case leak_two_cells.lib
-} -result {fails: tidal_icg_ll_2 has no recipe (cells/tidal_icg_ll_2/tidal_icg_ll_2.char.tcl)}
+} -match glob -result {fails: */tests/cases/leak_cell.spice holds no .subckt tidal_icg_ll_2}
 
 # the power of a copy against a hand calculation: resistors of 1, 2 and
 # 4 TOhm from D, GATE and VDD to VSS draw V^2/R each at 1.2 V

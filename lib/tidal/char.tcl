@@ -1,7 +1,7 @@
 namespace eval tidal::char {
     variable limits signoff/central.limits.toml
     variable budget 400
-    variable kinds {latch}
+    variable kinds {latch clock_gate}
     # recipe keys and whether each must be a list of numbers
     variable recipe_keys {
         kind 0 pins 0 storage 0 arcs 0 clock 0 data 0 output 0

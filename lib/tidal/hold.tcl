@@ -1,8 +1,11 @@
 namespace eval tidal::hold {
     # the cell's searches and the kit cell's, by the prefix of their names
     variable sides {cell "" kit kit_}
-    # GATE's ramp and every D ramp start at least this long after time zero, in ns
+    # the clock's ramp and every data ramp start at least this long after time zero, in ns
     variable lead 0.1
+    # the clock's level before the edge that ends the data's window: a latch
+    # closes on the falling GATE, a clock gate on the rising CLK
+    variable clock_levels {latch 1 clock_gate 0}
 }
 
 # tclsh tidal.tcl hold [-corner tt,ss] [-temp 27,125] CELL ...
@@ -65,8 +68,9 @@ proc tidal::hold::main {args} {
 
 # cases
 
-# The four pairs of the first and last constraint slew, for each D edge.
-# Slew index 1 is the first slew and 2 the last.
+# The four pairs of the first and last constraint slew, for each data edge.
+# Slew index 1 is the first slew and 2 the last, d for the data and g for
+# the clock.
 proc tidal::hold::cases {recipe} {
     set slews [dict get $recipe constraint_slews]
     set picked [list [lindex $slews 0] [lindex $slews end]]
@@ -97,8 +101,8 @@ proc tidal::hold::searches {cases} {
 
 # deck
 
-# Every case holds one copy of each cell on a GATE source of its own, and
-# each copy has its own D source, so all searches share one transient.
+# Every case holds one copy of each cell on a clock source of its own, and
+# each copy has its own data source, so all searches share one transient.
 proc tidal::hold::deck {title header includes cells ports pins recipe cases} {
     variable sides
     lassign [tidal::char::latch_names $recipe] data clock output
@@ -108,11 +112,11 @@ proc tidal::hold::deck {title header includes cells ports pins recipe cases} {
     }
     lappend lines "vvdd vdd 0 {vdd}"
     dict for {case entry} $cases {
-        set gate [string tolower $clock]_$case
-        lappend lines "v$gate $gate 0 pwl(0 0 1 0)"
+        set clock_node [string tolower $clock]_$case
+        lappend lines "v$clock_node $clock_node 0 pwl(0 0 1 0)"
         dict for {side prefix} $sides {
             set nodes [dict create [string tolower [pin $pins $side $data]] [node $recipe data $case $side] \
-                [string tolower [pin $pins $side $clock]] $gate \
+                [string tolower [pin $pins $side $clock]] $clock_node \
                 [string tolower [pin $pins $side $output]] [node $recipe output $case $side] vdd vdd vss 0]
             set connections {}
             foreach port [dict get $ports $side] {
@@ -146,15 +150,19 @@ proc tidal::hold::node {recipe pin case side} {
 # trial
 
 # One transient with every search at its offset, in ns from the 50 % point
-# of the falling GATE edge to that of the D edge. GATE falls at the same
-# time in every case, late enough that every ramp starts after time zero.
-# Returns the sources, the measurements, the stop time in s and each
-# search's stored level.
+# of the clock edge to that of the data edge. The clock switches at the
+# same time in every case, late enough that every ramp starts after time
+# zero, and stays until the transient ends. Returns the sources, the
+# measurements, the stop time in s, each search's output level and the
+# measurements that may find nothing.
 proc tidal::hold::sequence {recipe cases offsets vdd} {
     variable lead
+    variable clock_levels
     set names [searches $cases]
     set share $tidal::char::ramp_share
     set load [lindex [dict get $recipe loads] 0]
+    set kind [dict get $recipe kind]
+    set glitch [dict get $recipe search glitch]
     set edge 0.0
     dict for {name offset} $offsets {
         set entry [dict get $cases [lindex [dict get $names $name] 0]]
@@ -172,50 +180,82 @@ proc tidal::hold::sequence {recipe cases offsets vdd} {
 
     set sources [dict create]
     set measures {}
+    set optional {}
     set levels [dict create]
     dict for {name offset} $offsets {
         lassign [dict get $names $name] case side
         set entry [dict get $cases $case]
-        set gate [string tolower [dict get $recipe clock]]_$case
-        dict set sources v$gate [tidal::char::pwl 1 [list [list [expr {$edge * 1e-9}] \
+        set clock_node [string tolower [dict get $recipe clock]]_$case
+        dict set sources v$clock_node [tidal::char::pwl [dict get $clock_levels $kind] [list [list [expr {$edge * 1e-9}] \
             [expr {[dict get $entry clock_slew] * 1e-9}]]] 0 $vdd $stop]
         set rising [dict get $entry edge]
         set d [node $recipe data $case $side]
         dict set sources v$d [tidal::char::pwl [expr {!$rising}] [list [list [expr {($edge + $offset) * 1e-9}] \
             [expr {[dict get $entry data_slew] * 1e-9}]]] 0 $vdd $stop]
-        # Q must keep the level that D had before GATE fell
+        # the level that the data had before the edge: Q keeps it, and GCLK
+        # gives the whole pulse for a 1 and none for a 0
         set level [expr {!$rising}]
         set q [node $recipe output $case $side]
         lappend measures [tidal::char::measure_at end_$name v($q) $end]
-        lappend measures [tidal::char::measure_extreme peak_$name [expr {$level ? "min" : "max"}] v($q) 0 $end]
+        if {$kind eq "clock_gate" && $level} {
+            # the pulse's rise delay, and its lowest point once within the glitch share of VDD
+            set near [format %.6g [expr {(1.0 - $glitch) * $vdd}]]
+            lappend measures [tidal::char::measure_delay delay_$name $clock_node 1 $q 1 0 $vdd] \
+                [list near_$name "when v($q)=$near td=0 rise=1"] \
+                [list dip_$name "min v($q) from=\$&near_$name to=[format %.6e $end]"]
+            lappend optional delay_$name near_$name
+        } else {
+            lappend measures [tidal::char::measure_extreme peak_$name [expr {$level ? "min" : "max"}] v($q) 0 $end]
+        }
         dict set levels $name $level
     }
-    return [list $sources $measures $stop $levels]
+    return [list $sources $measures $stop $levels $optional]
 }
 
 proc tidal::hold::trial {recipe cases vdd point sessionName round offsets} {
     upvar 1 $sessionName session
-    lassign [sequence $recipe $cases $offsets $vdd] sources measures stop levels
+    lassign [sequence $recipe $cases $offsets $vdd] sources measures stop levels optional
     set load [lindex [dict get $recipe loads] 0]
-    set values [tidal::char::transient session $point/$round $sources $load $stop $measures]
+    set values [tidal::char::transient session $point/$round $sources $load $stop $measures $optional]
+    return [verdicts session $recipe $levels $values $vdd $point $round]
+}
+
+# Which searches work, from one transient's values. A clock gate's pulse is
+# timed against its delay in the reference round, which the session keeps.
+proc tidal::hold::verdicts {sessionName recipe levels values vdd point round} {
+    upvar 1 $sessionName session
+    set search [dict get $recipe search]
     set verdict [dict create]
     dict for {name level} $levels {
         set final [tidal::char::share [dict get $values end_$name] $level $vdd]
-        set glitch [expr {1.0 - [tidal::char::share [dict get $values peak_$name] $level $vdd]}]
-        dict set verdict $name [tidal::char::hold_works $final $glitch [dict get $recipe search glitch]]
+        if {![dict exists $values delay_$name]} {
+            set glitch [expr {1.0 - [tidal::char::share [dict get $values peak_$name] $level $vdd]}]
+            dict set verdict $name [tidal::char::hold_works $final $glitch [dict get $search glitch]]
+            continue
+        }
+        set delay [dict get $values delay_$name]
+        if {$round eq "reference"} {
+            dict set session settled $name $delay
+        } elseif {![dict exists $session settled $name]} {
+            tidal::fail "point $point: $name has no settled delay"
+        }
+        set settled [dict get $session settled $name]
+        set glitch [expr {1.0 - [tidal::char::share [dict get $values dip_$name] $level $vdd]}]
+        set works [tidal::char::setup_works $final $delay $settled [dict get $search pushout] $point/$round]
+        dict set verdict $name [expr {$works && [tidal::char::hold_works $final $glitch [dict get $search glitch]]}]
     }
     return $verdict
 }
 
 # A search that tries an offset outside its case's window has found no
 # bracket there, and stops the bench.
-proc tidal::hold::bounded {cases trial point sessionName round offsets} {
+proc tidal::hold::bounded {cases clock trial point sessionName round offsets} {
     upvar 1 $sessionName session
     set names [searches $cases]
     dict for {name offset} $offsets {
         set far [dict get $cases [lindex [dict get $names $name] 0] far]
         if {abs($offset) > $far} {
-            tidal::fail "point $point: $name found no bracket within $far ns of the GATE edge"
+            tidal::fail "point $point: $name found no bracket within $far ns of the $clock edge"
         }
     }
     return [{*}$trial session $round $offsets]
@@ -224,10 +264,11 @@ proc tidal::hold::bounded {cases trial point sessionName round offsets} {
 # searches
 
 # Every search of both cells steps together, one transient a round, after
-# a reference transient with D far after the GATE edge in every case.
+# a reference transient with the data far after the clock edge in every case.
 # Returns the passing value of each search.
 proc tidal::hold::measure {sessionName recipe cases trial point} {
     upvar 1 $sessionName session
+    lassign [tidal::char::latch_names $recipe] data clock
     set names [searches $cases]
     set offsets [dict create]
     dict for {name where} $names {
@@ -239,7 +280,7 @@ proc tidal::hold::measure {sessionName recipe cases trial point} {
             tidal::fail "point $point: the reference gave no verdict for $name"
         }
         if {![dict get $verdict $name]} {
-            tidal::fail "point $point: $name fails even with D [dict get $offsets $name] ns after the GATE edge"
+            tidal::fail "point $point: $name fails even with $data [dict get $offsets $name] ns after the $clock edge"
         }
     }
     set guess [expr {[dict get $recipe search guess_ps] / 1000.0}]
@@ -247,11 +288,11 @@ proc tidal::hold::measure {sessionName recipe cases trial point} {
     dict for {name where} $names {
         dict set searches $name [tidal::char::search_for $recipe $guess]
     }
-    return [tidal::char::search_together session $point $searches [list tidal::hold::bounded $cases $trial $point]]
+    return [tidal::char::search_together session $point $searches [list tidal::hold::bounded $cases $clock $trial $point]]
 }
 
-# The holds of one side as tables in the Liberty's form, one for each D
-# edge, rows by D slew and columns by GATE slew.
+# The holds of one side as tables in the Liberty's form, one for each data
+# edge, rows by data slew and columns by clock slew.
 proc tidal::hold::tables {found side} {
     variable sides
     set prefix [dict get $sides $side]
@@ -321,6 +362,7 @@ proc tidal::hold::excess {cell kit} {
 proc tidal::hold::run {sessionName recipe labels trial point figure} {
     upvar 1 $sessionName session
     lassign $labels cell kit conditions
+    lassign [tidal::char::latch_names $recipe] data clock
     set cases [cases $recipe]
     set found [measure session $recipe $cases $trial $point]
     set own [tables $found cell]
@@ -328,7 +370,7 @@ proc tidal::hold::run {sessionName recipe labels trial point figure} {
     lassign [excess $own $other] worst largest differences
 
     set lines [list "$cell beside $kit at $conditions, hold in ns" \
-        [format "%-12s %8s %10s %16s %16s %8s" case "D slew" "GATE slew" $cell $kit excess]]
+        [format "%-12s %8s %10s %16s %16s %8s" case "$data slew" "$clock slew" $cell $kit excess]]
     dict for {case entry} $cases {
         lappend lines [format "%-12s %8s %10s %16.4f %16.4f %8.4f" $case [dict get $entry data_slew] \
             [dict get $entry clock_slew] [dict get $found hold_$case] [dict get $found kit_hold_$case] \
@@ -349,9 +391,10 @@ proc tidal::hold::run {sessionName recipe labels trial point figure} {
 # One bench: the cell and its kit neighbour in one ngspice session. ports
 # holds the netlists that give each cell's port order.
 proc tidal::hold::bench {cell header includes port_files vdd conditions dir figure} {
+    variable clock_levels
     set recipe [tidal::char::recipe $cell]
-    if {[dict get $recipe kind] ne "latch"} {
-        tidal::fail "hold knows latches only, not $cell of kind '[dict get $recipe kind]'"
+    if {![dict exists $clock_levels [dict get $recipe kind]]} {
+        tidal::fail "hold knows latches and clock gates only, not $cell of kind '[dict get $recipe kind]'"
     }
     set neighbour [tidal::leak::neighbour $cell $recipe]
     set kit [dict get $neighbour cell]
