@@ -27,7 +27,8 @@ proc planted_deck {dir} {
 # GCLK of one planted run as PWL pairs. Each cycle's shape is timed from
 # its CLK edges: a pulse rising late by its share of the settled delay and
 # falling after CLK, a pulse cut short, a pulse that dips by its share, a
-# glitch of its share, or nothing. Levels are shares of the swing while the
+# glitch of its share, a pulse that stalls at one share and sags to another
+# before it goes on to VDD, or nothing. Levels are shares of the swing while the
 # list is built.
 proc planted_gclk {shapes events stop} {
     global plant vdd
@@ -64,6 +65,12 @@ proc planted_gclk {shapes events stop} {
                 set width [expr {[dict get $plant glitch width_ps] / 1000.0}]
                 lappend points $begin 0 [expr {$begin + $width / 2}] $share [expr {$begin + $width}] 0
                 continue
+            }
+            stall {
+                lassign $shape - high low
+                set top [expr {$cross + $edge / 2}]
+                lappend points [expr {$cross - $edge / 2}] 0 $top $high [expr {$top + 0.03}] $low \
+                    [expr {$top + 0.08}] 1
             }
             none {
                 continue
@@ -156,6 +163,10 @@ test clockgate-planted-7 {a pulse that ends before CLK falls fails} -body {
 test clockgate-planted-8 {a pulse that falls back by 10.5 % of the swing fails and by 9.5 % passes} -body {
     planted_verdicts dip_setup_over
 } -result {setup_rise 0 setup_fall 1 hold_rise 1 hold_fall 1}
+
+test clockgate-planted-12 {a pulse that sags by a hundredth of the swing just past 90 % passes, one that falls from 96 % to 89.5 % fails} -body {
+    planted_verdicts stall_setup
+} -result {setup_rise 1 setup_fall 1 hold_rise 1 hold_fall 0}
 
 test clockgate-planted-9 {a full pulse where none is wanted fails, and none where one is wanted fails} -body {
     planted_verdicts pulse_for_none

@@ -141,7 +141,7 @@ test hold-icg-5 {a full pulse is timed from CLK and watched once near VDD, no pu
     }
     list [dict filter $commands key *_kit_hold_fall_d2_g1] [dict filter $commands key *_kit_hold_rise_d2_g1] \
         [lsort [lsearch -all -inline $optional *kit_hold_fall_d2_g1]] [llength $optional]
-} -result {{end_kit_hold_fall_d2_g1 {find v(gclk_fall_d2_g1_kit) at=T} delay_kit_hold_fall_d2_g1 {trig v(clk_fall_d2_g1) val=0.6 td=T rise=1 targ v(gclk_fall_d2_g1_kit) val=0.6 td=T rise=1} near_kit_hold_fall_d2_g1 {when v(gclk_fall_d2_g1_kit)=1.08 td=0 rise=1} dip_kit_hold_fall_d2_g1 {min v(gclk_fall_d2_g1_kit) from=$&near_kit_hold_fall_d2_g1 to=T}} {end_kit_hold_rise_d2_g1 {find v(gclk_rise_d2_g1_kit) at=T} peak_kit_hold_rise_d2_g1 {max v(gclk_rise_d2_g1_kit) from=T to=T}} {delay_kit_hold_fall_d2_g1 near_kit_hold_fall_d2_g1} 16}
+} -result {{end_kit_hold_fall_d2_g1 {find v(gclk_fall_d2_g1_kit) at=T} delay_kit_hold_fall_d2_g1 {trig v(clk_fall_d2_g1) val=0.6 td=T rise=1 targ v(gclk_fall_d2_g1_kit) val=0.6 td=T rise=1} near_kit_hold_fall_d2_g1 {when v(gclk_fall_d2_g1_kit)=1.14 td=0 rise=1} dip_kit_hold_fall_d2_g1 {min v(gclk_fall_d2_g1_kit) from=$&near_kit_hold_fall_d2_g1 to=T}} {end_kit_hold_rise_d2_g1 {find v(gclk_rise_d2_g1_kit) at=T} peak_kit_hold_rise_d2_g1 {max v(gclk_rise_d2_g1_kit) from=T to=T}} {delay_kit_hold_fall_d2_g1 near_kit_hold_fall_d2_g1} 16}
 
 test hold-icg-6 {the latch keeps its own waveforms and measurements: GATE falls, and Q is watched from time zero with nothing optional} -body {
     set latch [tidal::char::recipe tidal_dlhq_ll_1]

@@ -44,7 +44,8 @@ proc tidal::char::clock_gate_constraints {sessionName recipe corner results} {
 
 # GCLK gives the full pulse: it ends the CLK-high phase within 10 % of VDD,
 # its CLK to GCLK rise delay is at most the pushout over the settled one,
-# and once within the glitch share of VDD it never falls back past it.
+# and once within half the glitch share of VDD it never falls back past the
+# glitch share.
 # Levels in V, delays in s.
 proc tidal::char::clock_gate::full_pulse {end delay settled dip vdd search point} {
     set final [tidal::char::share $end 1 $vdd]
@@ -74,8 +75,10 @@ proc tidal::char::clock_gate::case_measures {recipe name level delay from to vdd
         lappend measures [tidal::char::measure_extreme ${name}_peak max v($gclk) $from $to]
         return [list $measures {}]
     }
-    # once GCLK is within the glitch share of VDD, how far it falls back
-    set near [format %.6g [expr {(1.0 - [dict get $recipe search glitch]) * $vdd}]]
+    # how far GCLK falls back once it is within half the glitch share of VDD;
+    # taken from the glitch share itself, the crossing sits on the limit and
+    # a millivolt of solver noise after it would fail a clean pulse
+    set near [format %.6g [expr {(1.0 - 0.5 * [dict get $recipe search glitch]) * $vdd}]]
     lappend measures $delay \
         [list ${name}_near "when v($gclk)=$near td=[format %.6e $from] rise=1"] \
         [list ${name}_dip "min v($gclk) from=\$&${name}_near to=[format %.6e $to]"]

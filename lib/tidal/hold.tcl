@@ -198,8 +198,9 @@ proc tidal::hold::sequence {recipe cases offsets vdd} {
         set q [node $recipe output $case $side]
         lappend measures [tidal::char::measure_at end_$name v($q) $end]
         if {$kind eq "clock_gate" && $level} {
-            # the pulse's rise delay, and its lowest point once within the glitch share of VDD
-            set near [format %.6g [expr {(1.0 - $glitch) * $vdd}]]
+            # the pulse's rise delay, and its lowest point once within half the
+            # glitch share of VDD, as char judges it
+            set near [format %.6g [expr {(1.0 - 0.5 * $glitch) * $vdd}]]
             lappend measures [tidal::char::measure_delay delay_$name $clock_node 1 $q 1 0 $vdd] \
                 [list near_$name "when v($q)=$near td=0 rise=1"] \
                 [list dip_$name "min v($q) from=\$&near_$name to=[format %.6e $end]"]

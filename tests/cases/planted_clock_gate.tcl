@@ -29,4 +29,7 @@ cases {
     pulse_for_none {
         setup_rise {none} setup_fall {pulse 0.0} hold_rise {pulse 0.0} hold_fall {none}
     }
+    stall_setup {
+        setup_rise {stall 0.91 0.899} setup_fall {none} hold_rise {none} hold_fall {stall 0.96 0.895}
+    }
 }
