@@ -1,4 +1,5 @@
 /* written by tclsh tidal.tcl char -corner tt,ss tidal_dlhq_ll_1 */
+/* written by tclsh tidal.tcl char -corner tt,ss tidal_icg_ll_2 */
 library (tidalclock_ss) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -387,6 +388,260 @@ library (tidalclock_ss) {
     latch (IQ,IQN) {
       data_in : "D";
       enable : "GATE";
+    }
+  }
+  cell (tidal_icg_ll_2) {
+    area : 32.6592;
+    clock_gating_integrated_cell : "latch_posedge";
+    cell_leakage_power : 728.7;
+    leakage_power () {
+      value : 739.2;
+      when : "!CLK&!E&!GCLK";
+    }
+    leakage_power () {
+      value : 830.8;
+      when : "!CLK&E&!GCLK";
+    }
+    leakage_power () {
+      value : 743.5;
+      when : "CLK&!E&!GCLK";
+    }
+    leakage_power () {
+      value : 671.7;
+      when : "CLK&!E&GCLK";
+    }
+    leakage_power () {
+      value : 764.2;
+      when : "CLK&E&!GCLK";
+    }
+    leakage_power () {
+      value : 622.8;
+      when : "CLK&E&GCLK";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    statetable ("CLK E", "IQ") {
+      table : "L L : - : L ,\
+               L H : - : H ,\
+               H - : - : N ";
+    }
+    pin (IQ) {
+      direction : "internal";
+      internal_node : "IQ";
+    }
+    pin (CLK) {
+      direction : "input";
+      clock : true;
+      clock_gate_clock_pin : true;
+      capacitance : 0.00369259;
+      rise_capacitance : 0.00370272;
+      fall_capacitance : 0.00368245;
+      max_transition : 2.5074;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_width) {
+          index_1 ("0.0186, 2.5074");
+          values ("0.101, 4.179");
+        }
+        fall_constraint (pulse_width) {
+          index_1 ("0.0186, 2.5074");
+          values ("0.581, 4.179");
+        }
+      }
+      internal_power () {
+        when : "!E";
+        rise_power (passive_power) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.00213772, 0.00219701, 0.00213152, 0.00206261, 0.00204582, 0.0021538, 0.0025212");
+        }
+        fall_power (passive_power) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0068427, 0.00653551, 0.00651773, 0.00648172, 0.00648922, 0.00660684, 0.00693452");
+        }
+      }
+    }
+    pin (E) {
+      direction : "input";
+      clock_gate_enable_pin : true;
+      capacitance : 0.00124425;
+      rise_capacitance : 0.00125335;
+      fall_capacitance : 0.00123514;
+      max_transition : 2.5074;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.3, 0.2175, 0.228375, 0.251213", \
+            "0.48685, 0.405708, 0.405708, 0.427061", \
+            "0.68159, 0.596391, 0.596391, 0.626211", \
+            "0.895481, 0.814074, 0.814074, 0.814074" \
+          );
+        }
+        fall_constraint (constraint) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.26, 0.156, 0.0835, 0.0106875", \
+            "0.439867, 0.338359, 0.270687, 0.190687", \
+            "0.637807, 0.526191, 0.460417, 0.391355", \
+            "0.844083, 0.767349, 0.69759, 0.6066" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.0825, 0.019375, 0.076875, 0.131875", \
+            "-0.265625, -0.155625, -0.095625, -0.040625", \
+            "-0.425, -0.308125, -0.238797, -0.185068", \
+            "-0.595242, -0.476193, -0.396828, -0.345068" \
+          );
+        }
+        fall_constraint (constraint) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.14, 0.0525, 0.2125, 0.350625", \
+            "-0.320938, -0.130938, 0.0290625, 0.175312", \
+            "-0.529547, -0.330967, -0.165483, -0.0051709", \
+            "-0.727619, -0.559707, -0.399791, -0.235171" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive_power) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0042574, 0.00428327, 0.00426425, 0.00422715, 0.00419831, 0.00422192, 0.00441879");
+        }
+        fall_power (passive_power) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.00603447, 0.0059549, 0.00593469, 0.005907, 0.00588724, 0.00592581, 0.00614308");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_power) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("-0.000488129, -0.000493407, -0.000494206, -0.000494678, -0.000496237, -0.000493168, -0.000488847");
+        }
+        fall_power (passive_power) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.000576123, 0.000575413, 0.000575994, 0.000575877, 0.000577653, 0.000575901, 0.000576471");
+        }
+      }
+    }
+    pin (GCLK) {
+      direction : "output";
+      clock_gate_out_pin : true;
+      state_function : "CLK * IQ";
+      max_capacitance : 0.3;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.101181, 0.218262, 0.293785, 0.418453, 0.626908, 0.973866, 1.55281", \
+            "0.131734, 0.248641, 0.324269, 0.448882, 0.657507, 1.0045, 1.58351", \
+            "0.162312, 0.279174, 0.354809, 0.479606, 0.688183, 1.03548, 1.61345", \
+            "0.210919, 0.330437, 0.405933, 0.530831, 0.739433, 1.08657, 1.66524", \
+            "0.278495, 0.403992, 0.479837, 0.604662, 0.813141, 1.16048, 1.7385", \
+            "0.366738, 0.506894, 0.582011, 0.706269, 0.915312, 1.2616, 1.84038", \
+            "0.478832, 0.648596, 0.724661, 0.848024, 1.05551, 1.40308, 1.982" \
+          );
+        }
+        rise_transition (delay) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0334399, 0.181563, 0.288482, 0.466942, 0.764727, 1.26412, 2.09144", \
+            "0.0334145, 0.181295, 0.288812, 0.467011, 0.766145, 1.26311, 2.09213", \
+            "0.0345549, 0.181485, 0.288776, 0.467058, 0.766112, 1.26366, 2.09342", \
+            "0.0414909, 0.182566, 0.288967, 0.466406, 0.765979, 1.26406, 2.09451", \
+            "0.0549866, 0.186488, 0.291518, 0.468767, 0.765362, 1.26411, 2.09438", \
+            "0.0764668, 0.194552, 0.295717, 0.470974, 0.768429, 1.26581, 2.09495", \
+            "0.108032, 0.217807, 0.308628, 0.477001, 0.772303, 1.26704, 2.09708" \
+          );
+        }
+        cell_fall (delay) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0883828, 0.198738, 0.270823, 0.389844, 0.589148, 0.921382, 1.47545", \
+            "0.122819, 0.233272, 0.305448, 0.424526, 0.623897, 0.956226, 1.51019", \
+            "0.156091, 0.266753, 0.339019, 0.458146, 0.657528, 0.989901, 1.54385", \
+            "0.207155, 0.321007, 0.393091, 0.512178, 0.711509, 1.04394, 1.59774", \
+            "0.277018, 0.397631, 0.469892, 0.58895, 0.78777, 1.11987, 1.67412", \
+            "0.367056, 0.501587, 0.573658, 0.692272, 0.891095, 1.2228, 1.77578", \
+            "0.479213, 0.640161, 0.714002, 0.832209, 1.03036, 1.36122, 1.91444" \
+          );
+        }
+        fall_transition (delay) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0287452, 0.163507, 0.259935, 0.421147, 0.690445, 1.13963, 1.88777", \
+            "0.0289071, 0.163521, 0.259921, 0.421036, 0.69089, 1.13965, 1.88779", \
+            "0.0305883, 0.163564, 0.25991, 0.421202, 0.690274, 1.13965, 1.88781", \
+            "0.0378653, 0.164836, 0.260244, 0.420486, 0.690658, 1.13857, 1.88683", \
+            "0.0509102, 0.169801, 0.263212, 0.422168, 0.690265, 1.13855, 1.88618", \
+            "0.0718367, 0.180043, 0.26926, 0.425353, 0.692342, 1.14046, 1.88808", \
+            "0.102804, 0.203412, 0.284795, 0.433914, 0.696908, 1.14361, 1.88728" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00538062, 0.00561139, 0.00559211, 0.00555658, 0.00551188, 0.00540702, 0.00524693", \
+            "0.00532698, 0.0055293, 0.00553922, 0.00552056, 0.00545451, 0.00537775, 0.00521767", \
+            "0.0052333, 0.00541417, 0.00541916, 0.00541306, 0.00536042, 0.00529772, 0.00512146", \
+            "0.0052056, 0.00535684, 0.00537819, 0.00538176, 0.00534505, 0.00522406, 0.00504566", \
+            "0.00537899, 0.00547425, 0.00548738, 0.00547678, 0.005472, 0.00538564, 0.00524292", \
+            "0.00598801, 0.00600272, 0.00601747, 0.00602158, 0.00595924, 0.00585677, 0.00573248", \
+            "0.00751884, 0.00737916, 0.00735674, 0.00736454, 0.00736044, 0.00725703, 0.00705401" \
+          );
+        }
+        fall_power (power) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0110159, 0.0112623, 0.0112817, 0.0112877, 0.011281, 0.0112739, 0.0112945", \
+            "0.0105314, 0.0108208, 0.0108418, 0.0108561, 0.010866, 0.0108705, 0.0108731", \
+            "0.0104627, 0.0107144, 0.0107475, 0.0107696, 0.0107839, 0.010793, 0.0107998", \
+            "0.010435, 0.0106701, 0.0107127, 0.010745, 0.0107682, 0.0107837, 0.0107925", \
+            "0.0106195, 0.0107882, 0.0108357, 0.0108682, 0.0109065, 0.0109289, 0.0109451", \
+            "0.0112076, 0.0112775, 0.011326, 0.0113661, 0.0114045, 0.011435, 0.0114563", \
+            "0.0126512, 0.0125644, 0.0126008, 0.0126418, 0.0126737, 0.012706, 0.0127355" \
+          );
+        }
+      }
     }
   }
 }

@@ -1,4 +1,5 @@
 /* written by tclsh tidal.tcl char -corner tt,ss tidal_dlhq_ll_1 */
+/* written by tclsh tidal.tcl char -corner tt,ss tidal_icg_ll_2 */
 library (tidalclock_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -387,6 +388,260 @@ library (tidalclock_tt) {
     latch (IQ,IQN) {
       data_in : "D";
       enable : "GATE";
+    }
+  }
+  cell (tidal_icg_ll_2) {
+    area : 32.6592;
+    clock_gating_integrated_cell : "latch_posedge";
+    cell_leakage_power : 143;
+    leakage_power () {
+      value : 153.6;
+      when : "!CLK&!E&!GCLK";
+    }
+    leakage_power () {
+      value : 163.5;
+      when : "!CLK&E&!GCLK";
+    }
+    leakage_power () {
+      value : 134.8;
+      when : "CLK&!E&!GCLK";
+    }
+    leakage_power () {
+      value : 138.8;
+      when : "CLK&!E&GCLK";
+    }
+    leakage_power () {
+      value : 139;
+      when : "CLK&E&!GCLK";
+    }
+    leakage_power () {
+      value : 128.3;
+      when : "CLK&E&GCLK";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    statetable ("CLK E", "IQ") {
+      table : "L L : - : L ,\
+               L H : - : H ,\
+               H - : - : N ";
+    }
+    pin (IQ) {
+      direction : "internal";
+      internal_node : "IQ";
+    }
+    pin (CLK) {
+      direction : "input";
+      clock : true;
+      clock_gate_clock_pin : true;
+      capacitance : 0.00383261;
+      rise_capacitance : 0.00382807;
+      fall_capacitance : 0.00383715;
+      max_transition : 2.5074;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_width) {
+          index_1 ("0.0186, 2.5074");
+          values ("0.0635, 4.179");
+        }
+        fall_constraint (pulse_width) {
+          index_1 ("0.0186, 2.5074");
+          values ("0.361, 4.179");
+        }
+      }
+      internal_power () {
+        when : "!E";
+        rise_power (passive_power) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.00249001, 0.00252, 0.00245655, 0.00244143, 0.00256575, 0.00300519, 0.00405052");
+        }
+        fall_power (passive_power) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.00851177, 0.00817144, 0.00812216, 0.0081289, 0.00827317, 0.00867383, 0.00961671");
+        }
+      }
+    }
+    pin (E) {
+      direction : "input";
+      clock_gate_enable_pin : true;
+      capacitance : 0.00128343;
+      rise_capacitance : 0.00129257;
+      fall_capacitance : 0.0012743;
+      max_transition : 2.5074;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.18, 0.14, 0.155, 0.185", \
+            "0.32175, 0.2925, 0.2925, 0.325", \
+            "0.45045, 0.394144, 0.413851, 0.434543", \
+            "0.567622, 0.51602, 0.51602, 0.543179" \
+          );
+        }
+        fall_constraint (constraint) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.155, 0.0825, 0.03375, -0.013125", \
+            "0.301437, 0.231875, 0.181875, 0.136875", \
+            "0.437084, 0.360595, 0.31552, 0.268192", \
+            "0.597103, 0.51922, 0.472018, 0.429108" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.04625, 0.0175, 0.04, 0.04", \
+            "-0.1825, -0.1075, -0.0825, -0.08", \
+            "-0.2825, -0.190687, -0.165687, -0.165687", \
+            "-0.38143, -0.282541, -0.245687, -0.245687" \
+          );
+        }
+        fall_constraint (constraint) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.09, 0.0525, 0.1375, 0.1925", \
+            "-0.23375, -0.09375, -0.00375, 0.0625", \
+            "-0.374, -0.23375, -0.14025, -0.06525", \
+            "-0.509281, -0.391755, -0.30135, -0.21525" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive_power) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.00530018, 0.00530934, 0.00527179, 0.00524547, 0.00529629, 0.00559323, 0.00647309");
+        }
+        fall_power (passive_power) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.00753667, 0.00742883, 0.00739742, 0.00738252, 0.00746279, 0.00780298, 0.00869896");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_power) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("-0.000626599, -0.000632504, -0.000633728, -0.000634217, -0.000637163, -0.000634484, -0.000630268");
+        }
+        fall_power (passive_power) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.000734162, 0.0007341, 0.00073414, 0.000734043, 0.000736434, 0.000735365, 0.000734409");
+        }
+      }
+    }
+    pin (GCLK) {
+      direction : "output";
+      clock_gate_out_pin : true;
+      state_function : "CLK * IQ";
+      max_capacitance : 0.3;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0631955, 0.13808, 0.186328, 0.265982, 0.399227, 0.620707, 0.990635", \
+            "0.0928678, 0.167569, 0.215921, 0.295588, 0.428734, 0.650749, 1.0203", \
+            "0.116376, 0.192303, 0.240607, 0.320233, 0.453431, 0.675104, 1.04485", \
+            "0.14957, 0.228218, 0.2768, 0.356398, 0.48965, 0.711448, 1.08088", \
+            "0.193568, 0.278407, 0.326542, 0.406271, 0.539656, 0.761442, 1.13071", \
+            "0.250237, 0.34835, 0.396433, 0.475548, 0.608616, 0.830555, 1.19969", \
+            "0.321858, 0.443655, 0.494337, 0.574005, 0.70731, 0.929124, 1.2988" \
+          );
+        }
+        rise_transition (delay) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0207236, 0.116736, 0.185994, 0.301852, 0.495495, 0.817397, 1.35464", \
+            "0.0212791, 0.116871, 0.186372, 0.301568, 0.495253, 0.817966, 1.35568", \
+            "0.0246984, 0.117359, 0.186056, 0.301262, 0.494363, 0.817817, 1.35611", \
+            "0.0312421, 0.119019, 0.187639, 0.302417, 0.495292, 0.818082, 1.35601", \
+            "0.0417172, 0.122189, 0.18919, 0.303264, 0.496364, 0.817386, 1.35441", \
+            "0.0570825, 0.131454, 0.193966, 0.305887, 0.498606, 0.820731, 1.35646", \
+            "0.0801605, 0.15498, 0.209723, 0.315118, 0.503808, 0.823484, 1.35721" \
+          );
+        }
+        cell_fall (delay) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0575479, 0.124253, 0.167237, 0.238133, 0.356822, 0.554678, 0.884915", \
+            "0.0899515, 0.156786, 0.199868, 0.270817, 0.389553, 0.587489, 0.917725", \
+            "0.114762, 0.183291, 0.226318, 0.297255, 0.415961, 0.613811, 0.944106", \
+            "0.149249, 0.221326, 0.264568, 0.335406, 0.4539, 0.651737, 0.981468", \
+            "0.194545, 0.273305, 0.316434, 0.387274, 0.505892, 0.703302, 1.03319", \
+            "0.252231, 0.343746, 0.387551, 0.45815, 0.576359, 0.773623, 1.10308", \
+            "0.32421, 0.437471, 0.484803, 0.557063, 0.675956, 0.873353, 1.20221" \
+          );
+        }
+        fall_transition (delay) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0176136, 0.0982257, 0.155991, 0.252568, 0.413993, 0.683924, 1.13364", \
+            "0.0184958, 0.0982672, 0.155999, 0.252688, 0.414149, 0.684065, 1.13362", \
+            "0.0221603, 0.0988553, 0.156118, 0.252318, 0.414036, 0.683756, 1.13365", \
+            "0.028609, 0.101443, 0.157642, 0.253191, 0.414379, 0.684537, 1.13298", \
+            "0.0388065, 0.10625, 0.16062, 0.254901, 0.415021, 0.684801, 1.13328", \
+            "0.0538994, 0.117121, 0.167525, 0.258376, 0.417258, 0.685044, 1.134", \
+            "0.0766845, 0.140938, 0.186148, 0.270999, 0.424669, 0.689493, 1.13649" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00645176, 0.0070493, 0.00672575, 0.00669444, 0.00662277, 0.00647465, 0.00621453", \
+            "0.00634586, 0.0065808, 0.00660373, 0.00658504, 0.00653031, 0.00639421, 0.0061569", \
+            "0.00636612, 0.00652427, 0.00654951, 0.006581, 0.00649185, 0.00637017, 0.00614606", \
+            "0.0065321, 0.00664368, 0.00665948, 0.00667494, 0.00662495, 0.00652849, 0.006302", \
+            "0.00725097, 0.00724917, 0.0072792, 0.00724888, 0.00715635, 0.00711034, 0.00689709", \
+            "0.00907324, 0.00887286, 0.00886363, 0.00887781, 0.0088696, 0.00865206, 0.00842447", \
+            "0.0131885, 0.0126447, 0.0125807, 0.0125394, 0.0125326, 0.0124544, 0.0121897" \
+          );
+        }
+        fall_power (power) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0135609, 0.0139155, 0.0139387, 0.0139454, 0.0139481, 0.0139579, 0.0139621", \
+            "0.0129809, 0.0133575, 0.0133955, 0.0134249, 0.013444, 0.0134563, 0.0134629", \
+            "0.0130109, 0.0133114, 0.0133387, 0.0134017, 0.0134276, 0.0134465, 0.0134579", \
+            "0.0132305, 0.0134608, 0.0135234, 0.0135707, 0.0136074, 0.0136334, 0.0136513", \
+            "0.0139683, 0.0140738, 0.0141345, 0.0141934, 0.014239, 0.0142764, 0.0142989", \
+            "0.0157589, 0.0156708, 0.0157248, 0.0157754, 0.01582, 0.0158613, 0.015891", \
+            "0.01977, 0.0193297, 0.0193446, 0.0193789, 0.0194144, 0.0194544, 0.0194915" \
+          );
+        }
+      }
     }
   }
 }
