@@ -68,7 +68,7 @@ Clock gate
 
 The clock gate's latch is transparent while CLK is low and closes on rising CLK, and its tables and searches run on the latch's machinery with the clock's levels turned over. The table transient gives the CLK to GCLK arc with E high, CLK's own power with E low (when "!E") and E's own power with CLK low (when "!CLK"). E's power with CLK high (when "CLK") comes from transients of its own, started from the open latch and stepped as finely as those of D with GATE low. OpenSTA weighs each internal power entry by the probability of its when, so every CLK edge is counted once, on the GCLK arc when it moves GCLK and under !E when it does not, and every E edge once, under !CLK or CLK.
 
-A case works when GCLK gives the full pulse or none. A full pulse ends the CLK-high phase within 10 % of VDD, has a CLK to GCLK delay at most 10 % over the settled one, and once within 10 % of VDD never falls back past that level before CLK falls. No pulse means that GCLK's highest point over the cycle stays within 10 % of the swing above VSS. Setup with E rising and hold with E falling must give the full pulse, and setup with E falling and hold with E rising none. The four cases share one transient a round, as the latch's do, and give setup_rising and hold_rising of E.
+A case works when GCLK gives the full pulse or none. A full pulse ends the CLK-high phase within 10 % of VDD, has a CLK to GCLK delay at most 10 % over the settled one, and once within 5 % of VDD never falls back past 10 % before CLK falls. The fall back is watched from the 5 % crossing, because at the 10 % crossing itself a sag of a millivolt, solver noise on a slow edge, would fail a clean pulse. No pulse means that GCLK's highest point over the cycle stays within 10 % of the swing above VSS. Setup with E rising and hold with E falling must give the full pulse, and setup with E falling and hold with E rising none. The four cases share one transient a round, as the latch's do, and give setup_rising and hold_rising of E.
 
 Both pulse widths go on CLK. Its rise_constraint is the shortest CLK high pulse after which GCLK, with E high, reaches 90 % of the swing, with its rise and its fall each at most 10 % later than those of a long pulse. Its fall_constraint is the shortest CLK low pulse after which the next rising CLK gives the full pulse for an E that rose while CLK was high, and none for one that fell. The six cases, three at each pulse slew, share one transient a round, and a wide CLK low phase after each case lets the latch take E again.
 
@@ -81,7 +81,7 @@ Hold bench
 
 The criterion and the search are the characteriser's. A case works when Q ends at the level that D had before GATE fell and never moves more than 10 % of the swing away from it. The hold is the least time from the 50 % point of the falling GATE edge to that of the D edge at which the case works, positive when D changes after GATE. GATE falls at the same time in every copy, late enough that every ramp starts after 0.1 ns, and the transient stops the recipe's settle time after the last edge. In the first transient every D edge is as far after GATE as the characteriser puts it (2 ns plus both ramps), and every case must work there. The 16 searches then start at the recipe's guess and step together, one transient a round, each to the passing end of a bracket of at most 0.2 ps or 5 % of the value. A search that leaves that far window on either side, or is still open after the recipe's most_steps rounds, stops the command with the search named, and no figure is printed.
 
-A clock gate is compared the same way, E against the rising CLK edge (sg13g2_lgcp_1 for tidal_icg_ll_2), and its cases keep the names, with d for the E slew and g for the CLK slew. The kit cell's enable pin is GATE, which the recipe's leakage kit_pins names, so the bench drives it from the copy's E source. CLK rises once in each case and stays high until the transient ends, so a late E cannot hide behind a falling CLK. With E falling after CLK, a case works when GCLK gives the whole pulse: it ends within 10 % of the swing of VDD, its CLK to GCLK rise delay is at most 10 % over its delay in the first transient, and once within 10 % of VDD it never falls back past that. With E rising after CLK, a case works when GCLK gives no pulse, its highest point staying within 10 % of the swing of VSS.
+A clock gate is compared the same way, E against the rising CLK edge (sg13g2_lgcp_1 for tidal_icg_ll_2), and its cases keep the names, with d for the E slew and g for the CLK slew. The kit cell's enable pin is GATE, which the recipe's leakage kit_pins names, so the bench drives it from the copy's E source. CLK rises once in each case and stays high until the transient ends, so a late E cannot hide behind a falling CLK. With E falling after CLK, a case works when GCLK gives the whole pulse: it ends within 10 % of the swing of VDD, its CLK to GCLK rise delay is at most 10 % over its delay in the first transient, and once within 5 % of VDD it never falls back past 10 %, as char judges it. With E rising after CLK, a case works when GCLK gives no pulse, its highest point staying within 10 % of the swing of VSS.
 
 The excess of a case is the cell's hold less the kit cell's, and hold_excess_ns is the largest excess of the eight cases. It is the plain largest difference, so it is negative when the cell's hold is earlier than the kit cell's in every case. The sign-off runs the bench as hold_dlhq_ll_1 and hold_icg_ll_2 on the netlist and header that it supplies, at the header's temperature and supply, and reads hold_excess_ns and, for each case, hold_CASE_ns and kit_hold_CASE_ns.
 
