@@ -34,7 +34,7 @@ CLK is inverted into cb, and cb into cbb, as sg13g2_lgcp_1 clocks its latch with
      - nMOS (W x L, um)
      - pMOS (W x L, um)
    * - CLK to cb
-     - 0.30 x 0.13
+     - 0.50 x 0.13
      - 0.30 x 0.30
    * - cb to cbb
      - 0.20 x 0.13

@@ -30,7 +30,7 @@ C {lab_pin.sym} 20 -50 2 0 {name=l3 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 20 -80 2 0 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 80 0 0 {name=MN0
 l=0.13u
-w=0.30u
+w=0.50u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -3,7 +3,7 @@ namespace import cell::*
 # device sizes from the schematic: nMOS W (L = 0.13), the output nMOS
 # {W STACK}, pMOS {W L}
 set size {
-    clock_n     0.30   clock_p      {0.30 0.30}
+    clock_n     0.50   clock_p      {0.30 0.30}
     clock_b_n   0.20   clock_b_p    {0.30 0.13}
     input_n     0.25   input_p_e    {0.30 0.13}   input_p_clock {0.30 0.13}
     forward_n   0.25   forward_p    {0.30 0.13}

@@ -12,7 +12,7 @@ MACRO tidal_icg_ll_2
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.272000 ;
+    ANTENNAGATEAREA 0.298000 ;
     PORT
       LAYER Metal1 ;
         RECT 3.190 1.810 3.470 2.200 ;

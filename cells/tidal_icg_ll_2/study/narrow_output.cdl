@@ -2,7 +2,7 @@
 .subckt tidal_icg_ll_2 CLK E GCLK VDD VSS
 *.PININFO CLK:I E:I GCLK:O VDD:B VSS:B
 XMP0 cb CLK VDD VDD sg13_lv_pmos w=0.30u l=0.30u ng=1 m=1
-XMN0 cb CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMN0 cb CLK VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 XMP6 cbb cb VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 XMN6 cbb cb VSS VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
 XMP1B p1 E VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
