@@ -70,7 +70,7 @@ The clock gate's latch is transparent while CLK is low and closes on rising CLK,
 
 A case works when GCLK gives the full pulse or none. A full pulse ends the CLK-high phase within 10 % of VDD, has a CLK to GCLK delay at most 10 % over the settled one, and once within 5 % of VDD never falls back past 10 % before CLK falls. The fall back is watched from the 5 % crossing, because at the 10 % crossing itself a sag of a millivolt, solver noise on a slow edge, would fail a clean pulse. No pulse means that GCLK's highest point over the cycle stays within 10 % of the swing above VSS. Setup with E rising and hold with E falling must give the full pulse, and setup with E falling and hold with E rising none. The four cases share one transient a round, as the latch's do, and give setup_rising and hold_rising of E.
 
-Both pulse widths go on CLK. Its rise_constraint is the shortest CLK high pulse after which GCLK, with E high, reaches 90 % of the swing, with its rise and its fall each at most 10 % later than those of a long pulse. Its fall_constraint is the shortest CLK low pulse after which the next rising CLK gives the full pulse for an E that rose while CLK was high, and none for one that fell. The six cases, three at each pulse slew, share one transient a round, and a wide CLK low phase after each case lets the latch take E again.
+Both pulse widths go on CLK. Its rise_constraint is the shortest CLK high pulse after which GCLK, with E high, reaches 90 % of the swing, with its rise and its fall each at most 10 % later than those of a long pulse. Its fall_constraint is the shortest CLK low pulse after which the next rising CLK gives the full pulse for an E that rose while CLK was high, and none for one that fell. The six cases, three at each pulse slew, share one transient a round, and a wide CLK low phase after each case lets the latch take E again. The sign-off's arcs check does not simulate the CLK high width, since no state is stored by it, so tests/sim_clock_gate.test stands in, requiring at tt and 25 C with E high that CLK high pulses of the Liberty's width and of 5 % more at the fastest pulse slew pass this criterion and one at 0.7 of the width fail it.
 
 The criterion is full_pulse and no_pulse in the namespace tidal::char::clock_gate, with case_measures and case_works for one case and constraint_measures and verdicts for the four of a table point. tests/clockgate.test holds them to planted waveforms played through ngspice, and tests/sim_clock_gate.test holds the hold of a falling E at the fastest slews to a sweep of E in 2 ps steps. The middle nets of the latch's stacks float while CLK is high and keep, for microseconds, what the last change of the latch left on them, so a constraint depends on the cycle before it. The sweep therefore runs the cycle that precedes the case in char's sequence.
 
