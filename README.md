@@ -51,7 +51,7 @@ Every command runs from the project root and writes under build/, except `views`
 | `tclsh tidal.tcl leak -temp 27,125 CELL` | leakage of the cell and of its nearest kit cell in every stored and input state, each state a DC operating point of the extracted netlists, at tt and ss (`-corner`) and at each temperature asked for; prints a table with the worst-state ratio and writes it to build/leak/CELL |
 | `tclsh tidal.tcl leak -check LIB` | reruns every leakage_power entry of a Liberty file in its own ngspice run, at the file's corner and temperature, and fails when any entry is more than 10 % from its rerun; with `-figure` it prints worst_error_pct and leaves the verdict to the sign-off's row leakage_recheck |
 | `tclsh tidal.tcl leak -devices` | the device study of doc/leakage_study.rst: off current and gate current of sg13_lv_nmos and sg13_lv_pmos against length at tt, ss and ff, 27 C and 125 C |
-| `tclsh tidal.tcl hold -temp 27,125 CELL` | hold of a latch and of its nearest kit cell, both searched in the same transients, at the four pairs of the first and last constraint slew and for both D edges, at tt and ss (`-corner`) and each temperature asked for; prints both holds of each case, the cell's less the kit cell's, and the largest of these, which is negative when the cell's hold is earlier in every case, and writes the table to build/hold/CELL. With `-figure -netlist FILE -header FILE -dir DIR` it runs once at the header's temperature and supply and prints hold_excess_ns and each case's holds for the sign-off's bench hold_dlhq_ll_1 |
+| `tclsh tidal.tcl hold -temp 27,125 CELL` | hold of a latch or a clock gate and of its nearest kit cell, both searched in the same transients, at the four pairs of the first and last constraint slew and for both data edges (D against falling GATE, E against rising CLK), at tt and ss (`-corner`) and each temperature asked for; prints both holds of each case, the cell's less the kit cell's, and the largest of these, which is negative when the cell's hold is earlier in every case, and writes the table to build/hold/CELL. With `-figure -netlist FILE -header FILE -dir DIR` it runs once at the header's temperature and supply and prints hold_excess_ns and each case's holds for the sign-off's benches hold_dlhq_ll_1 and hold_icg_ll_2 |
 | `tclsh tidal.tcl cells [-neighbours]` | lists the drawn cells, or their nearest kit cells |
 | `tclsh tidal.tcl template [-write]` | prints the row template read from sg13g2_inv_1, sg13g2_fill_1 and sg13g2_dlhq_1; -write rewrites magic/row.tcl |
 | `tclsh tidal.tcl block` | runs OpenROAD-flow-scripts on the central block (block/central/config.mk) from a clean build/block/central, one make call a step (synth, floorplan, place, cts, route, finish), each step's time printed, then OpenSTA on the routed netlist at tt; prints and writes build/block/central/report.txt: areas, counts, buffered latch outputs, leakage and total power, worst slacks and the Liberty sum of leakage |
@@ -99,13 +99,13 @@ stops with one line when PDK_ROOT is unset or holds no ihp-sg13g2, and otherwise
 7. `signoff run signoff/central.toml`, whole,
 8. `signoff run signoff/tidalclock.toml`, whole.
 
-Each stage prints its time. `make` alone builds the cells, and every target takes its cells from `tclsh tidal.tcl cells`. CI runs .ci/run, which installs what is missing, calls `make test` and prints signoff/pending. `make study` runs compare_dlhq_ll_1 and hold_dlhq_ll_1 on the schematic netlist of each candidate of the latch's sizing study and of the chosen schematic, in copies of the project under build/study (doc/leakage_study.rst, section tidal_dlhq_ll_1); it takes about half an hour and is not part of the tests. `make block-twin` runs the block's kit twin after `make block` (doc/block.rst); it is not part of the tests either.
+Each stage prints its time. `make` alone builds the cells, and every target takes its cells from `tclsh tidal.tcl cells`. CI runs .ci/run, which installs what is missing, calls `make test` and prints signoff/pending. `make study` runs compare_dlhq_ll_1 and hold_dlhq_ll_1 on the schematic netlist of each candidate of the latch's sizing study and of the chosen schematic, in copies of the project under build/study (doc/leakage_study.rst, section tidal_dlhq_ll_1), and `make study STUDY_CELL=tidal_icg_ll_2` does the same for the clock gate with compare_icg_ll_2 and hold_icg_ll_2; each takes about half an hour and is not part of the tests. `make block-twin` runs the block's kit twin after `make block` (doc/block.rst); it is not part of the tests either.
 
 ## Layout
 
 | path | content |
 |---|---|
-| cells/CELL/ | schematic, symbol, layout script and recipe of each cell, and for the latch the candidate netlists of its sizing study in study/ |
+| cells/CELL/ | schematic, symbol, layout script and recipe of each cell, and the candidate netlists of a cell's sizing study in study/ |
 | block/central/ | the central block: RTL, SDC, the flow configuration and its kit twin's |
 | views/flow/ | the Yosys map files that give block teams the library's latches and clock gate |
 | magic/ | the Magic side: row template reader, generated row constants (magic/row.tcl), layout helpers |
@@ -113,7 +113,7 @@ Each stage prints its time. `make` alone builds the cells, and every target take
 | views/lef/ | LEF from `build`, committed by `views` |
 | views/lib/ | Liberty for tt and ss from `char`, committed by `views` |
 | views/verilog/ | Verilog models from `char`, committed by `views` |
-| benches/ | the sign-off's own SPICE benches, such as compare_dlhq_ll_1 |
+| benches/ | the sign-off's own SPICE benches, compare_dlhq_ll_1 and compare_icg_ll_2 |
 | signoff/ | configurations, locked limits and the pending list |
 | tests/ | tcltest files, inputs written for them in tests/cases, planted faults in tests/faults |
 | doc/ | design review, cell notes |
