@@ -393,29 +393,29 @@ library (tidalclock_ss) {
   cell (tidal_icg_ll_2) {
     area : 32.6592;
     clock_gating_integrated_cell : "latch_posedge";
-    cell_leakage_power : 728.7;
+    cell_leakage_power : 741.817;
     leakage_power () {
-      value : 739.2;
+      value : 775.9;
       when : "!CLK&!E&!GCLK";
     }
     leakage_power () {
-      value : 830.8;
+      value : 867.6;
       when : "!CLK&E&!GCLK";
     }
     leakage_power () {
-      value : 743.5;
+      value : 744.8;
       when : "CLK&!E&!GCLK";
     }
     leakage_power () {
-      value : 671.7;
+      value : 673;
       when : "CLK&!E&GCLK";
     }
     leakage_power () {
-      value : 764.2;
+      value : 765.5;
       when : "CLK&E&!GCLK";
     }
     leakage_power () {
-      value : 622.8;
+      value : 624.1;
       when : "CLK&E&GCLK";
     }
     pg_pin (VDD) {
@@ -439,9 +439,9 @@ library (tidalclock_ss) {
       direction : "input";
       clock : true;
       clock_gate_clock_pin : true;
-      capacitance : 0.00369259;
-      rise_capacitance : 0.00370272;
-      fall_capacitance : 0.00368245;
+      capacitance : 0.00401906;
+      rise_capacitance : 0.00399945;
+      fall_capacitance : 0.00403867;
       max_transition : 2.5074;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
@@ -454,27 +454,27 @@ library (tidalclock_ss) {
         }
         fall_constraint (pulse_width) {
           index_1 ("0.0186, 2.5074");
-          values ("0.581, 4.179");
+          values ("0.601, 4.179");
         }
       }
       internal_power () {
         when : "!E";
         rise_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00213772, 0.00219701, 0.00213152, 0.00206261, 0.00204582, 0.0021538, 0.0025212");
+          values ("0.0021814, 0.00220994, 0.00214163, 0.00207945, 0.00209003, 0.00225024, 0.00274699");
         }
         fall_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0068427, 0.00653551, 0.00651773, 0.00648172, 0.00648922, 0.00660684, 0.00693452");
+          values ("0.00712792, 0.00683326, 0.00678158, 0.00675598, 0.00678499, 0.00694941, 0.00737976");
         }
       }
     }
     pin (E) {
       direction : "input";
       clock_gate_enable_pin : true;
-      capacitance : 0.00124425;
-      rise_capacitance : 0.00125335;
-      fall_capacitance : 0.00123514;
+      capacitance : 0.00124375;
+      rise_capacitance : 0.00125339;
+      fall_capacitance : 0.0012341;
       max_transition : 2.5074;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
@@ -485,20 +485,20 @@ library (tidalclock_ss) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.3, 0.2175, 0.228375, 0.251213", \
-            "0.48685, 0.405708, 0.405708, 0.427061", \
-            "0.68159, 0.596391, 0.596391, 0.626211", \
-            "0.895481, 0.814074, 0.814074, 0.814074" \
+            "0.3, 0.2175, 0.228375, 0.262631", \
+            "0.495585, 0.412988, 0.412988, 0.446473", \
+            "0.693819, 0.589746, 0.589746, 0.619234", \
+            "0.913292, 0.794167, 0.794167, 0.835965" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.26, 0.156, 0.0835, 0.0106875", \
-            "0.439867, 0.338359, 0.270687, 0.190687", \
-            "0.637807, 0.526191, 0.460417, 0.391355", \
-            "0.844083, 0.767349, 0.69759, 0.6066" \
+            "0.26, 0.156, 0.086, 0.0135", \
+            "0.444437, 0.341875, 0.2735, 0.1935", \
+            "0.644434, 0.531658, 0.465201, 0.395421", \
+            "0.880365, 0.765535, 0.695941, 0.632673" \
           );
         }
       }
@@ -509,20 +509,20 @@ library (tidalclock_ss) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0825, 0.019375, 0.076875, 0.131875", \
-            "-0.265625, -0.155625, -0.095625, -0.040625", \
-            "-0.425, -0.308125, -0.238797, -0.185068", \
-            "-0.595242, -0.476193, -0.396828, -0.345068" \
+            "-0.095, -0.02375, -0.01375, -0.035", \
+            "-0.27, -0.2, -0.185, -0.2", \
+            "-0.4455, -0.345263, -0.327999, -0.344399", \
+            "-0.613487, -0.511239, -0.486895, -0.499379" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.14, 0.0525, 0.2125, 0.350625", \
-            "-0.320938, -0.130938, 0.0290625, 0.175312", \
-            "-0.529547, -0.330967, -0.165483, -0.0051709", \
-            "-0.727619, -0.559707, -0.399791, -0.235171" \
+            "-0.17, -0.0075, 0.1025, 0.1725", \
+            "-0.342344, -0.182344, -0.0773438, -0.00234375", \
+            "-0.54775, -0.383425, -0.277983, -0.187639", \
+            "-0.733749, -0.611458, -0.509548, -0.407639" \
           );
         }
       }
@@ -530,22 +530,22 @@ library (tidalclock_ss) {
         when : "!CLK";
         rise_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0042574, 0.00428327, 0.00426425, 0.00422715, 0.00419831, 0.00422192, 0.00441879");
+          values ("0.00425844, 0.00428383, 0.0042646, 0.00422759, 0.00419848, 0.0042216, 0.00441875");
         }
         fall_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00603447, 0.0059549, 0.00593469, 0.005907, 0.00588724, 0.00592581, 0.00614308");
+          values ("0.00597428, 0.00595522, 0.00593504, 0.00590726, 0.0058875, 0.00592548, 0.00614365");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.000488129, -0.000493407, -0.000494206, -0.000494678, -0.000496237, -0.000493168, -0.000488847");
+          values ("-0.000488157, -0.000493495, -0.000494077, -0.000494583, -0.000494428, -0.000493278, -0.000488854");
         }
         fall_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.000576123, 0.000575413, 0.000575994, 0.000575877, 0.000577653, 0.000575901, 0.000576471");
+          values ("0.000576244, 0.00057545, 0.000575726, 0.000575887, 0.000575839, 0.000576718, 0.000576233");
         }
       }
     }
@@ -564,52 +564,52 @@ library (tidalclock_ss) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.101181, 0.218262, 0.293785, 0.418453, 0.626908, 0.973866, 1.55281", \
-            "0.131734, 0.248641, 0.324269, 0.448882, 0.657507, 1.0045, 1.58351", \
-            "0.162312, 0.279174, 0.354809, 0.479606, 0.688183, 1.03548, 1.61345", \
-            "0.210919, 0.330437, 0.405933, 0.530831, 0.739433, 1.08657, 1.66524", \
-            "0.278495, 0.403992, 0.479837, 0.604662, 0.813141, 1.16048, 1.7385", \
-            "0.366738, 0.506894, 0.582011, 0.706269, 0.915312, 1.2616, 1.84038", \
-            "0.478832, 0.648596, 0.724661, 0.848024, 1.05551, 1.40308, 1.982" \
+            "0.101574, 0.218589, 0.294151, 0.418742, 0.627308, 0.974428, 1.55289", \
+            "0.131887, 0.248755, 0.324435, 0.449204, 0.657759, 1.00497, 1.5828", \
+            "0.162215, 0.279077, 0.354838, 0.479622, 0.688133, 1.03548, 1.61381", \
+            "0.210441, 0.330067, 0.405736, 0.530432, 0.739006, 1.08627, 1.66406", \
+            "0.277643, 0.403341, 0.479344, 0.604108, 0.812171, 1.15966, 1.7385", \
+            "0.365443, 0.505696, 0.581039, 0.705505, 0.914376, 1.2608, 1.83915", \
+            "0.477105, 0.646905, 0.723234, 0.847122, 1.05481, 1.402, 1.98042" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0334399, 0.181563, 0.288482, 0.466942, 0.764727, 1.26412, 2.09144", \
-            "0.0334145, 0.181295, 0.288812, 0.467011, 0.766145, 1.26311, 2.09213", \
-            "0.0345549, 0.181485, 0.288776, 0.467058, 0.766112, 1.26366, 2.09342", \
-            "0.0414909, 0.182566, 0.288967, 0.466406, 0.765979, 1.26406, 2.09451", \
-            "0.0549866, 0.186488, 0.291518, 0.468767, 0.765362, 1.26411, 2.09438", \
-            "0.0764668, 0.194552, 0.295717, 0.470974, 0.768429, 1.26581, 2.09495", \
-            "0.108032, 0.217807, 0.308628, 0.477001, 0.772303, 1.26704, 2.09708" \
+            "0.0335789, 0.181535, 0.288842, 0.467212, 0.764801, 1.26424, 2.09405", \
+            "0.0336606, 0.18149, 0.288877, 0.467111, 0.766006, 1.26432, 2.09292", \
+            "0.0348085, 0.181391, 0.288885, 0.466906, 0.766181, 1.26402, 2.094", \
+            "0.0418093, 0.182833, 0.289262, 0.466829, 0.766183, 1.2644, 2.09253", \
+            "0.0553169, 0.18685, 0.291444, 0.46892, 0.766046, 1.26218, 2.09259", \
+            "0.0768297, 0.194942, 0.296324, 0.471711, 0.768645, 1.26574, 2.09069", \
+            "0.108483, 0.217919, 0.309797, 0.47843, 0.771944, 1.26732, 2.09346" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0883828, 0.198738, 0.270823, 0.389844, 0.589148, 0.921382, 1.47545", \
-            "0.122819, 0.233272, 0.305448, 0.424526, 0.623897, 0.956226, 1.51019", \
-            "0.156091, 0.266753, 0.339019, 0.458146, 0.657528, 0.989901, 1.54385", \
-            "0.207155, 0.321007, 0.393091, 0.512178, 0.711509, 1.04394, 1.59774", \
-            "0.277018, 0.397631, 0.469892, 0.58895, 0.78777, 1.11987, 1.67412", \
-            "0.367056, 0.501587, 0.573658, 0.692272, 0.891095, 1.2228, 1.77578", \
-            "0.479213, 0.640161, 0.714002, 0.832209, 1.03036, 1.36122, 1.91444" \
+            "0.0884058, 0.198773, 0.270844, 0.389863, 0.589141, 0.921374, 1.47561", \
+            "0.122838, 0.233297, 0.305467, 0.424539, 0.623897, 0.956017, 1.51031", \
+            "0.156116, 0.266789, 0.339025, 0.458171, 0.657553, 0.989682, 1.544", \
+            "0.207183, 0.321055, 0.393141, 0.512196, 0.711472, 1.04378, 1.59812", \
+            "0.277084, 0.397712, 0.469945, 0.588977, 0.787744, 1.11976, 1.67432", \
+            "0.367164, 0.501743, 0.573873, 0.692448, 0.891238, 1.22288, 1.77635", \
+            "0.479525, 0.640476, 0.714345, 0.832539, 1.03064, 1.36133, 1.9143" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0287452, 0.163507, 0.259935, 0.421147, 0.690445, 1.13963, 1.88777", \
-            "0.0289071, 0.163521, 0.259921, 0.421036, 0.69089, 1.13965, 1.88779", \
-            "0.0305883, 0.163564, 0.25991, 0.421202, 0.690274, 1.13965, 1.88781", \
-            "0.0378653, 0.164836, 0.260244, 0.420486, 0.690658, 1.13857, 1.88683", \
-            "0.0509102, 0.169801, 0.263212, 0.422168, 0.690265, 1.13855, 1.88618", \
-            "0.0718367, 0.180043, 0.26926, 0.425353, 0.692342, 1.14046, 1.88808", \
-            "0.102804, 0.203412, 0.284795, 0.433914, 0.696908, 1.14361, 1.88728" \
+            "0.0287554, 0.163466, 0.259852, 0.420495, 0.690707, 1.13924, 1.8867", \
+            "0.0289177, 0.163506, 0.259891, 0.420897, 0.690618, 1.13955, 1.88687", \
+            "0.0305977, 0.163559, 0.259895, 0.420924, 0.690811, 1.13958, 1.88688", \
+            "0.0378795, 0.16484, 0.260195, 0.420718, 0.690566, 1.13933, 1.88646", \
+            "0.0509125, 0.169817, 0.263213, 0.421722, 0.690951, 1.13944, 1.88546", \
+            "0.071833, 0.180043, 0.269354, 0.425256, 0.692678, 1.14045, 1.88681", \
+            "0.102796, 0.203452, 0.284813, 0.433893, 0.696604, 1.14346, 1.88761" \
           );
         }
       }
@@ -619,26 +619,26 @@ library (tidalclock_ss) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00538062, 0.00561139, 0.00559211, 0.00555658, 0.00551188, 0.00540702, 0.00524693", \
-            "0.00532698, 0.0055293, 0.00553922, 0.00552056, 0.00545451, 0.00537775, 0.00521767", \
-            "0.0052333, 0.00541417, 0.00541916, 0.00541306, 0.00536042, 0.00529772, 0.00512146", \
-            "0.0052056, 0.00535684, 0.00537819, 0.00538176, 0.00534505, 0.00522406, 0.00504566", \
-            "0.00537899, 0.00547425, 0.00548738, 0.00547678, 0.005472, 0.00538564, 0.00524292", \
-            "0.00598801, 0.00600272, 0.00601747, 0.00602158, 0.00595924, 0.00585677, 0.00573248", \
-            "0.00751884, 0.00737916, 0.00735674, 0.00736454, 0.00736044, 0.00725703, 0.00705401" \
+            "0.00545173, 0.00565742, 0.00563242, 0.00560854, 0.00555941, 0.00544483, 0.00527286", \
+            "0.00533774, 0.00554186, 0.00554961, 0.00552814, 0.00547612, 0.00535724, 0.00522092", \
+            "0.00524158, 0.00542792, 0.00544165, 0.00543392, 0.00538743, 0.00528477, 0.00512686", \
+            "0.00522179, 0.00537719, 0.0053967, 0.00539756, 0.00535478, 0.00527591, 0.00511479", \
+            "0.00541557, 0.00551763, 0.00552318, 0.00551516, 0.00549362, 0.00543533, 0.00528937", \
+            "0.00608031, 0.00609151, 0.00611358, 0.00612078, 0.00606404, 0.00595076, 0.00584374", \
+            "0.00774482, 0.00760767, 0.00761793, 0.00761888, 0.00762403, 0.00752276, 0.00731972" \
           );
         }
         fall_power (power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0110159, 0.0112623, 0.0112817, 0.0112877, 0.011281, 0.0112739, 0.0112945", \
-            "0.0105314, 0.0108208, 0.0108418, 0.0108561, 0.010866, 0.0108705, 0.0108731", \
-            "0.0104627, 0.0107144, 0.0107475, 0.0107696, 0.0107839, 0.010793, 0.0107998", \
-            "0.010435, 0.0106701, 0.0107127, 0.010745, 0.0107682, 0.0107837, 0.0107925", \
-            "0.0106195, 0.0107882, 0.0108357, 0.0108682, 0.0109065, 0.0109289, 0.0109451", \
-            "0.0112076, 0.0112775, 0.011326, 0.0113661, 0.0114045, 0.011435, 0.0114563", \
-            "0.0126512, 0.0125644, 0.0126008, 0.0126418, 0.0126737, 0.012706, 0.0127355" \
+            "0.0113155, 0.0115477, 0.0115738, 0.0115781, 0.0115789, 0.0115917, 0.0115917", \
+            "0.010832, 0.0110823, 0.0111026, 0.0111186, 0.0111289, 0.0111334, 0.0111366", \
+            "0.0107267, 0.0109781, 0.0110115, 0.0110339, 0.0110472, 0.0110579, 0.0110636", \
+            "0.0107206, 0.0109458, 0.010989, 0.0110201, 0.0110426, 0.0110579, 0.0110678", \
+            "0.0109167, 0.0110846, 0.0111346, 0.0111717, 0.0112039, 0.0112268, 0.0112424", \
+            "0.0115526, 0.0116204, 0.0116727, 0.0117141, 0.011751, 0.0117807, 0.0118037", \
+            "0.0131, 0.0130159, 0.0130483, 0.0130905, 0.0131238, 0.0131563, 0.0131828" \
           );
         }
       }

@@ -393,29 +393,29 @@ library (tidalclock_tt) {
   cell (tidal_icg_ll_2) {
     area : 32.6592;
     clock_gating_integrated_cell : "latch_posedge";
-    cell_leakage_power : 143;
+    cell_leakage_power : 150.1;
     leakage_power () {
-      value : 153.6;
+      value : 159.1;
       when : "!CLK&!E&!GCLK";
     }
     leakage_power () {
-      value : 163.5;
+      value : 169;
       when : "!CLK&E&!GCLK";
     }
     leakage_power () {
-      value : 134.8;
+      value : 142.7;
       when : "CLK&!E&!GCLK";
     }
     leakage_power () {
-      value : 138.8;
+      value : 146.7;
       when : "CLK&!E&GCLK";
     }
     leakage_power () {
-      value : 139;
+      value : 146.9;
       when : "CLK&E&!GCLK";
     }
     leakage_power () {
-      value : 128.3;
+      value : 136.2;
       when : "CLK&E&GCLK";
     }
     pg_pin (VDD) {
@@ -439,9 +439,9 @@ library (tidalclock_tt) {
       direction : "input";
       clock : true;
       clock_gate_clock_pin : true;
-      capacitance : 0.00383261;
-      rise_capacitance : 0.00382807;
-      fall_capacitance : 0.00383715;
+      capacitance : 0.00412184;
+      rise_capacitance : 0.00409566;
+      fall_capacitance : 0.00414801;
       max_transition : 2.5074;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
@@ -461,20 +461,20 @@ library (tidalclock_tt) {
         when : "!E";
         rise_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00249001, 0.00252, 0.00245655, 0.00244143, 0.00256575, 0.00300519, 0.00405052");
+          values ("0.00256253, 0.00253742, 0.00247143, 0.00246909, 0.00264205, 0.00318979, 0.00449538");
         }
         fall_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00851177, 0.00817144, 0.00812216, 0.0081289, 0.00827317, 0.00867383, 0.00961671");
+          values ("0.0088339, 0.00848019, 0.00844171, 0.00845725, 0.00866198, 0.0091594, 0.0103019");
         }
       }
     }
     pin (E) {
       direction : "input";
       clock_gate_enable_pin : true;
-      capacitance : 0.00128343;
-      rise_capacitance : 0.00129257;
-      fall_capacitance : 0.0012743;
+      capacitance : 0.00128302;
+      rise_capacitance : 0.0012924;
+      fall_capacitance : 0.00127363;
       max_transition : 2.5074;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
@@ -485,20 +485,20 @@ library (tidalclock_tt) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.18, 0.14, 0.155, 0.185", \
-            "0.32175, 0.2925, 0.2925, 0.325", \
-            "0.45045, 0.394144, 0.413851, 0.434543", \
-            "0.567622, 0.51602, 0.51602, 0.543179" \
+            "0.18, 0.14, 0.16, 0.21", \
+            "0.330372, 0.28728, 0.3024, 0.336", \
+            "0.446002, 0.401402, 0.421472, 0.442546", \
+            "0.578075, 0.525523, 0.525523, 0.553182" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.155, 0.0825, 0.03375, -0.013125", \
-            "0.301437, 0.231875, 0.181875, 0.136875", \
-            "0.437084, 0.360595, 0.31552, 0.268192", \
-            "0.597103, 0.51922, 0.472018, 0.429108" \
+            "0.155, 0.0825, 0.035, -0.0096875", \
+            "0.305906, 0.235312, 0.185312, 0.140313", \
+            "0.443564, 0.36594, 0.320198, 0.272168", \
+            "0.605955, 0.526918, 0.479016, 0.435469" \
           );
         }
       }
@@ -509,20 +509,20 @@ library (tidalclock_tt) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.04625, 0.0175, 0.04, 0.04", \
-            "-0.1825, -0.1075, -0.0825, -0.08", \
-            "-0.2825, -0.190687, -0.165687, -0.165687", \
-            "-0.38143, -0.282541, -0.245687, -0.245687" \
+            "-0.0525, -0.01625, -0.03125, -0.08625", \
+            "-0.189531, -0.139531, -0.149531, -0.20625", \
+            "-0.289531, -0.224387, -0.235606, -0.282727", \
+            "-0.376275, -0.313562, -0.321602, -0.367545" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.09, 0.0525, 0.1375, 0.1925", \
-            "-0.23375, -0.09375, -0.00375, 0.0625", \
-            "-0.374, -0.23375, -0.14025, -0.06525", \
-            "-0.509281, -0.391755, -0.30135, -0.21525" \
+            "-0.11, 0.0075, 0.0575, 0.055", \
+            "-0.2575, -0.1375, -0.0875, -0.075", \
+            "-0.373375, -0.280031, -0.224025, -0.207223", \
+            "-0.503572, -0.437888, -0.380772, -0.36264" \
           );
         }
       }
@@ -530,22 +530,22 @@ library (tidalclock_tt) {
         when : "!CLK";
         rise_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00530018, 0.00530934, 0.00527179, 0.00524547, 0.00529629, 0.00559323, 0.00647309");
+          values ("0.00530142, 0.00531013, 0.00527214, 0.00524555, 0.00529642, 0.00559313, 0.00647272");
         }
         fall_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00753667, 0.00742883, 0.00739742, 0.00738252, 0.00746279, 0.00780298, 0.00869896");
+          values ("0.00753609, 0.00742896, 0.00739828, 0.0073829, 0.00746241, 0.00780303, 0.0086988");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.000626599, -0.000632504, -0.000633728, -0.000634217, -0.000637163, -0.000634484, -0.000630268");
+          values ("-0.000626525, -0.000632536, -0.000633902, -0.000634533, -0.000637111, -0.000634286, -0.000630314");
         }
         fall_power (passive_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.000734162, 0.0007341, 0.00073414, 0.000734043, 0.000736434, 0.000735365, 0.000734409");
+          values ("0.000734328, 0.000734087, 0.000734302, 0.00073398, 0.000734399, 0.000735386, 0.000735073");
         }
       }
     }
@@ -564,52 +564,52 @@ library (tidalclock_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0631955, 0.13808, 0.186328, 0.265982, 0.399227, 0.620707, 0.990635", \
-            "0.0928678, 0.167569, 0.215921, 0.295588, 0.428734, 0.650749, 1.0203", \
-            "0.116376, 0.192303, 0.240607, 0.320233, 0.453431, 0.675104, 1.04485", \
-            "0.14957, 0.228218, 0.2768, 0.356398, 0.48965, 0.711448, 1.08088", \
-            "0.193568, 0.278407, 0.326542, 0.406271, 0.539656, 0.761442, 1.13071", \
-            "0.250237, 0.34835, 0.396433, 0.475548, 0.608616, 0.830555, 1.19969", \
-            "0.321858, 0.443655, 0.494337, 0.574005, 0.70731, 0.929124, 1.2988" \
+            "0.0633883, 0.13824, 0.186578, 0.266141, 0.399423, 0.621209, 0.990727", \
+            "0.0928165, 0.167537, 0.215866, 0.295639, 0.428805, 0.650801, 1.02061", \
+            "0.116136, 0.19214, 0.240443, 0.320175, 0.453374, 0.675301, 1.04493", \
+            "0.149131, 0.22791, 0.27653, 0.356176, 0.489261, 0.711279, 1.08072", \
+            "0.19297, 0.277936, 0.326184, 0.405926, 0.539302, 0.760941, 1.13041", \
+            "0.249491, 0.347672, 0.395893, 0.475153, 0.608127, 0.829849, 1.19916", \
+            "0.320978, 0.442858, 0.493972, 0.573847, 0.707198, 0.929095, 1.29848" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0207236, 0.116736, 0.185994, 0.301852, 0.495495, 0.817397, 1.35464", \
-            "0.0212791, 0.116871, 0.186372, 0.301568, 0.495253, 0.817966, 1.35568", \
-            "0.0246984, 0.117359, 0.186056, 0.301262, 0.494363, 0.817817, 1.35611", \
-            "0.0312421, 0.119019, 0.187639, 0.302417, 0.495292, 0.818082, 1.35601", \
-            "0.0417172, 0.122189, 0.18919, 0.303264, 0.496364, 0.817386, 1.35441", \
-            "0.0570825, 0.131454, 0.193966, 0.305887, 0.498606, 0.820731, 1.35646", \
-            "0.0801605, 0.15498, 0.209723, 0.315118, 0.503808, 0.823484, 1.35721" \
+            "0.0208686, 0.116779, 0.186391, 0.301848, 0.495318, 0.81722, 1.35554", \
+            "0.0214659, 0.116837, 0.186024, 0.301967, 0.495553, 0.817745, 1.35522", \
+            "0.024906, 0.117283, 0.18613, 0.301872, 0.494407, 0.817837, 1.35373", \
+            "0.0313876, 0.119143, 0.187851, 0.302223, 0.49448, 0.8175, 1.35601", \
+            "0.0418622, 0.122558, 0.189411, 0.303453, 0.49597, 0.818389, 1.3561", \
+            "0.0572685, 0.132001, 0.194225, 0.30632, 0.498591, 0.819374, 1.35469", \
+            "0.0799563, 0.155535, 0.210792, 0.315927, 0.503763, 0.823996, 1.35686" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0575479, 0.124253, 0.167237, 0.238133, 0.356822, 0.554678, 0.884915", \
-            "0.0899515, 0.156786, 0.199868, 0.270817, 0.389553, 0.587489, 0.917725", \
-            "0.114762, 0.183291, 0.226318, 0.297255, 0.415961, 0.613811, 0.944106", \
-            "0.149249, 0.221326, 0.264568, 0.335406, 0.4539, 0.651737, 0.981468", \
-            "0.194545, 0.273305, 0.316434, 0.387274, 0.505892, 0.703302, 1.03319", \
-            "0.252231, 0.343746, 0.387551, 0.45815, 0.576359, 0.773623, 1.10308", \
-            "0.32421, 0.437471, 0.484803, 0.557063, 0.675956, 0.873353, 1.20221" \
+            "0.0575566, 0.124272, 0.167248, 0.238146, 0.356805, 0.554648, 0.884852", \
+            "0.0899633, 0.156805, 0.199874, 0.270848, 0.389517, 0.587497, 0.917461", \
+            "0.114789, 0.183323, 0.226337, 0.297283, 0.415992, 0.61392, 0.944054", \
+            "0.149271, 0.221346, 0.264583, 0.335428, 0.453899, 0.651675, 0.981833", \
+            "0.194577, 0.273364, 0.316505, 0.387364, 0.505912, 0.7034, 1.033", \
+            "0.252401, 0.343895, 0.387699, 0.458296, 0.576493, 0.773706, 1.10315", \
+            "0.324475, 0.437776, 0.485154, 0.557354, 0.676258, 0.873674, 1.20234" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0176136, 0.0982257, 0.155991, 0.252568, 0.413993, 0.683924, 1.13364", \
-            "0.0184958, 0.0982672, 0.155999, 0.252688, 0.414149, 0.684065, 1.13362", \
-            "0.0221603, 0.0988553, 0.156118, 0.252318, 0.414036, 0.683756, 1.13365", \
-            "0.028609, 0.101443, 0.157642, 0.253191, 0.414379, 0.684537, 1.13298", \
-            "0.0388065, 0.10625, 0.16062, 0.254901, 0.415021, 0.684801, 1.13328", \
-            "0.0538994, 0.117121, 0.167525, 0.258376, 0.417258, 0.685044, 1.134", \
-            "0.0766845, 0.140938, 0.186148, 0.270999, 0.424669, 0.689493, 1.13649" \
+            "0.0176188, 0.0982662, 0.15598, 0.252544, 0.414229, 0.683884, 1.13385", \
+            "0.0185058, 0.0982621, 0.155996, 0.252609, 0.414157, 0.684292, 1.13334", \
+            "0.0221984, 0.098818, 0.156082, 0.252575, 0.414306, 0.684387, 1.13357", \
+            "0.0286074, 0.101436, 0.15763, 0.252927, 0.413966, 0.684494, 1.1343", \
+            "0.0388037, 0.106281, 0.160641, 0.254825, 0.415425, 0.684015, 1.1333", \
+            "0.0539241, 0.117161, 0.167604, 0.258374, 0.417071, 0.685095, 1.13453", \
+            "0.0767279, 0.141138, 0.186187, 0.271002, 0.424577, 0.68947, 1.13593" \
           );
         }
       }
@@ -619,26 +619,26 @@ library (tidalclock_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00645176, 0.0070493, 0.00672575, 0.00669444, 0.00662277, 0.00647465, 0.00621453", \
-            "0.00634586, 0.0065808, 0.00660373, 0.00658504, 0.00653031, 0.00639421, 0.0061569", \
-            "0.00636612, 0.00652427, 0.00654951, 0.006581, 0.00649185, 0.00637017, 0.00614606", \
-            "0.0065321, 0.00664368, 0.00665948, 0.00667494, 0.00662495, 0.00652849, 0.006302", \
-            "0.00725097, 0.00724917, 0.0072792, 0.00724888, 0.00715635, 0.00711034, 0.00689709", \
-            "0.00907324, 0.00887286, 0.00886363, 0.00887781, 0.0088696, 0.00865206, 0.00842447", \
-            "0.0131885, 0.0126447, 0.0125807, 0.0125394, 0.0125326, 0.0124544, 0.0121897" \
+            "0.00649933, 0.00710607, 0.00683304, 0.00674557, 0.00666477, 0.00647465, 0.00628413", \
+            "0.00642104, 0.00659138, 0.00661718, 0.00660629, 0.00654471, 0.00640501, 0.0061785", \
+            "0.00638133, 0.00654013, 0.00657064, 0.00659853, 0.00650746, 0.00638097, 0.00610047", \
+            "0.00656276, 0.00667863, 0.00670522, 0.00670663, 0.00666576, 0.00653569, 0.00634161", \
+            "0.00732631, 0.00735158, 0.00737499, 0.00734167, 0.00727877, 0.00718595, 0.0070015", \
+            "0.00926773, 0.00909734, 0.0091092, 0.00909996, 0.00908323, 0.00885488, 0.00863088", \
+            "0.0136331, 0.0131216, 0.0131165, 0.0130527, 0.012997, 0.013004, 0.0127273" \
           );
         }
         fall_power (power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0135609, 0.0139155, 0.0139387, 0.0139454, 0.0139481, 0.0139579, 0.0139621", \
-            "0.0129809, 0.0133575, 0.0133955, 0.0134249, 0.013444, 0.0134563, 0.0134629", \
-            "0.0130109, 0.0133114, 0.0133387, 0.0134017, 0.0134276, 0.0134465, 0.0134579", \
-            "0.0132305, 0.0134608, 0.0135234, 0.0135707, 0.0136074, 0.0136334, 0.0136513", \
-            "0.0139683, 0.0140738, 0.0141345, 0.0141934, 0.014239, 0.0142764, 0.0142989", \
-            "0.0157589, 0.0156708, 0.0157248, 0.0157754, 0.01582, 0.0158613, 0.015891", \
-            "0.01977, 0.0193297, 0.0193446, 0.0193789, 0.0194144, 0.0194544, 0.0194915" \
+            "0.0139003, 0.0142302, 0.0142631, 0.0142752, 0.0142737, 0.0142902, 0.0142937", \
+            "0.0132921, 0.0136671, 0.0137106, 0.0137365, 0.0137486, 0.0137674, 0.0137745", \
+            "0.0133054, 0.0136321, 0.0136867, 0.0137234, 0.0137494, 0.0137682, 0.0137789", \
+            "0.013574, 0.0138059, 0.0138685, 0.0139138, 0.0139517, 0.0139777, 0.0139941", \
+            "0.0143526, 0.014465, 0.0145338, 0.0145849, 0.0146311, 0.0146654, 0.0146897", \
+            "0.0162517, 0.0161603, 0.0162127, 0.0162654, 0.0163101, 0.016352, 0.016383", \
+            "0.0204658, 0.0200259, 0.0200405, 0.0200771, 0.0201138, 0.0201518, 0.0201904" \
           );
         }
       }

@@ -16,8 +16,8 @@ module tidal_icg_ll_2 (CLK, E, GCLK);
     assign GCLK = CLK & IQ;
 
     specify
-        (CLK => GCLK) = (0.192303, 0.183291);
-        $setuphold(posedge CLK, E, 0.212814, -0.0677879);
+        (CLK => GCLK) = (0.19214, 0.183323);
+        $setuphold(posedge CLK, E, 0.214157, -0.0826236);
         $width(posedge CLK, 0.320471);
         $width(negedge CLK, 0.599395);
     endspecify
