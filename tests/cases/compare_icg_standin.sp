@@ -4,8 +4,8 @@
 * give the delay through a 10 fF inner node and into the load, leak and step the
 * supply current by state, re and rc resistors from E and CLK to VSS, keep the
 * keeper's conductance and move the gain from the latched enable to GCLK. The
-* enable latch is transparent while CLK is low. The inverted clock and the NAND
-* output are ideal, only so that the bench's nodesets find them.
+* enable latch is transparent while CLK is low. cb, cbb and the NAND output are
+* ideal, only so that the bench's nodesets find them.
 
 .subckt tidal_icg_ll_2 CLK E GCLK VDD VSS
 bpass VSS sb I = 1m * 0.5 * (1 + tanh(1000 * (0.5 - v(CLK, VSS) / v(VDD, VSS)))) * (v(VDD, VSS) - v(E, VSS) - v(sb, VSS))
@@ -23,6 +23,7 @@ bleak VDD VSS I = {tidal_leak} + {tidal_step} * (v(CLK, VSS) + v(E, VSS) + v(s, 
 re E VSS {tidal_re}
 rc CLK VSS {tidal_rc}
 bcb cb VSS V = v(VDD, VSS) - v(CLK, VSS)
+bcbb cbb VSS V = v(CLK, VSS)
 bnc nc VSS V = v(VDD, VSS) - v(CLK, VSS) * v(s, VSS) / v(VDD, VSS)
 .ends tidal_icg_ll_2
 
