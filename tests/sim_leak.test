@@ -148,6 +148,12 @@ test sim-leak-10 {the recheck simulates: the latch with every device twice as wi
     set count [regsub -all {@@([0-9.]+)u} $wide {[expr {2 * \1}]u} wide]
     set netlist [file join $dir tidal_dlhq_ll_1.spice]
     tidal::write_file $netlist [subst -novariables -nobackslashes $wide]
+    # the other cells of the Liberty keep their own netlists
+    foreach cell [tidal::drawn_cells] {
+        if {$cell ne "tidal_dlhq_ll_1"} {
+            tidal::write_file $netlist "[tidal::read_file $netlist]\n[tidal::read_file [tidal::leak::extracted $cell]]"
+        }
+    }
     set header [file join $dir header.spice]
     tidal::write_file $header "[tidal::spice::header $tt 25]\n"
     lassign [tidal_run {} leak -check $committed -netlist $netlist -header $header -dir [file join $dir runs]] status output
