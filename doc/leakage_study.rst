@@ -288,6 +288,118 @@ The chosen candidate is wide_output with the D inverter's pMOS at 0.40 um in pla
 
 On the extracted netlist the chosen cell gives leak_ratio 0.417, 0.434, 0.440 and 0.461, delay_ratio 1.83, 1.84, 1.80 and 1.86, with D to Q rise at the lightest load the worst arc, and hold_excess_ns -0.001, -0.041, 0.048 and -0.012 ns at tt 27 C, tt 125 C, ss 27 C and ss 125 C (the central sign-off of the CI run of 36871f5). Q's rising slew at 0.3 pF and ss 125 C is 2.19 ns, and both Liberty files carry a max_capacitance of 0.3 pF (views/lib at commit a8a664c). The wiring took about 0.2 of the delay ratio's margin, and the binding leakage point is ss 125 C.
 
+tidal_icg_ll_2
+--------------
+
+sg13g2_lgcp_1 leaks most with CLK, GATE and GCLK high, where its output nMOS and its NAND2's CLK pMOS are off, as the architecture says. The clock gate's own worst state is another one: GCLK is low in four of its six states, and there its output pMOS is off, so the cell's worst state is one with GCLK low at every point (doc/tidal_icg_ll_2.rst, section Leakage). The study therefore chooses the output stage and the NAND2's CLK pMOS against the kit's worst state at each of the four points, with the output pMOS and the output nMOS both in view, among a single device at L = 0.13 um, a stack and a longer pMOS. The candidates share the circuit of doc/tidal_icg_ll_2.rst, section Circuit, and differ from the chosen sizes as the table says. Each is a schematic netlist in cells/tidal_icg_ll_2/study, and ``make study STUDY_CELL=tidal_icg_ll_2`` runs compare_icg_ll_2 and hold_icg_ll_2 on it beside the kit's schematic of sg13g2_lgcp_1. The figures below come from that command at commit 1afba54 (the last four candidates at commit 903141c, whose candidates and benches are the same). They carry no wiring.
+
+.. list-table:: Candidates, each against the chosen sizes (W/L in um)
+   :header-rows: 1
+
+   * - Candidate
+     - Difference
+   * - chosen
+     - output inverter 1.00/0.13 pMOS and 0.60/0.13 nMOS, NAND2 CLK pMOS 0.60/0.13 and nMOS stack 0.50/0.13, CLK inverter nMOS 0.50/0.13, input stage and forward pMOS at L = 0.13 um
+   * - narrow_output
+     - output inverter 0.70 and 0.40, NAND2 CLK pMOS 0.45 and nMOS 0.40
+   * - single_output
+     - output inverter 0.95 and 0.55, NAND2 CLK pMOS 0.55
+   * - wide_output
+     - output inverter 1.05 and 0.65, NAND2 nMOS 0.55
+   * - stacked_output
+     - output nMOS a stack of two 1.10 devices, NAND2 nMOS 0.60
+   * - long_output
+     - output pMOS 1.40/0.30
+   * - stacked_clock
+     - NAND2 CLK pMOS a stack of two 1.20 devices
+   * - long_clock
+     - NAND2 CLK pMOS 1.00/0.30
+   * - long_input
+     - input stage and forward pMOS at L = 0.30 um
+   * - narrow_clock_inverter
+     - CLK inverter nMOS 0.30
+
+.. list-table:: Figures of the candidates' schematic netlists
+   :header-rows: 1
+
+   * - Candidate
+     - leak_ratio, tt 27 C, tt 125 C, ss 27 C, ss 125 C
+     - delay_ratio, same points
+     - worst arc
+     - hold_excess_ns (ns), same points
+     - GCLK rise slew at 0.3 pF, ss 125 C (ns)
+   * - chosen
+     - 0.412, 0.411, 0.401, 0.410
+     - 1.22, 1.22, 1.23, 1.23
+     - CLK to GCLK fall, fastest slew, heaviest load
+     - 0.040, 0.070, -0.007, -0.005
+     - 2.08
+   * - narrow_output
+     - 0.339, 0.345, 0.328, 0.339
+     - 1.82, 1.82, 1.86, 1.85
+     - CLK to GCLK fall, fastest slew, heaviest load
+     - 0.040, 0.070, -0.007, -0.005
+     - **2.95**
+   * - single_output
+     - 0.400, 0.402, 0.390, 0.399
+     - 1.34, 1.34, 1.35, 1.35
+     - CLK to GCLK fall, fastest slew, heaviest load
+     - 0.040, 0.070, -0.007, -0.005
+     - 2.19
+   * - wide_output
+     - 0.430, 0.426, 0.421, 0.425
+     - 1.13, 1.13, 1.14, 1.14
+     - CLK to GCLK fall, fastest slew, heaviest load
+     - 0.040, 0.070, -0.007, -0.005
+     - 1.99
+   * - stacked_output
+     - **0.564**, 0.430, **0.583**, 0.425
+     - 1.36, 1.38, 1.36, 1.38
+     - CLK to GCLK fall, fastest slew, lightest load; CLK to GCLK fall, slowest slew, lightest load
+     - 0.040, 0.070, -0.007, -0.005
+     - 2.09
+   * - long_output
+     - 0.424, 0.308, **0.548**, 0.402
+     - 1.81, 1.95, 1.62, 1.76
+     - CLK to GCLK rise, fastest slew, heaviest load
+     - 0.040, 0.070, -0.007, -0.005
+     - **3.25**
+   * - stacked_clock
+     - 0.490, 0.415, **0.569**, 0.414
+     - 1.25, 1.25, 1.26, 1.25
+     - CLK to GCLK fall, fastest slew, heaviest load
+     - 0.040, 0.070, -0.007, -0.005
+     - 2.09
+   * - long_clock
+     - 0.463, 0.413, **0.507**, 0.413
+     - 1.35, 1.43, 1.27, 1.35
+     - CLK to GCLK fall, fastest slew, lightest load; CLK to GCLK fall, fastest slew, middle load
+     - 0.040, 0.070, -0.007, -0.005
+     - 2.08
+   * - long_input
+     - 0.396, 0.382, 0.436, 0.404
+     - 1.22, 1.22, 1.23, 1.23
+     - CLK to GCLK fall, fastest slew, heaviest load
+     - -0.025, 0.050, -0.040, -0.040
+     - 2.08
+   * - narrow_clock_inverter
+     - 0.398, 0.390, 0.384, 0.392
+     - 1.22, 1.22, 1.23, 1.23
+     - CLK to GCLK fall, fastest slew, heaviest load
+     - 0.040, 0.070, 0.039, 0.000
+     - 2.08
+
+Figures in bold miss a locked limit (leak_ratio 0.5, delay_ratio 2.0) or put GCLK's rising slew past the end of the slew index (2.5074 ns). hold_excess_ns barely moves between candidates on the schematic, because it is set by the latch, which they share.
+
+The choice follows from four findings:
+
+* The cell's worst state at every point is one with GCLK low, where the output pMOS is off (1.00 um at L = 0.13 um), while the states with the output nMOS and the NAND2's CLK pMOS off, the kit's worst, come below it. A stack or a longer device therefore saves little where the cell is worst, and costs gate current at ss and 27 C in the states where it is on.
+* A stacked output nMOS (stacked_output) or CLK pMOS (stacked_clock), each at twice the width, draws so much gate current at ss and 27 C that the cell misses the leakage limit there (0.583 and 0.569), and at 125 C neither gains anything, because the worst state there has GCLK low. A longer output pMOS (long_output) or CLK pMOS (long_clock) misses the limit at ss and 27 C as well (0.548 and 0.507), and the long output pMOS also puts GCLK's rising slew at 0.3 pF and ss 125 C past the slew index (3.25 ns).
+* Single devices at L = 0.13 um trade leakage for delay smoothly, from narrow_output (leak_ratio at most 0.345, delay_ratio up to 1.86, GCLK's rising slew 2.95 ns past the index) through single_output and the chosen sizes to wide_output (at most 0.430 and 1.14). The chosen sizes keep the slew at 2.08 ns, which leaves room for the wiring, at a leak_ratio of at most 0.412.
+* Longer pMOS in the input stage and the forward inverter (long_input) lower the leakage at 125 C but raise it at ss and 27 C (0.436) and lengthen the setup of E, so they stay at L = 0.13 um.
+
+The clock inverters were set on the extracted cell, since on the schematic they barely move these figures (narrow_clock_inverter). In the first layout the latch was clocked by CLK itself and cb, and ``tclsh tidal.tcl char`` on the schematic of that circuit at commit 516c771 gave a setup of a falling E of 0.28 to 1.32 ns at tt, growing with the CLK slew, against -0.146 to 0.319 ns in the kit's Liberty, because the latch closed as soon as CLK passed the feedback nMOS's threshold. The latch is now clocked by cb and cbb, as the kit cell's is by CLKB and CLKBB. With a CLK inverter nMOS of 0.30 um, the central sign-off at commit 0ac5bfa gave hold_excess_ns from 0.03 to 0.165 ns over the four points, two of them past the stretch row's 0.1 ns, the worst a rising E of 0.0186 ns against CLK of 2.5074 ns at ss and 27 C (0.270 ns against the kit's 0.105 ns), since the wiring slowed cb's fall. A 0.50 um nMOS shuts the input stage out as early as the kit cell does, for about 0.01 of leak_ratio.
+
 Lengths in the cells
 --------------------
 
@@ -308,6 +420,8 @@ tidal_dlhq_ll_1 uses the lengths below (tidal_dlhq_ll_1, section Circuit).
    * - the GATE buffer's pMOS, the input clocked inverter's pMOS stack, the forward inverter's pMOS and the output pMOS
      - 0.13 um
      - These set the delay and the hold. At ss and 27 C a longer pMOS of the same drive costs more gate current when on than it saves when off (candidate long_input).
+
+tidal_icg_ll_2 draws its CLK inverter's pMOS, the feedback clocked inverter's pMOS stack and the NAND2's s pMOS at L = 0.30 um, since none of them is on a CLK to GCLK arc, and every other device at 0.13 um (doc/tidal_icg_ll_2.rst, section Circuit). Its output inverter and the NAND2's CLK pMOS are single at 0.13 um for the reasons of the section tidal_icg_ll_2 above.
 
 A stack of two 0.13 um nMOS leaks 6.21 pA against 26.4 pA for one device at tt and 27 C, 362 against 1587 pA at tt and 125 C, 0.426 against 1.30 pA at ss and 27 C, and 42.8 against 176 pA at ss and 125 C. The price is a second gate in the states where the stack is on, at 27.6 pA per um2 at ss and 27 C, which is why the clock-path and output devices stay single.
 
