@@ -310,3 +310,37 @@ proc cell::edge {layout left_name right_name side} {
 proc cell::snap {value} {
     return [expr {round($value * 200) / 200.0}]
 }
+
+# Helpers of the layout scripts. A script keeps its columns (from island) in
+# the global columns and its bottom of the n diffusions in the global nbot.
+namespace eval cell {
+    namespace export lo hi left right centre top poly_pad via to_vss to_vdd strap
+}
+
+proc cell::lo {range} {return [lindex $range 0]}
+proc cell::hi {range} {return [lindex $range 1]}
+proc cell::left {name} {return [dict get $::columns $name left]}
+proc cell::right {name} {return [dict get $::columns $name right]}
+proc cell::centre {name} {return [snap [expr {([left $name] + [right $name]) / 2.0}]]}
+proc cell::top {name side} {return [lindex [dict get $::columns $name ${side}range] 1]}
+
+# a 0.30 poly pad around a contact whose lower left corner is x y
+proc cell::poly_pad {x y} {
+    rect poly [expr {$x - 0.07}] [expr {$y - 0.07}] [expr {$x + 0.23}] [expr {$y + 0.23}]
+    rect pc $x $y [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# a Via1 whose lower left corner is x y, with Metal1 and Metal2 0.05 past it
+# on the left and right
+proc cell::via {x y} {
+    rect via1 $x $y [expr {$x + 0.20}] [expr {$y + 0.20}]
+    rect metal1 [expr {$x - 0.05}] [expr {$y - 0.005}] [expr {$x + 0.25}] [expr {$y + 0.205}]
+    rect metal2 [expr {$x - 0.05}] [expr {$y - 0.005}] [expr {$x + 0.25}] [expr {$y + 0.205}]
+}
+
+# straps from a contact column to a rail
+proc cell::to_vss {name top} {rect metal1 [left $name] 0 [right $name] $top}
+proc cell::to_vdd {name bottom} {rect metal1 [left $name] $bottom [right $name] $::row::height}
+proc cell::strap {name} {
+    rect metal1 [left $name] [expr {$::nbot + 0.02}] [right $name] [expr {[top $name p] - 0.02}]
+}

@@ -26,34 +26,6 @@ set lane4  {2.04 2.20}
 set gbbar  {2.05 2.18}
 set laneP  {2.41 2.57}
 
-proc lo {range} {return [lindex $range 0]}
-proc hi {range} {return [lindex $range 1]}
-proc left {name} {return [dict get $::columns $name left]}
-proc right {name} {return [dict get $::columns $name right]}
-proc centre {name} {return [cell::snap [expr {([left $name] + [right $name]) / 2.0}]]}
-proc top {name side} {return [lindex [dict get $::columns $name ${side}range] 1]}
-
-# a 0.30 poly pad around a contact whose lower left corner is x y
-proc poly_pad {x y} {
-    rect poly [expr {$x - 0.07}] [expr {$y - 0.07}] [expr {$x + 0.23}] [expr {$y + 0.23}]
-    rect pc $x $y [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-# a Via1 whose lower left corner is x y, with Metal1 and Metal2 0.05 past it
-# on the left and right
-proc via {x y} {
-    rect via1 $x $y [expr {$x + 0.20}] [expr {$y + 0.20}]
-    rect metal1 [expr {$x - 0.05}] [expr {$y - 0.005}] [expr {$x + 0.25}] [expr {$y + 0.205}]
-    rect metal2 [expr {$x - 0.05}] [expr {$y - 0.005}] [expr {$x + 0.25}] [expr {$y + 0.205}]
-}
-
-# straps from a contact column to a rail
-proc to_vss {name top} {rect metal1 [left $name] 0 [right $name] $top}
-proc to_vdd {name bottom} {rect metal1 [left $name] $bottom [right $name] $::row::height}
-proc strap {name} {
-    rect metal1 [left $name] [expr {$::nbot + 0.02}] [right $name] [expr {[top $name p] - 0.02}]
-}
-
 cell::begin tidal_dlhq_ll_1
 
 # D inverter
