@@ -92,9 +92,9 @@ Budget
 
 The cost is counted in transients. A recipe's budget is its table points, two transients at each slew for D with GATE low (E with CLK high) and, for each constraint point and the pulse search, one reference transient and the recipe's most_steps. It must stay at most 400 for each cell and corner, which a unit test holds, and ``char`` stops when a run takes more than its recipe allows.
 
-The run of ``tclsh tidal.tcl char -corner tt,ss tidal_dlhq_ll_1`` that made the committed Liberty, at commit a8a664c, took 229 transients in 282 s at tt and 235 transients in 268 s at ss, against a budget of 352.
+The run of ``tclsh tidal.tcl char -corner tt,ss tidal_dlhq_ll_1`` that made the committed Liberty, at commit a8a664c, took 229 transients in 282 s at tt and 235 transients in 268 s at ss, against a budget of 352. The run of ``tclsh tidal.tcl char -corner tt,ss tidal_icg_ll_2`` that made its committed Liberty, at commit 1afba54, took 208 transients in 189 s at tt and 226 in 215 s at ss, against a budget of 352.
 
-The hold bench takes one reference transient and at most the recipe's most_steps rounds, 17 transients for tidal_dlhq_ll_1. Each of its transients simulates 16 latches. In ``signoff sim signoff/central.toml hold_dlhq_ll_1 -j 2`` on the first latch, at tt and ss and at 27 C and 125 C with two runs side by side, a run took 12 to 14 transients in 136 to 171 s. In the central sign-off of the CI run of 36871f5 on the redesigned latch a run took 13 or 14 transients in 338 to 393 s, with the other benches and checks sharing the cores. The clock gate's recipe allows the same 17. On the schematic netlist of the clock gate's first sizing, with ``tclsh tidal.tcl hold`` at tt and ss and at 27 C and 125 C and two runs side by side, a run took 13 or 14 transients in 131 to 134 s.
+The hold bench takes one reference transient and at most the recipe's most_steps rounds, 17 transients for tidal_dlhq_ll_1. Each of its transients simulates 16 latches. In ``signoff sim signoff/central.toml hold_dlhq_ll_1 -j 2`` on the first latch, at tt and ss and at 27 C and 125 C with two runs side by side, a run took 12 to 14 transients in 136 to 171 s. In the central sign-off of the CI run of 36871f5 on the redesigned latch a run took 13 or 14 transients in 338 to 393 s, with the other benches and checks sharing the cores. The clock gate's recipe allows the same 17. On the schematic netlist of the clock gate's first sizing, with ``tclsh tidal.tcl hold`` at tt and ss and at 27 C and 125 C and two runs side by side, a run took 13 or 14 transients in 131 to 134 s. In the central sign-off of the CI run of 903141c on the extracted clock gate a run of hold_icg_ll_2 took 12 or 13 transients in 106 to 131 s.
 
 Recipe
 ------

@@ -31,7 +31,7 @@ Three reviewers worked through the architecture before any cell was drawn and fo
      - A constraint searched for by a 10 % growth of clock-to-output delay has no output edge when a latch closes, misses a shortened clock gate pulse, and a coarse bracket near zero still works 30 % short of the value.
      - high
      - A criterion for each kind of cell (stored value and glitch for latches, full or no pulse for clock gates, pushout for the flip-flop), a search seeded from the neighbouring point, and a bracket of at most 0.2 ps or 5 % of the value.
-     - tests/char.test (planted glitches of 9.5 and 10.5 % and pushouts of 9.5 and 10.5 % through ngspice with the library's own measurements, the search's bracket just past and at its limit); the arcs check of ``signoff run signoff/central.toml`` at tt and ss, which simulated each setup, hold and pulse width table of tidal_dlhq_ll_1 at one grid point and found the cell working just past the stated value and disturbed 30 % short of it. The clock gate and flip-flop criteria come with their cells.
+     - tests/char.test (planted glitches of 9.5 and 10.5 % and pushouts of 9.5 and 10.5 % through ngspice with the library's own measurements, the search's bracket just past and at its limit); the arcs check of ``signoff run signoff/central.toml`` at tt and ss, which simulated each setup, hold and pulse width table of tidal_dlhq_ll_1 at one grid point and found the cell working just past the stated value and disturbed 30 % short of it. The clock gate's criterion (full pulse or none) is held to planted waveforms in tests/clockgate.test (a shortened pulse, glitches of 9.5 and 10.5 %, pushouts of 9 and 11 %, and a sag of a hundredth of the swing just past 90 %, which passes), and its hold of a falling E at the fastest slews to a sweep of E in 2 ps steps in tests/sim_clock_gate.test. The arcs check of the CI run of 903141c simulated each setup, hold and pulse width table of tidal_icg_ll_2 except its CLK high width, which no input sequence of the sign-off shows, and for which tests/sim_clock_gate.test stands in. The flip-flop's criterion comes with its cell.
    * - 5
      - Leakage read 100 ns after a write sequence is the single-device value, about four times too high, because the middle node of an off stack settles over microseconds.
      - high
@@ -46,12 +46,12 @@ Three reviewers worked through the architecture before any cell was drawn and fo
      - sg13g2_lgcp_1 leaks most with CLK, GATE and GCLK high, where the output nMOS and the NAND2's CLK pMOS are off. A clock gate treated for standby alone misses the leakage limit.
      - medium
      - Every cell is sized against its worst state. The clock gate's output nMOS is a stack of two at twice the width.
-     - Not built yet for tidal_icg_ll_2. For tidal_dlhq_ll_1, compare_dlhq_ll_1 sets the cell's worst state against the kit latch's: 0.417, 0.434, 0.440 and 0.461 at tt 27 C, tt 125 C, ss 27 C and ss 125 C in the CI run of 36871f5 (doc/datasheet.rst).
+     - For tidal_dlhq_ll_1, compare_dlhq_ll_1 sets the cell's worst state against the kit latch's: 0.417, 0.434, 0.440 and 0.461 at tt 27 C, tt 125 C, ss 27 C and ss 125 C in the CI run of 36871f5 (doc/datasheet.rst). For tidal_icg_ll_2, compare_icg_ll_2 gives 0.413, 0.411, 0.397 and 0.410 at the same points in the CI run of 903141c. The output nMOS is single at 0.60 um: the sizing study (doc/leakage_study.rst, section tidal_icg_ll_2) found a stack of two at twice the width at 0.583 at ss and 27 C, past the limit, and no gain at 125 C, where the cell is worst with GCLK low and its output pMOS off.
    * - 8
      - The planted faults patch scripts and schematics, but sign-off judges build/gds and build/cdl, which nothing rebuilt in the copy. stack_min_length had no target, since the latch's long pMOS were single.
      - medium
      - Each fault entry carries ``build = "tclsh tidal.tcl build CELL"``. The clocked inverters' pMOS stacks are drawn at L = 0.3 um, and the fault shortens one of them.
-     - The faults check of signoff/central.toml and signoff/tidalclock.toml: stack_min_length is caught by lvs of tidal_dlhq_ll_1.
+     - The faults check of signoff/central.toml and signoff/tidalclock.toml: stack_min_length is caught by lvs of tidal_dlhq_ll_1, and icg_clk_e_swap, which swaps CLK and E in the schematic and the layout alike, by logic of tidal_icg_ll_2 (CI run of 903141c).
    * - 9
      - The stretch area of tidal_ckmux2_8 against sg13g2_mux2_2 alone leaves too little room for a drive-8 output stage.
      - low
@@ -186,7 +186,7 @@ The architecture's own review (Design review of the architecture, sections Secon
      - A Liberty with setup and hold of D alone has no check between RESET_B and the closing GATE edge of tidal_dlhrq_ll_1, and flags no clock pulse too short for a slow low-leakage cell.
      - high
      - Recovery and removal of RESET_B against the closing GATE edge, and min_pulse_width for GATE, GATE_N, CLK (high and low), PC (high and low) and RESET_B, each found by its cell kind's criterion and counted in the 400-transient budget.
-     - The GATE pulse width of tidal_dlhq_ll_1 is in its Liberty at tt and ss (char-pulses-1 to char-pulses-3 in tests/char.test) and is simulated again by the arcs check of ``signoff run signoff/central.toml``. Not built yet for the other pins: the pending rows of tidal_dlhrq_ll_1, tidal_dllq_ll_1, tidal_icg_ll_2 and tidal_erff_2 state the widths and the recovery and removal that each must carry.
+     - The GATE pulse width of tidal_dlhq_ll_1 is in its Liberty at tt and ss (char-pulses-1 to char-pulses-3 in tests/char.test) and is simulated again by the arcs check of ``signoff run signoff/central.toml``. The CLK high and CLK low widths of tidal_icg_ll_2 are in its Liberty on CLK; the arcs check simulates the low one, and tests/sim_clock_gate.test stands in for the high one. Not built yet for the other pins: the pending rows of tidal_dlhrq_ll_1, tidal_dllq_ll_1 and tidal_erff_2 state the widths and the recovery and removal that each must carry.
    * - 30
      - The select latch of tidal_erff_2 swings its NOR on VDD in every PC cycle, and that energy is never recovered, so the cell can use more than it saves while the energy row against PC alone passes.
      - medium
@@ -221,7 +221,7 @@ The architecture's own review (Design review of the architecture, sections Secon
      - A minimum pulse width on GCLK, an output that no bench can drive.
      - low
      - Both widths of the clock gate go on CLK, as in sg13g2_lgcp_1.
-     - Not built yet: tidal_icg_ll_2 is on signoff/pending, with the rule in its reason.
+     - views/lib gives tidal_icg_ll_2 one min_pulse_width group on CLK, with the high width as rise_constraint and the low width as fall_constraint, and none on GCLK (clockgate-liberty-4 in tests/liberty.test). The arcs check of the CI run of 903141c simulated the low width at tt and ss; the high width it does not drive, and tests/sim_clock_gate.test stands in.
    * - 37
      - With its enable NOR skewed by long pull-ups, the flip-flop's select latch never opens at ss from 200 MHz, because the NOR cannot recharge while PC is low.
      - high
@@ -246,7 +246,7 @@ The leakage method as built departs from the architecture in three places: ``cha
      - The Liberty of a corner holds every cell of the library, while the leakcheck bench gives the recheck a netlist of the cells that it names. A recheck that skipped a cell missing from the netlist would pass a halved entry of that cell.
      - high
      - The recheck fails, never skips, on a cell of the Liberty that has no recipe or no subcircuit in the netlist. The bench names every cell of the Liberty, and its cell list grows with the library.
-     - leak-21 in tests/leak.test (a Liberty of the latch and tidal_icg_ll_2 fails). Each cell drawn later must be added to the leakcheck bench of both configurations, or the bench stops.
+     - leak-21 in tests/leak.test (a netlist without tidal_icg_ll_2 fails) and leak-29 (a cell of the Liberty without a recipe fails). The leakcheck bench of both configurations names tidal_dlhq_ll_1 and tidal_icg_ll_2, and reran every entry of both within 0.032 % at tt and 0.007 % at ss in the CI run of 903141c. Each cell drawn later must be added to it, or the bench stops.
    * - 39
      - compare_dlhq_ll_1 is a deck apart from ``leak``. If the operating point lost the nodesets, two hold-state copies would land in one state and the worst state would go unseen.
      - high
@@ -331,7 +331,7 @@ The architecture's review of its third turn (Design review of the architecture, 
      - The platform's clock-gate map gives sg13g2_lgcp_1 only under ``ifdef OPENROAD_CLKGATE``, which nothing defines, and a wire otherwise, so a block whose map was replaced has no clock gate, and neither STA nor LVS sees it.
      - medium
      - The library's clock-gate map has no ``ifdef``, the twin defines OPENROAD_CLKGATE through VERILOG_DEFINES, ``make block-twin`` fails unless the counts of kit latches and clock gates equal the block's counts of the library's, and the README says that a lost override removes the gate.
-     - views/flow/cells_clkgate.v instantiates tidal_icg_ll_2 with no ``ifdef`` (block-28 in tests/block.test; block-29 shows the platform's map giving a wire without the define and sg13g2_lgcp_1 with it). block/central/twin.mk sets ``VERILOG_DEFINES = -DOPENROAD_CLKGATE``, ``tclsh tidal.tcl block -twin`` (``make block-twin``) fails unless the twin's counts equal the block's (block-12: a latch more, a latch fewer, a gate missing and a gate too many), and tests/block.test fails a configuration that sets a map file without ``override`` (block-23). The README's section Blocks says that a lost override removes the gate. The central block's RTL gates clk for four flip-flops through one OPENROAD_CLKGATE instance. Through Yosys with block_clockgate.lib standing in for the undrawn cell's Liberty, it gives one tidal_icg_ll_2 clocking the four sg13g2_dfrbpq_1, the twin one sg13g2_lgcp_1, and the count check 1 gate against 1 (block-35 and block-36).
+     - views/flow/cells_clkgate.v instantiates tidal_icg_ll_2 with no ``ifdef`` (block-28 in tests/block.test; block-29 shows the platform's map giving a wire without the define and sg13g2_lgcp_1 with it). block/central/twin.mk sets ``VERILOG_DEFINES = -DOPENROAD_CLKGATE``, ``tclsh tidal.tcl block -twin`` (``make block-twin``) fails unless the twin's counts equal the block's (block-12: a latch more, a latch fewer, a gate missing and a gate too many), and tests/block.test fails a configuration that sets a map file without ``override`` (block-23). The README's section Blocks says that a lost override removes the gate. The central block's RTL gates clk for four flip-flops through one OPENROAD_CLKGATE instance. Through Yosys it gives one tidal_icg_ll_2 clocking the four sg13g2_dfrbpq_1 and the twin one sg13g2_lgcp_1 (block-35 and block-36), and in the CI run of 903141c the routed block held one tidal_icg_ll_2 with the four flip-flops behind it, and the routed check passed. block-37 has Yosys's clockgate pass take tidal_icg_ll_2 from views/lib/tidalclock_tt.lib.
 
 Review of the latch's redesign
 ------------------------------

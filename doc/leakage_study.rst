@@ -291,7 +291,7 @@ On the extracted netlist the chosen cell gives leak_ratio 0.417, 0.434, 0.440 an
 tidal_icg_ll_2
 --------------
 
-sg13g2_lgcp_1 leaks most with CLK, GATE and GCLK high, where its output nMOS and its NAND2's CLK pMOS are off, as the architecture says. The clock gate's own worst state is another one: GCLK is low in four of its six states, and there its output pMOS is off, so the cell's worst state is one with GCLK low at every point (doc/tidal_icg_ll_2.rst, section Leakage). The study therefore chooses the output stage and the NAND2's CLK pMOS against the kit's worst state at each of the four points, with the output pMOS and the output nMOS both in view, among a single device at L = 0.13 um, a stack and a longer pMOS. The candidates share the circuit of doc/tidal_icg_ll_2.rst, section Circuit, and differ from the chosen sizes as the table says. Each is a schematic netlist in cells/tidal_icg_ll_2/study, and ``make study STUDY_CELL=tidal_icg_ll_2`` runs compare_icg_ll_2 and hold_icg_ll_2 on it beside the kit's schematic of sg13g2_lgcp_1. The figures below come from that command at commit 1afba54 (the last four candidates at commit 903141c, whose candidates and benches are the same). They carry no wiring.
+sg13g2_lgcp_1 leaks most with CLK, GATE and GCLK high, where its output nMOS and its NAND2's CLK pMOS are off, as the architecture says. The clock gate's own worst state is another one. GCLK is low in four of its six states, and there its output pMOS is off, so on the extracted cell the worst state is !CLK&E&!GCLK at tt 27 C, tt 125 C and ss 125 C, and CLK&!E&GCLK, with the output pMOS on, only at ss 27 C, 0.7 % above !CLK&E&!GCLK (doc/tidal_icg_ll_2.rst, section Leakage). The study therefore chooses the output stage and the NAND2's CLK pMOS against the kit's worst state at each of the four points, with the output pMOS and the output nMOS both in view, among a single device at L = 0.13 um, a stack and a longer pMOS. The candidates share the circuit of doc/tidal_icg_ll_2.rst, section Circuit, and differ from the chosen sizes as the table says. Each is a schematic netlist in cells/tidal_icg_ll_2/study, and ``make study STUDY_CELL=tidal_icg_ll_2`` runs compare_icg_ll_2 and hold_icg_ll_2 on it beside the kit's schematic of sg13g2_lgcp_1. The figures below come from that command at commit 1afba54 (the last four candidates at commit 903141c, whose candidates and benches are the same). They carry no wiring.
 
 .. list-table:: Candidates, each against the chosen sizes (W/L in um)
    :header-rows: 1
@@ -393,7 +393,7 @@ Figures in bold miss a locked limit (leak_ratio 0.5, delay_ratio 2.0) or put GCL
 
 The choice follows from four findings:
 
-* The cell's worst state at every point is one with GCLK low, where the output pMOS is off (1.00 um at L = 0.13 um), while the states with the output nMOS and the NAND2's CLK pMOS off, the kit's worst, come below it. A stack or a longer device therefore saves little where the cell is worst, and costs gate current at ss and 27 C in the states where it is on.
+* The cell is worst with GCLK low, where the output pMOS (1.00 um at L = 0.13 um) is off, at three of the four points, while the states with the output nMOS and the NAND2's CLK pMOS off come below it. A stack or a longer device there therefore saves little where the cell is worst, and costs gate current at ss and 27 C in the states where it is on.
 * A stacked output nMOS (stacked_output) or CLK pMOS (stacked_clock), each at twice the width, draws so much gate current at ss and 27 C that the cell misses the leakage limit there (0.583 and 0.569), and at 125 C neither gains anything, because the worst state there has GCLK low. A longer output pMOS (long_output) or CLK pMOS (long_clock) misses the limit at ss and 27 C as well (0.548 and 0.507), and the long output pMOS also puts GCLK's rising slew at 0.3 pF and ss 125 C past the slew index (3.25 ns).
 * Single devices at L = 0.13 um trade leakage for delay smoothly, from narrow_output (leak_ratio at most 0.345, delay_ratio up to 1.86, GCLK's rising slew 2.95 ns past the index) through single_output and the chosen sizes to wide_output (at most 0.430 and 1.14). The chosen sizes keep the slew at 2.08 ns, which leaves room for the wiring, at a leak_ratio of at most 0.412.
 * Longer pMOS in the input stage and the forward inverter (long_input) lower the leakage at 125 C but raise it at ss and 27 C (0.436) and lengthen the setup of E, so they stay at L = 0.13 um.

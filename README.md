@@ -2,7 +2,7 @@
 
 tidalclock is a library of clocking cells for IHP SG13G2 that abut and route with sg13g2_stdcell: low-standby-leakage latches, clock gates and clock muxes, and a double-height energy-recovering flip-flop clocked by a sinusoidal power-clock. Each cell is an xschem schematic on the kit's sg13_lv_nmos and sg13_lv_pmos symbols and a Magic Tcl script that draws its layout on a row template read from the kit's own cells.
 
-The first cell, tidal_dlhq_ll_1, is drawn, passes the drawn checks of the sign-off, and has Liberty and Verilog views that the sign-off's logic, liberty and arcs checks pass at tt and ss (doc/tidal_dlhq_ll_1.rst, doc/characterisation.rst). It is a drop-in for sg13g2_dlhq_1: its worst-state leakage is at most 0.46 of the kit latch's and its worst arc delay at most 1.86 times the kit latch's over the nine compare points, within the specification's 0.5 and 2.0, its Liberty allows the kit's 0.3 pF, and its hold is within 0.05 ns of the kit latch's (doc/datasheet.rst, doc/leakage_study.rst). Every CI run places and routes the latch beside kit cells in the central block through OpenROAD-flow-scripts, where the sign-off's routed check passes (doc/block.rst), and block teams take the library through the map files in views/flow/ (section Blocks). The cells, figures and faults that are not built yet or not met are listed in signoff/pending.
+The first cell, tidal_dlhq_ll_1, is drawn, passes the drawn checks of the sign-off, and has Liberty and Verilog views that the sign-off's logic, liberty and arcs checks pass at tt and ss (doc/tidal_dlhq_ll_1.rst, doc/characterisation.rst). It is a drop-in for sg13g2_dlhq_1: its worst-state leakage is at most 0.46 of the kit latch's and its worst arc delay at most 1.86 times the kit latch's over the nine compare points, within the specification's 0.5 and 2.0, its Liberty allows the kit's 0.3 pF, and its hold is within 0.05 ns of the kit latch's (doc/datasheet.rst, doc/leakage_study.rst). The second, tidal_icg_ll_2, is a clock gate that takes the place of sg13g2_lgcp_1 in the same way (doc/tidal_icg_ll_2.rst): its worst-state leakage is at most 0.413 of the kit cell's and its worst arc delay at most 1.25 times the kit cell's over the nine points, its Liberty allows 0.3 pF, and its hold of E is within 0.025 ns of the kit cell's in the hold bench, while its setup is up to 0.54 ns later in the Liberty. Every CI run places and routes both cells beside kit cells in the central block through OpenROAD-flow-scripts, where the sign-off's routed check passes (doc/block.rst), and block teams take the library through the map files in views/flow/ (section Blocks). The cells, figures and faults that are not built yet or not met are listed in signoff/pending.
 
 ## Set-up
 
@@ -82,7 +82,7 @@ The platform has traps that fail silently:
 - It assigns LATCH_MAP_FILE and CLKGATE_MAP_FILE after it reads the design's configuration, so a map file set without `override` is replaced. A lost latch map turns every latch into the kit's sg13g2_dlhq_1 or sg13g2_dllrq_1. A lost clock-gate map removes the gate: the platform's map gives sg13g2_lgcp_1 only under `ifdef OPENROAD_CLKGATE`, which nothing in the flow defines, and a plain wire otherwise, so every flip-flop behind the gate is clocked on every cycle and neither timing nor LVS shows it.
 - Decap cells among the fill cells broke M1.b in an earlier run of the flow (a sg13g2_decap_4 0.165 um from a via on a kit cell's edge pin, against 0.18 um), so FILL_CELLS names the kit's fill cells only.
 
-The library's latch map gives tidal_dlhq_ll_1 for a latch open while its enable is high, and the same cell behind a kit sg13g2_inv_1 for one open while its enable is low, until tidal_dllq_ll_1 is drawn. Like the platform's map, it maps plain latches only. The clock-gate map instantiates tidal_icg_ll_2 with no `ifdef`; that cell is not drawn yet (signoff/pending), so a design that instantiates OPENROAD_CLKGATE with this map stops in synthesis until it is. The central block gates clk for four kit flip-flops through one OPENROAD_CLKGATE instance, and it stops in synthesis in the same way until the cell's Liberty is in views/lib. With the library's map the block holds one tidal_icg_ll_2 and its twin one sg13g2_lgcp_1, and the block report gives the latches and clock gates of the library and of the kit, with the flip-flops behind the gates. The GDS is the one that `tclsh tidal.tcl build` draws into build/gds; the library commits none. `tests/block.test` checks a configuration for ADDITIONAL_LIBS and for a map file set without `override` (`tidal::block::config_faults`), and doc/block.rst sets the central block beside its kit twin.
+The library's latch map gives tidal_dlhq_ll_1 for a latch open while its enable is high, and the same cell behind a kit sg13g2_inv_1 for one open while its enable is low, until tidal_dllq_ll_1 is drawn. Like the platform's map, it maps plain latches only. The clock-gate map instantiates tidal_icg_ll_2 with no `ifdef`. The central block gates clk for four kit flip-flops through one OPENROAD_CLKGATE instance. With the library's map the block holds one tidal_icg_ll_2 and its twin one sg13g2_lgcp_1, and the block report gives the latches and clock gates of the library and of the kit, with the flip-flops behind the gates. The GDS is the one that `tclsh tidal.tcl build` draws into build/gds; the library commits none. `tests/block.test` checks a configuration for ADDITIONAL_LIBS and for a map file set without `override` (`tidal::block::config_faults`), and doc/block.rst sets the central block beside its kit twin.
 
 ## Tests
 
