@@ -64,6 +64,14 @@ proc tidal::char::clock_gate::no_pulse {end peak vdd search} {
     return [tidal::char::hold_works $final $raised [dict get $search glitch]]
 }
 
+# The level from which a full pulse is watched for a fall back: half the
+# glitch share below VDD. Taken at the glitch share itself, the crossing
+# sits on the limit and a millivolt of solver noise after it would fail a
+# clean pulse.
+proc tidal::char::clock_gate::near {recipe vdd} {
+    return [format %.6g [expr {(1.0 - 0.5 * [dict get $recipe search glitch]) * $vdd}]]
+}
+
 # The measures of one case whose GCLK must give the full pulse (level 1) or
 # none (level 0) between from and to, in s. delay is the measure of its
 # CLK to GCLK rise delay, named NAME_delay. Returns the measures and the
@@ -75,10 +83,7 @@ proc tidal::char::clock_gate::case_measures {recipe name level delay from to vdd
         lappend measures [tidal::char::measure_extreme ${name}_peak max v($gclk) $from $to]
         return [list $measures {}]
     }
-    # how far GCLK falls back once it is within half the glitch share of VDD;
-    # taken from the glitch share itself, the crossing sits on the limit and
-    # a millivolt of solver noise after it would fail a clean pulse
-    set near [format %.6g [expr {(1.0 - 0.5 * [dict get $recipe search glitch]) * $vdd}]]
+    set near [near $recipe $vdd]
     lappend measures $delay \
         [list ${name}_near "when v($gclk)=$near td=[format %.6e $from] rise=1"] \
         [list ${name}_dip "min v($gclk) from=\$&${name}_near to=[format %.6e $to]"]

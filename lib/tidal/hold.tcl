@@ -162,7 +162,6 @@ proc tidal::hold::sequence {recipe cases offsets vdd} {
     set share $tidal::char::ramp_share
     set load [lindex [dict get $recipe loads] 0]
     set kind [dict get $recipe kind]
-    set glitch [dict get $recipe search glitch]
     set edge 0.0
     dict for {name offset} $offsets {
         set entry [dict get $cases [lindex [dict get $names $name] 0]]
@@ -198,9 +197,9 @@ proc tidal::hold::sequence {recipe cases offsets vdd} {
         set q [node $recipe output $case $side]
         lappend measures [tidal::char::measure_at end_$name v($q) $end]
         if {$kind eq "clock_gate" && $level} {
-            # the pulse's rise delay, and its lowest point once within half the
-            # glitch share of VDD, as char judges it
-            set near [format %.6g [expr {(1.0 - 0.5 * $glitch) * $vdd}]]
+            # the pulse's rise delay, and its lowest point from where char
+            # watches it
+            set near [tidal::char::clock_gate::near $recipe $vdd]
             lappend measures [tidal::char::measure_delay delay_$name $clock_node 1 $q 1 0 $vdd] \
                 [list near_$name "when v($q)=$near td=0 rise=1"] \
                 [list dip_$name "min v($q) from=\$&near_$name to=[format %.6e $end]"]
@@ -241,9 +240,8 @@ proc tidal::hold::verdicts {sessionName recipe levels values vdd point round} {
             tidal::fail "point $point: $name has no settled delay"
         }
         set settled [dict get $session settled $name]
-        set glitch [expr {1.0 - [tidal::char::share [dict get $values dip_$name] $level $vdd]}]
-        set works [tidal::char::setup_works $final $delay $settled [dict get $search pushout] $point/$round]
-        dict set verdict $name [expr {$works && [tidal::char::hold_works $final $glitch [dict get $search glitch]]}]
+        dict set verdict $name [tidal::char::clock_gate::full_pulse [dict get $values end_$name] $delay $settled \
+            [dict get $values dip_$name] $vdd $search $point/$round]
     }
     return $verdict
 }
